@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py  Drift and settling figures from ngspice wrdata files
+# ----------------------------------------------------------------------------
+"""Reads the tables that the benches write (a first line of names, then one
+row of numbers per point, the scale first) and prints figures as
+'name = number' for the sign-off run.
+Any table that cannot be read, or a figure that cannot be taken from it,
+ends the program with a message and exit code 2."""
+
+import argparse
+import math
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of a wrdata file by vector name; the first column is the scale."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: the first line holds no vector names (set wr_vecnames)")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(words)} values for {len(names)} names")
+        for name, word in zip(names, words):
+            if not _is_number(word):
+                raise MeasureError(f"{path}: line {number}: {word!r} is not a number")
+            columns[name].append(float(word))
+    return columns
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no vector {name!r} in the table (it has {', '.join(table)})")
+
+
+def _is_number(word):
+    try:
+        return math.isfinite(float(word))
+    except ValueError:
+        return False
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def box_drift_ppm(temperatures, volts, low=-40.0, high=125.0, nominal=27.0):
+    """Box-method drift: full spread over the range, per degree, against the value at nominal."""
+    if len(temperatures) != len(volts) or len(temperatures) < 3:
+        raise MeasureError("a drift needs three or more temperature points")
+    if any(b <= a for a, b in zip(temperatures, temperatures[1:])):
+        raise MeasureError("temperatures must rise from row to row")
+    if temperatures[0] > low + 1e-9 or temperatures[-1] < high - 1e-9:
+        raise MeasureError(f"the sweep covers {temperatures[0]:g} to {temperatures[-1]:g} C, not {low:g} to {high:g} C")
+    inside = [volt for temperature, volt in zip(temperatures, volts) if low - 1e-9 <= temperature <= high + 1e-9]
+    reference = interpolate(temperatures, volts, nominal)
+    if reference <= 0:
+        raise MeasureError(f"the value at {nominal:g} C is {reference:g}, so no relative drift can be taken")
+    return (max(inside) - min(inside)) / (reference * (high - low)) * 1e6
+
+
+def interpolate(xs, ys, at):
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if x0 <= at <= x1:
+            return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+    raise MeasureError(f"{at:g} lies outside the scale ({xs[0]:g} to {xs[-1]:g})")
+
+
+def settle_time(times, volts, start, band, final=None):
+    """Time from start until the signal enters, for good, the band around its final value.
+
+    The final value is the last sample unless given. The signal must have been
+    outside the band after start, or there is nothing to settle and the
+    figure would hide a bench that measured the wrong edge.
+    """
+    if len(times) != len(volts) or len(times) < 2:
+        raise MeasureError("a settling time needs two or more samples")
+    if band <= 0:
+        raise MeasureError("the band must be positive")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    target = volts[-1] if final is None else final
+    last_out = None
+    for index in range(len(times) - 1, -1, -1):
+        if times[index] < start:
+            break
+        if abs(volts[index] - target) > band:
+            last_out = index
+            break
+    if last_out is None:
+        raise MeasureError("the signal never left the band after start, so no settling was seen")
+    if last_out == len(times) - 1:
+        raise MeasureError("the signal is still outside the band at the end of the run")
+    # Interpolate the crossing into the band between the last sample outside and the next one
+    t0, t1 = times[last_out], times[last_out + 1]
+    e0, e1 = abs(volts[last_out] - target), abs(volts[last_out + 1] - target)
+    crossing = t0 if e0 == e1 else t0 + (t1 - t0) * (e0 - band) / (e0 - e1)
+    return max(crossing, start) - start
+
+
+def code_steps_lsb(codes, volts):
+    """Smallest and largest step between neighbouring codes, in units of the mean step."""
+    if len(codes) != len(volts) or len(codes) < 3:
+        raise MeasureError("steps need three or more codes")
+    if any(round(b - a) != 1 or abs(b - a - 1) > 1e-9 for a, b in zip(codes, codes[1:])):
+        raise MeasureError("codes must rise by one from row to row")
+    lsb = (volts[-1] - volts[0]) / (len(volts) - 1)
+    if lsb == 0:
+        raise MeasureError("the first and last codes give the same value, so there is no mean step")
+    steps = [(b - a) / lsb for a, b in zip(volts, volts[1:])]
+    return min(steps), max(steps)
+
+
+def largest_difference(first, second):
+    """Largest absolute difference between two columns, row by row."""
+    if len(first) != len(second) or not first:
+        raise MeasureError("the two columns must be equal in length and not empty")
+    return max(abs(a - b) for a, b in zip(first, second))
+
+
+def tap_errors_mv(vref, taps):
+    """Each tap's error against VREF times its fraction, in mV, by divisor."""
+    if vref <= 0:
+        raise MeasureError(f"VREF is {vref:g} V, so the taps have no reference")
+    if not taps:
+        raise MeasureError("no tap was given")
+    return {divisor: (volts - vref / divisor) * 1e3 for divisor, volts in taps.items()}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    drift = commands.add_parser("drift", help="box-method drift of a temperature sweep")
+    drift.add_argument("table")
+    drift.add_argument("--vector", default="v(vref)")
+    drift.add_argument("--name", default="drift_ppm")
+
+    settle = commands.add_parser("settle", help="settling time after an event")
+    settle.add_argument("table")
+    settle.add_argument("--vector", default="v(vref)")
+    settle.add_argument("--start", type=float, required=True, help="time of the event, s")
+    settle.add_argument("--band", type=float, help="absolute band, V")
+    settle.add_argument("--percent", type=float, help="band as a share of the final value, %%")
+    settle.add_argument("--scale", type=float, default=1e9, help="printed unit per second (1e9 for ns)")
+    settle.add_argument("--name", default="settle_ns")
+
+    pair = commands.add_parser("drift-pair", help="drift of two sweeps and their difference")
+    pair.add_argument("table")
+    pair.add_argument("other")
+    pair.add_argument("--vector", default="v(vref)")
+    pair.add_argument("--names", required=True, help="figure names of the two drifts, comma-separated")
+    pair.add_argument("--difference", required=True, help="figure name of their absolute difference")
+
+    steps = commands.add_parser("steps", help="smallest and largest code step")
+    steps.add_argument("table")
+    steps.add_argument("--vector", default="v(vbg)")
+
+    difference = commands.add_parser("difference", help="largest difference between two columns")
+    difference.add_argument("table")
+    difference.add_argument("--vector", required=True)
+    difference.add_argument("--against", required=True)
+    difference.add_argument("--scale", type=float, default=1e3, help="printed unit per volt (1e3 for mV)")
+    difference.add_argument("--name", required=True)
+
+    taps = commands.add_parser("taps", help="tap errors of one operating point")
+    taps.add_argument("table")
+    taps.add_argument("--vector", default="v(vref)")
+    taps.add_argument("--divisors", default="2,4,8,16,32")
+
+    arguments = parser.parse_args(argv)
+    try:
+        table = read_table(arguments.table)
+        scale = next(iter(table.values()))
+        values = column(table, arguments.vector)
+        if arguments.command == "taps":
+            if len(values) != 1:
+                raise MeasureError(f"the tap table holds {len(values)} rows, not one operating point")
+            divisors = [int(word) for word in arguments.divisors.split(",")]
+            errors = tap_errors_mv(values[0], {divisor: column(table, f"v(vref{divisor})")[0] for divisor in divisors})
+            for divisor, error in errors.items():
+                print(f"err_vref{divisor}_mv = {error:.6g}")
+            print(f"tap_err_mv = {max(abs(error) for error in errors.values()):.6g}")
+            return 0
+        if arguments.command == "drift-pair":
+            names = arguments.names.split(",")
+            if len(names) != 2 or not all(names):
+                raise MeasureError("--names needs two names")
+            other = read_table(arguments.other)
+            first = box_drift_ppm(scale, values)
+            second = box_drift_ppm(next(iter(other.values())), column(other, arguments.vector))
+            print(f"{names[0]} = {first:.6g}")
+            print(f"{names[1]} = {second:.6g}")
+            print(f"{arguments.difference} = {abs(first - second):.6g}")
+            return 0
+        if arguments.command == "steps":
+            smallest, largest = code_steps_lsb(scale, values)
+            print(f"step_min_lsb = {smallest:.6g}")
+            print(f"step_max_lsb = {largest:.6g}")
+            return 0
+        if arguments.command == "difference":
+            figure = largest_difference(values, column(table, arguments.against)) * arguments.scale
+        elif arguments.command == "drift":
+            figure = box_drift_ppm(scale, values)
+        else:
+            if (arguments.band is None) == (arguments.percent is None):
+                raise MeasureError("give exactly one of --band and --percent")
+            band = arguments.band if arguments.band is not None else abs(values[-1]) * arguments.percent / 100
+            figure = settle_time(scale, values, arguments.start, band) * arguments.scale
+    except MeasureError as error:
+        print(f"measure.py: error: {error}", file=sys.stderr)
+        return 2
+    print(f"{arguments.name} = {figure:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

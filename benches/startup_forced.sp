@@ -1,0 +1,74 @@
+startup_forced: core start-up from its degenerate states with the op-amp offset forced
+* ----------------------------------------------------------------------------
+* startup_forced.sp  Core start-up from forced states and a slow ramp
+* ----------------------------------------------------------------------------
+* Three starts, each with the op-amp's input offset forced to plus and minus
+* 4 sigma (2.8 mV on the non-inverting device): the all-off state (mirror
+* gates at VDD), the state in which current flows only through R4 (both
+* op-amp inputs at 0.3 V, pnps dark), and a 1 ms supply ramp. Each start
+* prints vbg_started_v, VBG at its end.
+
+.param vdd=1.8
+.param state=0
+.param supply_start={state == 2 ? 0 : vdd}
+.param ramp={state == 2 ? 1m : 1u}
+.param gates={state == 0 ? vdd : vdd - 0.55}
+.param nodes={state == 1 ? 0.3 : 0}
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bg_opamp.spice
+.include ../cells/bg_trim.spice
+.include ../cells/bg_core.spice
+.include ../cells/bg_startup.spice
+.include ../cells/ref_buffer.spice
+.include ../cells/ref_decap.spice
+.include ../cells/tap_divider.spice
+
+* ============================================================================
+* Supply and mid code
+* ============================================================================
+VSUP   VSRC   0      pwl(0 {supply_start} {ramp} {vdd})
+RSUP   VSRC   VDD    1
+VC0    CODE0  0      0
+VC1    CODE1  0      0
+VC2    CODE2  0      0
+VC3    CODE3  0      0
+VC4    CODE4  0      0
+VC5    CODE5  0      {vdd}
+
+* ============================================================================
+* Core, start-up and the reference path that loads it
+* ============================================================================
+XCORE  VDD 0 VBG PG PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 bg_core
+XSTART VDD 0 VBG PG OPBIAS NA bg_startup
+XBUF   VDD 0 VBG VREF IBUF ref_buffer
+XDECAP VREF VBG 0 ref_decap
+XTAPS  VREF 0 VREF2 VREF4 VREF8 VREF16 VREF32 tap_divider
+CWVBG  VBG    0      40f
+
+.ic v(pg)={gates} v(na)={nodes} v(xcore.nb)={nodes} v(vbg)={nodes} v(vref)={nodes}
+
+.control
+save vbg
+
+* States: 0 all off, 1 current through R4 only, 2 the 1 ms ramp
+* The offset is added to the device's own delvto, which carries the process
+* corner and the mismatch draw. Setting delvto outright wiped out the ss and ff
+* shifts of that one device and forced an offset near 19 mV.
+foreach state 0 1 2
+  foreach offset 2.8m -2.8m
+    alterparam state=$state
+    reset
+    let shifted = @m.xcore.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto] + $offset
+    alter @m.xcore.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto]=$&shifted
+    if $state = 2
+      tran 0.5u 1.1m uic
+      meas tran vbg_started_v find v(vbg) at=1.1m
+    else
+      tran 50n 60u uic
+      meas tran vbg_started_v find v(vbg) at=60u
+    end
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------------------
+* bg_opamp.spice  Two-stage Miller op-amp of the bandgap core
+* ----------------------------------------------------------------------------
+* Junction areas are W x 0.29 um per side with 2 (W + 0.29) um of perimeter.
+
+.subckt bg_opamp VDD VSS INP INM OUT NBIAS
+
+* Bias from the core mirror's degenerated M4, about 3 uA
+XMB   NBIAS  NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ diode
+XMT   TAIL   NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ tail, half the bias, which sets the loop bandwidth
+
+* Second-stage sink
+XMS   OUT    NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=64   l=4    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ sink, eight times the bias: gm of XM5 sets the second pole
+
+* Input pair
+* lvt devices of 320 um^2 hold their share of the offset to an estimated
+* 0.3 mV sigma and leave the tail 0.15 V of headroom at the 0.50 V common mode
+* of 125 C.
+XM1   MIR    INM    TAIL   VSS sky130_fd_pr__nfet_01v8_lvt w=40   l=8    ad=11.6  as=11.6  pd=80.58  ps=80.58
+XM2   FIRST  INP    TAIL   VSS sky130_fd_pr__nfet_01v8_lvt w=40   l=8    ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* Mirror load
+* lvt, so that the load's VSG leaves the input pair room above the tail at 1.62 V
+* and -40 C. At W/L of 0.5 the load runs in strong inversion, so its gm is a
+* fraction of the pair's and its threshold mismatch reaches the input that much
+* smaller. At 150 um^2 and W/L of 6 the load alone gave 0.7 mV sigma.
+XM3   MIR    MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45  as=1.45  pd=10.58  ps=10.58
+XM4   FIRST  MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45  as=1.45  pd=10.58  ps=10.58
+
+* Second stage from VDD, so OUT follows VDD above the dominant pole
+* XM5 runs at the load's current per square (24 uA in W/L 16 against 0.75 uA in
+* W/L 0.5), so FIRST sits at MIR's voltage and the systematic offset is 0.26 mV
+* at tt. With a weak-inversion XM5 against this load the offset reached -4.9 mV
+* at ff and 125 C. Its full-on current is still
+* many times what XMS sinks, so the core can't latch with its mirror fully on,
+* and the short channel keeps its gate off the first-stage pole.
+XM5   OUT    FIRST  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28  as=9.28  pd=64.58  ps=64.58
+
+* Miller compensation with nulling resistor
+XRZ   FIRST  ZERO   VSS        sky130_fd_pr__res_high_po   w=0.35 l=80                                         $ 84 kohm puts a left-half-plane zero near 530 kHz, above the 340 to 400 kHz crossover
+XCC   ZERO   OUT               sky130_fd_pr__cap_mim_m3_1  w=30   l=60                                         $ 3.6 pF
+
+.ends bg_opamp

@@ -1,0 +1,222 @@
+.. ---------------------------------------------------------------------------
+.. design_failures.rst  Design failures met while building restap
+.. ---------------------------------------------------------------------------
+
+=======================
+restap design failures
+=======================
+
+Each failure below was seen in simulation of the schematic while the first
+cuts were built. Each entry gives what was seen, its cause and the fix that
+stands in the sources now. A figure of the failing state comes from a
+``signoff sim`` run of the bench named, at tt unless a corner is named, made
+while the block was built. A figure of the fixed circuit comes from the CI run
+of commit d4554f1 on 2026-12-24 unless the entry names another run.
+
+1. Bandgap core
+===============
+
+1.1 Core latched with its mirror fully on
+-----------------------------------------
+The core settled with the mirror gates near VSS and VBG near VDD. The
+op-amp's second-stage PMOS could not pull its output above the sink, which
+was biased from the same mirror and grew with it. XM5 of bg_opamp was made
+many times stronger than its sink, so the op-amp can always lift the mirror
+gates.
+
+1.2 Mirror threshold too high for 1.62 V
+-----------------------------------------
+pfet_01v8 has a threshold near 1.06 V at tt and 1.25 V at ss and -40 C,
+which left no headroom for the mirror at 1.62 V. The mirrors M1 to M6 use
+pfet_01v8_lvt.
+
+1.3 Start-up left the core dead with the op-amp inputs at VSS
+--------------------------------------------------------------
+With node A and node B at VSS the op-amp's first stage had no input common
+mode, FIRST floated and the start-up's pull on the mirror gates was undone.
+The start-up now feeds the op-amp bias (XMI into OPBIAS) and kicks current
+into node A (XMA) until VBG has risen, so the op-amp sees the right sign.
+
+1.4 Core loop unstable
+----------------------
+The first cut of the core loop had a phase margin of -31 degrees. The
+second-stage gate was made smaller, the tail current was lowered and the
+Miller capacitor was set to 3.6 pF with an 84 kohm nulling resistor.
+
+1.5 Second loop through the op-amp bias
+----------------------------------------
+The op-amp's bias came from the core mirror, which closes a positive loop
+through the sink and cut the phase margin to 45 degrees. The source of M4,
+which feeds the bias, was degenerated with eight resistor units. A sink fed
+from a resistor instead of the mirror had been tried first, and made the
+offset follow VDD (PSRR at VBG 44 dB).
+
+1.6 PSRR at VBG of 38 dB
+------------------------
+The output conductance of M3 against M1 let VDD reach VBG. Twelve resistor
+units in the drains of M1 and M2 and channels of L = 12 um raised the PSRR
+at VBG above 46 dB at every corner. Sixteen units pushed M1 into triode at
+ss_cold and the PSRR fell to 24 dB.
+
+1.7 Drift tilt at 1.62 V
+------------------------
+With M3 at W/L of 1 the core drifted 75 ppm/C at 1.62 V, because M3's drain
+voltage moves with temperature. W/L of 4 brought it in line with the other
+supplies.
+
+1.8 Drift differed between codes 0 and 63
+------------------------------------------
+With narrow trim units the switch and contact resistance of the trim tilted
+the curve, and codes 0 and 63 differed by 7 ppm/C. The trim units are now as
+wide as the Rout units and share their contact resistance ratio, which left
+3.0 ppm/C at tt.
+
+1.9 Trim decisions taken before VREF had settled
+-------------------------------------------------
+VBG carries 5 pF, and with single Rout units its source resistance of about
+270 kohm gave a time constant near 1.4 us. The search sets a trial code on the
+rising clock edge and the comparator decides on the falling edge 5 us later,
+so VREF was still 1.68 mV from its final value at the first decision and
+0.75 mV after a 16-LSB step. Rout is now two units a step and M3 two devices,
+which halves the source resistance at the same VBG for 4.4 uA more. The
+largest remaining error is 0.05 mV at tt.
+
+2. Core op-amp
+==============
+
+2.1 Input offset sigma 0.84 mV
+------------------------------
+The first pair (W L of 160 um^2) and a weak-inversion load gave 0.84 mV
+sigma over 30 samples. The pair was enlarged to 320 um^2 and the load was
+put in strong inversion (W/L of 0.5), so its mismatch reaches the input
+divided by the gm ratio. The offset sigma is now 0.59 mV.
+
+2.2 DC gain of 76 dB
+--------------------
+A long second stage cost gain at the operating current. XM5 was shortened to
+L = 2 um.
+
+2.3 Systematic offset of -4.9 mV at ff and 125 C
+-------------------------------------------------
+A strong-inversion load against a weak-inversion XM5 (W/L of 48) put FIRST
+away from MIR's voltage, and the offset grew with temperature. The macro
+drifted 56 ppm/C at tt and 182 ppm/C at ff. Matching the density with a
+small XM5 (W/L of 4 at twice the bias) cut the offset but left the core loop
+35 to 41 degrees of phase margin, because XM5's gm sets the second pole. XM5
+now runs at the load's current per square with W/L of 16 at eight times the
+bias. The systematic offset
+is 0.26 mV at tt and the drift at tt is 22.5 ppm/C.
+
+3. Start-up
+===========
+
+3.1 Model check failure at ss
+-----------------------------
+The ss model of nfet_01v8 at W = 0.42 um and L = 20 um fails its own
+parameter check (Pclm). XMSN is 0.5 um wide.
+
+3.2 Relaxation oscillation at ss_cold
+-------------------------------------
+A strong pull-down on PG against the slew-limited op-amp made the core start,
+overshoot, trip the start-up again and oscillate. XMK was made weak and long,
+XMA was moved to lvt, the op-amp tail current was doubled and the nulling
+resistor set to 84 kohm.
+
+3.3 Start-up time of 22 us at ss_cold
+-------------------------------------
+The op-amp's slew into the 3.6 pF Miller capacitor set the start-up time.
+Doubling the tail brought it under the 20 us limit, and it is 12.2 us at
+ss_cold now.
+
+3.4 Sense trip below the false state at 1.62 V
+----------------------------------------------
+With a standard pfet pull-up the VBG sense tripped at 0.57 V at ss, -40 C and
+1.62 V, below the false state (VBG near 0.6 V). A trim run at ss_cold found
+that state at -20 C in one mismatch sample, and the start-up stayed off. The
+pull-up is pfet_01v8_lvt, which puts the trip between 0.74 and 0.97 V over the
+three corners, 1.62 to 1.98 V and -40 to 125 C, in a DC sweep of the sense
+inverter alone.
+
+3.5 Forced offset wiped out the corner shift
+--------------------------------------------
+The forced-start bench set the op-amp device's delvto outright. The kit
+carries its ss and ff shifts, and the mismatch draw, in that same parameter,
+so at ss the bench forced about 19 mV instead of 2.8 mV and VBG ended near
+1.0 V. The bench now adds the offset to the device's own delvto.
+
+3.6 Start-up oscillation after the higher trip
+----------------------------------------------
+With the trip raised, the core had passed its working current by the time
+the kick was released. The op-amp then turned the mirror off, the core fell
+below the trip, and core and start-up oscillated with a period near 1.3 us at
+tt and ff, most of all at 1.98 V. A ratioed mirror leg into node A and a lower
+trip were tried and still oscillated at 1.98 V. The kick now turns on fast and
+fades over a few microseconds (a weak pull-up on KICKB into 0.5 pF). In a
+copy of the forced-start deck, 40 starts from both forced states (tt at 1.8 V,
+ss and ff at 1.62 and 1.98 V, -40 and 125 C, plus and minus 2.8 mV of op-amp
+offset) all reached the working point within 60 us.
+
+4. Reference buffer
+===================
+
+4.1 MIM capacitors on the taps
+------------------------------
+Decoupling capacitors on the taps made the tap error after a DAC switch worse
+(14.6 mV), because they share charge with VREF through the divider. The taps
+carry no capacitors, and the divider current was raised instead.
+
+5. Trim comparator
+==================
+
+5.1 Bias starved at ss_cold
+---------------------------
+The bias switch sits at the diode's gate, and a standard-threshold switch
+passed only 3 uA of the 5 uA bias at ss_cold. The switch is nfet_01v8_lvt.
+
+5.2 Tail current 15 % high
+--------------------------
+One wide tail device ran 15 % above sixteen units, because of the
+narrow-width shift of the unit's threshold. The tail is built of sixteen unit
+instances.
+
+5.3 Noise at ff_hot
+-------------------
+The preamp's wide noise band put the input noise above the budget at ff and
+125 C. 200 fF on each preamp output narrows the band to about 30 MHz, and
+also soaks up the latch kickback.
+
+5.4 Decisions inverted in simulation
+------------------------------------
+With ngspice's default trtol the time step through the latch regeneration was
+too long, and 2 mV decisions came out inverted. Every bench with the latch
+sets trtol=1, which agrees with a fixed 0.2 ns step.
+
+6. Tools
+========
+
+6.1 Icarus in d_cosim
+---------------------
+Icarus under d_cosim runs one analysis a process, and the trim bench needs
+the search and then a temperature sweep in one session. The search runs in
+Verilator through ngspice's vlnggen instead.
+
+6.2 FUSE not seen by the logic
+------------------------------
+A d_cosim output is not evaluated in an operating point, and the logic sees
+FUSE only when a bridge input changes. Each drift point is a short transient
+in which FUSE steps at 1 us.
+
+6.3 Control-block measurements
+------------------------------
+A .meas in the deck is not a vector when the analysis runs from the control
+block, ``let`` vectors are lost with each new plot, and ``>`` inside ``let``
+is a redirection. The benches measure in the control block, keep loop state
+in variables, and compare with ``gt``.
+
+6.4 Comparator offset rows not read
+-----------------------------------
+The comparator bench printed its offset twice a run, once for each SWAP
+state, so the sigma row over mismatch samples had two values a sample and no
+statistic. The systematic offset of 0.001 mV was also refused as a figure in
+the wrong unit. The sigma row now reads the signed offset with SWAP low, and
+the bench declares its offsets as printed in mV.

@@ -1,0 +1,191 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Review cases of the restap plan and their status
+.. ---------------------------------------------------------------------------
+
+=====================
+restap design review
+=====================
+
+1. Scope
+========
+
+The cases below were found by reading the plan of restap, before any circuit
+existed. Each names the failure, its severity, the fix that the circuit now
+carries, the row or run that shows it, and its state. A row named here is a
+row of ``signoff/restap.toml``. Its figure comes from the schematic, and the
+README's results table gives the run. Open items are also listed in
+``signoff/pending``.
+
+2. Plan review
+==============
+
+The table lists the fourteen cases of the first plan review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run
+     - State
+   * - DR-1
+     - A PMOS-input op-amp of 200 um^2 gave about 1.1 mV of offset sigma,
+       which the core gain of 11 made larger than the trim span could hold.
+     - serious
+     - Banba core in which the trim scales VBG. nfet_01v8_lvt input pair of
+       320 um^2 with a strong-inversion mirror load.
+     - ``dr1_opamp_offset`` (30 samples), ``dr1_opamp_gain``,
+       ``dr1_vbg_untrimmed`` (10 samples, three corners),
+       ``vref_trim_mismatch``.
+     - Met on the schematic. ``trim_yield`` waits for the model.
+   * - DR-2
+     - Trimming the PTAT resistor tilted the temperature curve by half the
+       error it corrected.
+     - serious
+     - Trim segments in Rout, which scale VBG and leave its slope alone.
+       Trim units as wide as a Rout step, so both share one temperature
+       coefficient.
+     - ``dr2_drift_codes`` (codes 0 and 63 within 5 ppm/C at tt),
+       ``drift``, ``drift_mismatch``.
+     - Met on the schematic at tt. At ss_cold the two codes differ by
+       11 ppm/C in the CI run of d4554f1, because M3 has less headroom at
+       code 63 and 1.62 V.
+   * - DR-3
+     - Trim switches at the emitter end lacked gate drive at ss and -40 C,
+       so codes went non-monotonic.
+     - serious
+     - Six binary segments at the VSS end of Rout, below 0.15 V. Each switch
+       is scaled to its segment, so its on-resistance is the same share of
+       every bit.
+     - ``dr3_trim_step_min`` and ``dr3_trim_step_max``, all 64 codes at
+       ss_cold, -40 and 125 C. Planted fault ``trim_bit5_gate``.
+     - Met on the schematic. The fault is caught.
+   * - DR-4
+     - A ground-referenced second stage put VDD ripple on the mirror's
+       source-gate voltage (16 to 25 dB).
+     - serious
+     - PMOS common-source second stage from VDD, so the op-amp output
+       follows VDD. Drain resistors in M1 and M2 match the mirror outputs'
+       VSD.
+     - ``psrr`` at every corner, ``dr4_psrr_vbg`` (46 dB).
+     - Met on the schematic.
+   * - DR-5
+     - A buffer gm of 1.0 mS recovered from the DAC load too slowly at
+       ss_cold.
+     - serious
+     - Input pair sized for 1.2 mS or more at every corner.
+     - ``dr5_buffer_gm``, ``load_settle`` at every corner.
+     - Met on the schematic.
+   * - DR-6
+     - The buffer's gate capacitance coupled the load dip into VBG and left
+       it about 1 mV off at 70 ns.
+     - serious
+     - 5 pF on VBG. VBG's source resistance was halved, so a trim step
+       settles within the half clock period before each decision.
+     - ``load_settle``, ``dr6_decision_settle`` (each decision within
+       0.23 mV of VREF just before the next trial).
+     - Met on the schematic.
+   * - DR-7
+     - A pass that clips at code 0 or 63 biases the average.
+     - serious
+     - Span of about plus and minus 62 mV in 63 steps of 1.97 mV. Comparator
+       offset budget of 0.75 mV sigma (3 mV at 4 sigma).
+     - ``cmp_offset_mismatch``, ``vref_trim_mismatch``, the logic bench.
+     - Comparator and trim met on the schematic. The logic bench with
+       targets near each end is not built yet.
+   * - DR-8
+     - A dead comparator, floating pad, dead swap or out-of-range target
+       ends with a plausible code.
+     - serious
+     - TRIM_FAIL rises when either pass ends at 0 or 63 or the passes differ
+       by more than 4.
+     - ``dr8_floating_pad`` (transistor trim run with PAD_TRIM behind
+       1 Tohm), the logic bench.
+     - Floating pad met. The logic bench cases are not built yet.
+   * - DR-9
+     - The pnp's zero-TC voltage lies near 1.237 V, outside the trim span of
+       a classic core.
+     - serious
+     - Banba core, in which Rout sets the level apart from the zero point.
+     - ``core_block`` prints VBG at 27 C and ``dr9_core_drift`` at mid code.
+     - Met on the schematic.
+   * - DR-10
+     - The average DAC current through a tap's source resistance moves the
+       tap.
+     - minor
+     - Divider of 32 uA with 9.4 kohm at VREF2, and the largest load per tap
+       stated.
+     - A row on the tap error under switching at 1 MS/s.
+     - Divider built, and one switched load is judged (``taps_loaded``). The
+       1 MS/s row is not built yet.
+   * - DR-11
+     - The sign-off run fits its time only if the trim rows share runs.
+     - minor
+     - One trim run a corner and sample serves every trim row, with the
+       drift sweep in the same ngspice session.
+     - CI time in the README.
+     - Built.
+   * - DR-12
+     - A tap unit of 80 um^2 left the VREF/2 tap at 3.4 sigma.
+     - minor
+     - Tap units of 5.73 um by 19.5 um (112 um^2).
+     - ``taps``, 30 samples at each corner.
+     - Met on the schematic.
+   * - DR-13
+     - The core's curvature is about 4.3 mV.
+     - minor
+     - Curvature budget of 4.5 mV.
+     - ``drift_stretch``, printed.
+     - Printed.
+   * - DR-14
+     - The Banba core has a second degenerate state with the pnps dark and
+       current only in R4.
+     - serious
+     - Start-up senses VBG (section 3, case R2-1).
+     - ``dr14_startup_forced`` (both forced states and a 1 ms ramp, op-amp
+       offset at plus and minus 4 sigma, -40 and 125 C), ``startup``.
+     - Met on the schematic.
+
+3. Second review
+================
+
+Two further cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run
+     - State
+   * - R2-1
+     - A start-up that releases when node A passes 0.35 V lets go before the
+       pnps conduct at -40 C. With an adverse op-amp offset the core then
+       falls back to the state in which current flows only in R4. No
+       threshold on node A serves both -40 and 125 C.
+     - serious
+     - The start-up senses VBG with a long-channel inverter that trips
+       between 0.74 and 0.97 V, above the false state and below 1.2 V. While
+       active it kicks current into node A, so the op-amp sees A above B
+       whatever the sign of its offset. The kick fades over a few
+       microseconds after the trip, so the core settles without falling
+       back below it.
+     - ``dr14_startup_forced`` with 2.8 mV (4 sigma) forced each way at -40
+       and 125 C, ``startup`` at every corner.
+     - Met on the schematic.
+   * - R2-2
+     - The taps were judged only at DC, although each drives the capacitor
+       DAC. A discharged 0.5 pF on a 37.5 kohm tap was still 14 mV low after
+       70 ns.
+     - serious
+     - Divider current raised to 32 uA (9.4 kohm at VREF2) with no tap
+       decoupling. The transient bench switches a discharged 0.5 pF onto each
+       tap and finds the largest load that recovers within 1 mV in 70 ns.
+     - ``taps_loaded`` (``taps_dynamic`` bench).
+     - Met on the schematic. The largest loads are in the README.

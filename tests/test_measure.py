@@ -1,0 +1,301 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(*arguments):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), *map(str, arguments)],
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout, done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Box-method drift
+# ----------------------------------------------------------------------------
+
+TEMPERATURES = [-40 + 5 * step for step in range(34)]
+
+
+def test_drift_of_a_straight_line():
+    volts = [1.2 + 1e-4 * (t - 27) for t in TEMPERATURES]
+    assert measure.box_drift_ppm(TEMPERATURES, volts) == pytest.approx(1e-4 / 1.2 * 1e6, rel=1e-6)
+
+
+def test_drift_sign_of_the_slope_does_not_matter():
+    rising = [1.2 + 2e-5 * (t - 27) for t in TEMPERATURES]
+    falling = [1.2 - 2e-5 * (t - 27) for t in TEMPERATURES]
+    assert measure.box_drift_ppm(TEMPERATURES, rising) == pytest.approx(measure.box_drift_ppm(TEMPERATURES, falling))
+
+
+def test_drift_of_a_bow_takes_its_peak_and_both_ends():
+    # Peak 1.2045 V at 40 C, so the lower end is the hot one (125 C)
+    volts = [1.2045 - 4e-7 * (t - 40) ** 2 for t in TEMPERATURES]
+    spread = 1.2045 - min(volts[0], volts[-1])
+    reference = 1.2045 - 4e-7 * (27 - 40) ** 2
+    assert measure.box_drift_ppm(TEMPERATURES, volts) == pytest.approx(spread / reference / 165 * 1e6, rel=1e-4)
+    shifted = [1.2045 - 4e-7 * (t - 60) ** 2 for t in TEMPERATURES]
+    assert measure.box_drift_ppm(TEMPERATURES, shifted) > 1.1 * (measure.box_drift_ppm(TEMPERATURES, volts))
+
+
+def test_drift_needs_the_whole_range():
+    with pytest.raises(measure.MeasureError):
+        measure.box_drift_ppm(TEMPERATURES[2:], [1.2] * 32)
+
+
+def test_drift_refuses_an_unsorted_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.box_drift_ppm(list(reversed(TEMPERATURES)), [1.2] * 34)
+
+
+def test_drift_from_the_command_line(tmp_path):
+    table = write_table(tmp_path / "drift.txt", ["temp-sweep", "v(vref)"],
+                        [(t, 1.2 + 5e-5 * (t - 27)) for t in TEMPERATURES])
+    code, out, _ = run("drift", table)
+    assert code == 0
+    name, value = out.strip().split(" = ")
+    assert name == "drift_ppm"
+    assert float(value) == pytest.approx(5e-5 / 1.2 * 1e6, rel=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# Settling time
+# ----------------------------------------------------------------------------
+
+def recovery(start, depth, tau, end, step=0.2e-9):
+    times, volts = [], []
+    count = int(end / step) + 1
+    for index in range(count):
+        time = index * step
+        volts.append(1.2 if time < start else 1.2 - depth * math.exp(-(time - start) / tau))
+        times.append(time)
+    return times, volts
+
+
+def test_settle_of_a_single_pole_recovery():
+    times, volts = recovery(100e-9, 29e-3, 20e-9, 400e-9)
+    figure = measure.settle_time(times, volts, 100e-9, 1e-3)
+    assert figure == pytest.approx(20e-9 * math.log(29), rel=2e-3)
+
+
+def test_settle_from_above_equals_settle_from_below():
+    times, volts = recovery(100e-9, 29e-3, 20e-9, 400e-9)
+    above = [2.4 - volt for volt in volts]
+    assert measure.settle_time(times, above, 100e-9, 1e-3) == pytest.approx(measure.settle_time(times, volts, 100e-9, 1e-3))
+
+
+def test_settle_takes_the_last_excursion_not_the_first():
+    times, volts = recovery(100e-9, 29e-3, 20e-9, 600e-9)
+    # A second, later disturbance at 300 ns must move the figure out to it
+    second = [volt - (5e-3 * math.exp(-(time - 300e-9) / 10e-9) if time >= 300e-9 else 0) for time, volt in zip(times, volts)]
+    figure = measure.settle_time(times, second, 100e-9, 1e-3)
+    assert figure == pytest.approx(200e-9 + 10e-9 * math.log(5), rel=5e-3)
+
+
+def test_settle_fails_when_nothing_moved():
+    times = [index * 1e-9 for index in range(100)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, [1.2] * 100, 10e-9, 1e-3)
+
+
+def test_settle_fails_when_still_moving_at_the_end():
+    times = [index * 1e-9 for index in range(100)]
+    volts = [1.2 + 1e-4 * index for index in range(100)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, volts, 10e-9, 1e-3, final=1.2)
+
+
+def test_settle_percent_band_from_the_command_line(tmp_path):
+    times, volts = recovery(10e-6, 0.6, 2e-6, 100e-6, step=20e-9)
+    table = write_table(tmp_path / "startup.txt", ["time", "v(vref)"], zip(times, volts))
+    code, out, _ = run("settle", table, "--start", "10e-6", "--percent", "1", "--scale", "1e6", "--name", "t_settle_us")
+    assert code == 0
+    assert out.startswith("t_settle_us = ")
+    assert float(out.split(" = ")[1]) == pytest.approx(2 * math.log(0.6 / 0.012), rel=5e-3)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["garbled_table.txt", "no_names_table.txt", "short_row_table.txt"])
+def test_bad_tables_fail(case):
+    code, out, err = run("drift", CASES / case)
+    assert code == 2
+    assert out == ""
+    assert "error" in err
+
+
+def test_missing_table_fails(tmp_path):
+    code, out, _ = run("settle", tmp_path / "absent.txt", "--start", "0", "--band", "1e-3")
+    assert code == 2 and out == ""
+
+
+def test_missing_vector_fails(tmp_path):
+    table = write_table(tmp_path / "drift.txt", ["temp-sweep", "v(vbg)"], [(t, 1.2) for t in TEMPERATURES])
+    code, out, _ = run("drift", table)
+    assert code == 2 and out == ""
+
+
+# ----------------------------------------------------------------------------
+# Tap errors
+# ----------------------------------------------------------------------------
+
+TAP_NAMES = ["v-sweep", "v(vref)", "v(vref2)", "v(vref4)", "v(vref8)", "v(vref16)", "v(vref32)"]
+
+
+def tap_table(path, vref, errors_mv):
+    row = [0.0, vref] + [vref / divisor + errors_mv.get(divisor, 0) * 1e-3 for divisor in (2, 4, 8, 16, 32)]
+    return write_table(path, TAP_NAMES, [row])
+
+
+def figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.strip().split("\n"))}
+
+
+def test_taps_worst_is_the_largest_magnitude(tmp_path):
+    code, out, _ = run("taps", tap_table(tmp_path / "a.txt", 1.2, {2: 0.4, 8: -0.7}))
+    assert code == 0
+    found = figures(out)
+    assert found["err_vref2_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert found["err_vref8_mv"] == pytest.approx(-0.7, abs=1e-6)
+    assert found["tap_err_mv"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_taps_worst_in_the_other_order(tmp_path):
+    code, out, _ = run("taps", tap_table(tmp_path / "b.txt", 1.2, {2: -0.7, 8: 0.4}))
+    assert code == 0
+    assert figures(out)["tap_err_mv"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_taps_catch_a_tap_at_twice_its_fraction(tmp_path):
+    row = [0.0, 1.2, 0.6, 0.3, 0.3, 0.075, 0.0375]
+    code, out, _ = run("taps", write_table(tmp_path / "c.txt", TAP_NAMES, [row]))
+    assert code == 0
+    assert figures(out)["tap_err_mv"] == pytest.approx(150.0, rel=1e-6)
+
+
+def test_taps_need_every_tap(tmp_path):
+    table = write_table(tmp_path / "d.txt", TAP_NAMES[:-1], [[0.0, 1.2, 0.6, 0.3, 0.15, 0.075]])
+    code, out, _ = run("taps", table)
+    assert code == 2 and out == ""
+
+
+def test_taps_need_one_operating_point(tmp_path):
+    row = [0.0, 1.2, 0.6, 0.3, 0.15, 0.075, 0.0375]
+    code, out, _ = run("taps", write_table(tmp_path / "e.txt", TAP_NAMES, [row, row]))
+    assert code == 2 and out == ""
+
+
+# ----------------------------------------------------------------------------
+# Drift of two sweeps
+# ----------------------------------------------------------------------------
+
+def test_drift_pair_prints_both_drifts_and_their_difference(tmp_path):
+    low = write_table(tmp_path / "low.txt", ["temperature", "vbg"],
+                      [(t, 1.2 + 1e-4 * (t - 27)) for t in TEMPERATURES])
+    high = write_table(tmp_path / "high.txt", ["temperature", "vbg"],
+                       [(t, 1.2 + 4e-5 * (t - 27)) for t in TEMPERATURES])
+    for first, second, names in ((low, high, "a,b"), (high, low, "b,a")):
+        code, out, _ = run("drift-pair", first, second, "--vector", "vbg", "--names", names, "--difference", "d")
+        assert code == 0
+        figures = dict(line.split(" = ") for line in out.splitlines())
+        assert float(figures["a"]) == pytest.approx(1e-4 / 1.2 * 1e6, rel=1e-5)
+        assert float(figures["b"]) == pytest.approx(4e-5 / 1.2 * 1e6, rel=1e-5)
+        assert float(figures["d"]) == pytest.approx(6e-5 / 1.2 * 1e6, rel=1e-5)
+
+
+def test_drift_pair_needs_two_names(tmp_path):
+    table = write_table(tmp_path / "t.txt", ["temperature", "vbg"], [(t, 1.2) for t in TEMPERATURES])
+    code, _, _ = run("drift-pair", table, table, "--vector", "vbg", "--names", "a", "--difference", "d")
+    assert code == 2
+
+
+def test_drift_pair_fails_on_a_missing_second_table(tmp_path):
+    table = write_table(tmp_path / "t.txt", ["temperature", "vbg"], [(t, 1.2) for t in TEMPERATURES])
+    code, _, error = run("drift-pair", table, tmp_path / "none.txt", "--vector", "vbg", "--names", "a,b",
+                         "--difference", "d")
+    assert code == 2 and "none.txt" in error
+
+
+# ----------------------------------------------------------------------------
+# Trim code steps
+# ----------------------------------------------------------------------------
+
+def test_steps_of_an_even_ladder_are_one_lsb():
+    codes = list(range(64))
+    assert measure.code_steps_lsb(codes, [1.13 + 2.3e-3 * code for code in codes]) == pytest.approx((1, 1))
+
+
+def test_steps_find_a_short_and_a_long_step_wherever_they_are():
+    codes = list(range(64))
+    volts = [1.13 + 2e-3 * code for code in codes]
+    # code 32 comes 1 mV late: step 31 to 32 is 1.5 mean steps, 32 to 33 is 0.5
+    volts[32] += 1e-3
+    smallest, largest = measure.code_steps_lsb(codes, volts)
+    assert smallest == pytest.approx(0.5, rel=1e-6) and largest == pytest.approx(1.5, rel=1e-6)
+    volts = [1.13 + 2e-3 * code for code in codes]
+    volts[5] -= 1e-3
+    smallest, largest = measure.code_steps_lsb(codes, volts)
+    assert smallest == pytest.approx(0.5, rel=1e-6) and largest == pytest.approx(1.5, rel=1e-6)
+
+
+def test_a_falling_step_is_negative():
+    codes = list(range(8))
+    volts = [1.0 + 1e-3 * code for code in codes]
+    volts[4], volts[5] = volts[5], volts[4]
+    smallest, _ = measure.code_steps_lsb(codes, volts)
+    assert smallest == pytest.approx(-1)
+
+
+def test_steps_need_consecutive_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.code_steps_lsb([0, 1, 3, 4], [1.0, 1.1, 1.2, 1.3])
+
+
+def test_steps_command_prints_both_figures(tmp_path):
+    table = write_table(tmp_path / "s.txt", ["code", "vbg"], [(code, 1.13 + 2e-3 * code) for code in range(64)])
+    code, out, _ = run("steps", table, "--vector", "vbg")
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert code == 0 and float(figures["step_min_lsb"]) == pytest.approx(1)
+    assert float(figures["step_max_lsb"]) == pytest.approx(1)
+
+
+# ----------------------------------------------------------------------------
+# Largest difference between two columns
+# ----------------------------------------------------------------------------
+
+def test_largest_difference_takes_the_worst_row_in_either_order():
+    assert measure.largest_difference([1.0, 1.2, 1.1], [1.0, 1.1997, 1.1]) == pytest.approx(3e-4)
+    assert measure.largest_difference([1.1, 1.0, 1.2], [1.1, 1.002, 1.2]) == pytest.approx(2e-3)
+    assert measure.largest_difference([1.002, 1.0], [1.0, 1.0003]) == pytest.approx(2e-3)
+
+
+def test_difference_command_scales_to_millivolts(tmp_path):
+    table = write_table(tmp_path / "d.txt", ["decision", "strobe", "later"],
+                        [(0, 1.2000, 1.2017), (1, 1.1800, 1.1795), (2, 1.19, 1.19)])
+    code, out, _ = run("difference", table, "--vector", "strobe", "--against", "later", "--name", "settle_mv")
+    assert code == 0 and float(out.split(" = ")[1]) == pytest.approx(1.7, rel=1e-6)
+
+
+def test_difference_fails_on_a_missing_column(tmp_path):
+    table = write_table(tmp_path / "d.txt", ["decision", "strobe"], [(0, 1.2), (1, 1.2)])
+    code, _, _ = run("difference", table, "--vector", "strobe", "--against", "later", "--name", "settle_mv")
+    assert code == 2

@@ -1,0 +1,163 @@
+# restap
+
+restap is a trimmed bandgap reference macro for SKY130 (sky130A). It delivers a buffered 1.200 V reference, VREF, and
+five taps, VREF/2 to VREF/32, to the capacitor DAC of a 10 to 12-bit SAR converter whose low binary capacitors are replaced
+by scaled references. An on-chip search trims VREF against a voltage that the tester forces on PAD_TRIM, and the macro
+holds VREF within 4 mV of 1.200 V over -40 to 125 C and a supply of 1.62 to 1.98 V. Every block is hand-written SPICE on
+the kit's devices, and the search is synthesisable SystemVerilog that runs inside ngspice during the trim bench.
+
+## 1. Block diagram
+
+The core's output VBG is buffered onto VREF, which feeds the tap divider. The trim loop closes through the comparator and
+the search logic.
+
+```
+ VDD ──┬───────────────┬─────────────────────────────┐
+       │               │                             │
+  bg_startup ──► bg_core ──VBG──► ref_buffer ──VREF──┴──► tap_divider ──► VREF2 VREF4 VREF8 VREF16 VREF32
+  (VBG sense,    Banba core,  │   folded cascode,  │
+   kick)         pnp 1:8,     │   NMOS input       │
+                 bg_opamp,    │                    │
+                 bg_trim      ref_decap 5 pF       ref_decap 20 pF (dominant pole)
+                    ▲ CODE[5:0]                    │
+                    │                              ▼
+ FUSE[5:0] ──► trim_search ◄── decision ── trim_cmp (swap switches, preamp, latch) ◄── PAD_TRIM
+ CLK, RST_N,        │                                                                  (tester 1.2011 V, 1 kohm)
+ TRIM_EN ───────────┴──► TRIM_CODE[5:0], TRIM_DONE, TRIM_FAIL
+```
+
+The blocks are listed below, one file each in `cells/` and `rtl/`.
+
+| Block | File | Circuit |
+|---|---|---|
+| bg_core | cells/bg_core.spice (written by bg_core.py) | Banba core, pnp_05v5_W3p40L3p40 1:8 in a 3 x 3 centroid with 16 dummies, res_high_po units, lvt PMOS mirror |
+| bg_opamp | cells/bg_opamp.spice | Two-stage Miller op-amp, nfet_01v8_lvt pair, PMOS second stage from VDD |
+| bg_trim | cells/bg_trim.spice (written by bg_trim.py) | Six binary res_high_po segments at the VSS end of Rout with scaled NMOS switches |
+| bg_startup | cells/bg_startup.spice | VBG sense, kick into node A and the mirror gates, slow release |
+| ref_buffer | cells/ref_buffer.spice | Folded cascode in unity gain, NMOS input pair |
+| ref_decap | cells/ref_decap.spice (written by ref_decap.py) | 20 pF on VREF and 5 pF on VBG of cap_mim_m3_1 |
+| tap_divider | cells/tap_divider.spice (written by tap_divider.py) | 32 res_high_po units of 112 um^2, 32 uA |
+| trim_cmp | cells/trim_cmp.spice | Swap switches, resistor-loaded preamp, regenerative and SR latch |
+| restap | cells/restap.spice | Top level |
+| trim_search | rtl/trim_search.sv | Two-pass binary search with swap, 7-bit average and TRIM_FAIL |
+
+## 2. Pins
+
+The macro has the pins below. Digital pins are 1.8 V CMOS on the same supply.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | output | 1.200 V after trim |
+| VREF2 to VREF32 | output | VREF/2 to VREF/32, unbuffered |
+| PAD_TRIM | analog input | Trim target, forced by the tester |
+| TRIM_EN | input | Trim mode, which powers the comparator and runs the search after reset |
+| CLK, RST_N | input | Trim clock (100 kHz) and active-low reset |
+| FUSE[5:0] | input | Trim code in normal mode |
+| TRIM_CODE[5:0] | output | Averaged code for the fuse block |
+| TRIM_DONE, TRIM_FAIL | output | Search finished, and result not to be fused |
+
+## 3. Results
+
+Every figure below comes from the schematic (no layout is drawn yet) in the CI run of commit d4554f1 on 2026-12-24
+(`make test`, `signoff run signoff/restap.toml` whole, SIGNOFF OPEN with only the items of `signoff/pending` open). Each
+is the worst over the corners and mismatch samples that the row covers. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, high resistor and capacitor corner) and ff_hot (1.98 V, 125 C), and a sample is one fixed-seed mismatch draw.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| VREF after the search, typical (function_tt) | 1.196 to 1.204 V | 1.1993 V | tt |
+| VREF after the search, 10 samples a corner | 1.196 to 1.204 V | 1.1994 to 1.2018 V | ss_cold |
+| Drift, box method | 100 ppm/C | 28.0 ppm/C | ss_cold |
+| Drift, 10 samples a corner | 100 ppm/C | 51.6 ppm/C | ss_cold |
+| Tap error, 30 samples a corner | 1 mV | 0.58 mV | ss_cold |
+| PSRR at VREF, 1 kHz | 40 dB | 42.4 dB | ss_cold |
+| Recovery after a 0.5 pF load | 70 ns | 46.1 ns | ss_cold |
+| Start-up within 1 % after a 10 us ramp | 20 us | 12.2 us | ss_cold |
+| Buffer phase margin | 45 deg | 87.3 deg | ss_cold |
+| Core loop phase margin | 45 deg | 47.0 deg | ff_hot |
+| Supply current, comparator off | 520 uA | 347 uA | tt |
+| Drift, stretch | 40 ppm/C | 22.5 ppm/C | tt |
+| VREF after the search, stretch | 1.198 to 1.202 V | 1.1994 to 1.2018 V | ss_cold |
+
+The trim run at tt ends with both passes and TRIM_CODE at 25 and TRIM_FAIL low. The project's own rows, from the plan
+review and the comparator budget, are met as follows in the same run.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| Untrimmed VBG at mid code, 10 samples a corner | 1.145 to 1.255 V | 1.1887 to 1.2460 V | ss_cold |
+| Core op-amp offset, sigma of 30 samples | 0.7 mV | 0.59 mV | tt |
+| Core op-amp DC gain | 80 dB | 81.2 dB | ss_cold |
+| Drift at code 0 against code 63 | 5 ppm/C | 3.0 ppm/C | tt |
+| Trim step over all 64 codes, -40 and 125 C | 0.5 to 1.5 LSB | 0.95 to 1.03 LSB | ss_cold |
+| PSRR at VBG, 1 kHz | 46 dB | 48.8 dB | ss_cold |
+| Buffer input-pair gm | 1.2 mS | 1.57 mS | ff_hot |
+| VREF at each trim decision against its settled value | 0.23 mV | 0.05 mV | tt |
+| TRIM_FAIL with PAD_TRIM floating | raised | raised | tt |
+| Core drift at mid code | 100 ppm/C | 30.6 ppm/C | ss_cold |
+| VBG after forced starts and a 1 ms ramp, -40 and 125 C | 1.1 V | 1.175 V | ff_hot |
+| Tap error 70 ns after a discharged 0.5 pF switches on | 1 mV | 0.16 mV | ss_cold |
+| Comparator offset, each swap state | 1 mV | 0.05 mV | ff_hot |
+| Comparator offset, sigma of 30 samples | 0.75 mV | 0.68 mV | tt |
+| Comparator wrong decisions at 2 mV | 0 | 0 | every corner |
+| Comparator current, on and off | 100 uA, 10 nA | 79.4 uA, 5.5 nA | ff_hot |
+| Comparator input noise, estimated from .noise | 200 uV | 140 uV | ff_hot |
+
+The planted fault `trim_bit5_gate` (the bit-5 trim switch gated by the wrong polarity) is caught by the trim-step row with
+a step of -63 LSB. The largest discharged capacitor that each tap brings back within 1 mV in 70 ns is given below, from the
+same run.
+
+| Tap | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VREF2 | 945 fF | 721 fF | 1204 fF |
+| VREF4 | 1536 fF | 1204 fF | 1906 fF |
+| VREF8 | 3098 fF | 2497 fF | 3845 fF |
+| VREF16 | 6596 fF | 5461 fF | 8187 fF |
+| VREF32 | 14825 fF | 12273 fF | 17909 fF |
+
+## 4. Use
+
+The trim of the whole macro at the typical corner runs with
+
+    make trim
+
+It builds the search with Verilator, runs the trim bench at tt (the nominal run, ten mismatch samples and a run with
+PAD_TRIM floating) and prints, for each run, VREF after the search (`vref_v`), the two pass codes (`code_a`, `code_b`),
+TRIM_CODE (`code`) and TRIM_FAIL (`fail`). It took 2 minutes on 8 cores on a clean clone of d4554f1.
+
+The whole check runs with
+
+    make test
+
+It builds the search from source, runs the unit tests of the measurement script, runs `signoff run signoff/restap.toml`
+whole and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an empty HOME.
+
+## 5. Tools
+
+The project needs the tools below on PATH.
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. |
+| ngspice 45 | Every bench, with d_cosim for the search |
+| Verilator 5 | Builds the search for d_cosim through ngspice's vlnggen |
+| Python 3 with pytest | Measurement script and its tests |
+| sky130A under /opt/pdk | Devices, corners and the sky130_fd_sc_hd cells that drive the analog pins |
+
+The search runs in d_cosim with Verilator instead of Icarus. Under d_cosim Icarus runs one analysis a process, and the
+trim bench needs the search and then the temperature sweep in one ngspice session, so that both see the same mismatch draw.
+
+The CI run of commit d4554f1 took 10 minutes on 8 cores from a clean clone, of which the sign-off run took 9.6 minutes.
+
+## 6. Open items
+
+Every row of the specification that is not met yet, and every part not built yet, is listed in `signoff/pending` with its
+figure or reason, and `make test` prints the list. The drawn core, the real-number model, the logic bench, reset test and
+flow, the datasheet and three of the four planted faults are still to come.
+
+## 7. Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | The review cases of the plan, their fixes and the rows that show them |
+| doc/design_failures.rst | Each design failure met while building, with its cause and fix |
