@@ -3,6 +3,9 @@
 # bg_core.py  Writes bg_core.spice, the Banba bandgap core
 # ----------------------------------------------------------------------------
 import pathlib
+import sys
+
+from mos_line import mos
 
 RES_UNIT = "sky130_fd_pr__res_high_po w=0.35 l=6"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -13,15 +16,6 @@ MIRROR_W = 48
 MIRROR_L = 12
 R4_UNITS = 40
 ROUT_UNITS = 37
-
-
-def mos(name, drain, gate, source, body, model, width, length, note=""):
-    area = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    line = (f"{name:<6}{drain:<6} {gate:<5} {source:<5} {body:<4} {model:<24} "
-            f"w={width:<3g} l={length:<3g} ad={area:<5g} as={area:<5g} "
-            f"pd={perimeter:<6g} ps={perimeter:<6g}")
-    return line + (f" $ {note}" if note else "")
 
 
 def chain(prefix, top, bottom, units, legs=("",)):
@@ -120,4 +114,5 @@ lines += [
     ".ends bg_core",
     "",
 ]
-pathlib.Path(__file__).with_name("bg_core.spice").write_text("\n".join(line.rstrip() for line in lines))
+target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).with_name("bg_core.spice")
+target.write_text("\n".join(line.rstrip() for line in lines))

@@ -3,18 +3,13 @@
 # bg_trim.py  Writes bg_trim.spice, the six-bit Rout trim
 # ----------------------------------------------------------------------------
 import pathlib
+import sys
+
+from mos_line import mos
 
 BITS = 6
 UNIT = "sky130_fd_pr__res_high_po w=11.46 l=6.8"
 SWITCH_W0 = 256.0
-
-
-def mos(name, drain, gate, source, body, model, width, length):
-    area = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return (f"{name:<7}{drain:<6} {gate:<6} {source:<6} {body:<4} {model:<24} "
-            f"w={width:<5g} l={length:<5g} ad={area:<7g} as={area:<7g} "
-            f"pd={perimeter:<7g} ps={perimeter:<7g}")
 
 
 lines = [
@@ -54,4 +49,5 @@ for bit in range(BITS):
     node_top = node_bottom
 
 lines += ["", ".ends bg_trim", ""]
-pathlib.Path(__file__).with_name("bg_trim.spice").write_text("\n".join(line.rstrip() for line in lines))
+target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).with_name("bg_trim.spice")
+target.write_text("\n".join(line.rstrip() for line in lines))
