@@ -11,7 +11,7 @@ cuts were built. Each entry gives what was seen, its cause and the fix that
 stands in the sources now. A figure of the failing state comes from a
 ``signoff sim`` run of the bench named, at tt unless a corner is named, made
 while the block was built. A figure of the fixed circuit comes from the CI run
-of commit d4554f1 on 2026-12-24 unless the entry names another run.
+of commit 03b633b on 2026-12-25 unless the entry names another run.
 
 1. Bandgap core
 ===============

@@ -51,7 +51,7 @@ The table lists the fourteen cases of the first plan review.
      - ``dr2_drift_codes`` (codes 0 and 63 within 5 ppm/C at tt),
        ``drift``, ``drift_mismatch``.
      - Met on the schematic at tt. At ss_cold the two codes differ by
-       11 ppm/C in the CI run of d4554f1, because M3 has less headroom at
+       11 ppm/C in the CI run of 03b633b, because M3 has less headroom at
        code 63 and 1.62 V.
    * - DR-3
      - Trim switches at the emitter end lacked gate drive at ss and -40 C,

@@ -59,7 +59,7 @@ The macro has the pins below. Digital pins are 1.8 V CMOS on the same supply.
 
 ## 3. Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in the CI run of commit d4554f1 on 2026-12-24
+Every figure below comes from the schematic (no layout is drawn yet) in the CI run of commit 03b633b on 2026-12-25
 (`make test`, `signoff run signoff/restap.toml` whole, SIGNOFF OPEN with only the items of `signoff/pending` open). Each
 is the worst over the corners and mismatch samples that the row covers. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, high resistor and capacitor corner) and ff_hot (1.98 V, 125 C), and a sample is one fixed-seed mismatch draw.
@@ -123,13 +123,13 @@ The trim of the whole macro at the typical corner runs with
 
 It builds the search with Verilator, runs the trim bench at tt (the nominal run, ten mismatch samples and a run with
 PAD_TRIM floating) and prints, for each run, VREF after the search (`vref_v`), the two pass codes (`code_a`, `code_b`),
-TRIM_CODE (`code`) and TRIM_FAIL (`fail`). It took 2 minutes on 8 cores on a clean clone of d4554f1.
+TRIM_CODE (`code`) and TRIM_FAIL (`fail`). It took 2 minutes on 8 cores on a clean clone of 03b633b.
 
 The whole check runs with
 
     make test
 
-It builds the search from source, runs the unit tests of the measurement script, runs `signoff run signoff/restap.toml`
+It builds the search from source, runs the unit tests (the measurement script and the typed-out netlists), runs `signoff run signoff/restap.toml`
 whole and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an empty HOME.
 
 ## 5. Tools
@@ -147,7 +147,7 @@ The project needs the tools below on PATH.
 The search runs in d_cosim with Verilator instead of Icarus. Under d_cosim Icarus runs one analysis a process, and the
 trim bench needs the search and then the temperature sweep in one ngspice session, so that both see the same mismatch draw.
 
-The CI run of commit d4554f1 took 10 minutes on 8 cores from a clean clone, of which the sign-off run took 9.6 minutes.
+The CI run of commit 03b633b took 9 minutes on 8 cores from a clean clone, of which the sign-off run took about 8.6 minutes.
 
 ## 6. Open items
 
