@@ -1,9 +1,8 @@
 # ----------------------------------------------------------------------------
 # mos_line.py  One MOS instance line for the scripts that type out a netlist
 # ----------------------------------------------------------------------------
-# Each source and drain is a W x 0.29 um diffusion, the contact pitch of the
-# kit, with 2 (W + 0.29) um of perimeter. The hand-written cells use the
-# same rule.
+# Source and drain are each W x 0.29 um of diffusion with 2 (W + 0.29) um of
+# perimeter, as in the hand-written cells.
 DIFFUSION = 0.29
 
 

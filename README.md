@@ -129,8 +129,8 @@ The whole check runs with
 
     make test
 
-It builds the search from source, runs the unit tests (the measurement script and the typed-out netlists), runs `signoff run signoff/restap.toml`
-whole and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an empty HOME.
+It builds the search from source, runs the unit tests (the measurement script and the typed-out netlists), runs
+`signoff run signoff/restap.toml` whole and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an empty HOME.
 
 ## 5. Tools
 
