@@ -7,7 +7,7 @@ import sys
 
 from mos_line import mos
 
-RES_UNIT = "sky130_fd_pr__res_high_po w=0.35 l=6"
+RES_UNIT = "sky130_fd_pr__res_high_po_0p35 l=6"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 R1_UNITS = 4
 RD_UNITS = 12

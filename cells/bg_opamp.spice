@@ -37,7 +37,7 @@ XM4   FIRST  MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45
 XM5   OUT    FIRST  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28  as=9.28  pd=64.58  ps=64.58
 
 * Miller compensation with nulling resistor
-XRZ   FIRST  ZERO   VSS        sky130_fd_pr__res_high_po   w=0.35 l=80                                         $ 84 kohm puts a left-half-plane zero near 530 kHz, above the 340 to 400 kHz crossover
+XRZ   FIRST  ZERO   VSS        sky130_fd_pr__res_high_po_0p35   l=80                                         $ 84 kohm puts a left-half-plane zero near 530 kHz, above the 340 to 400 kHz crossover
 XCC   ZERO   OUT               sky130_fd_pr__cap_mim_m3_1  w=30   l=60                                         $ 3.6 pF
 
 .ends bg_opamp

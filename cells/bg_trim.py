@@ -8,7 +8,7 @@ import sys
 from mos_line import mos
 
 BITS = 6
-UNIT = "sky130_fd_pr__res_high_po w=11.46 l=6.8"
+UNIT = "sky130_fd_pr__res_high_po_5p73 l=6.8"
 SWITCH_W0 = 256.0
 
 
@@ -21,9 +21,10 @@ lines = [
     ".subckt bg_trim VDD VSS TOP " + " ".join(f"CODE{bit}" for bit in range(BITS)),
     "",
     "* Bit k is 2^k equal units of about 228 ohm (one LSB, about 2 mV) in series.",
-    "* The unit is wide, so its contacts take the same share of it as in the",
-    "* pairs of Rout units and the two share one temperature coefficient. A narrow unit",
-    "* let the drift at code 63 differ from that at code 0 by 7 ppm/C.",
+    "* A unit is two 5.73 um legs in parallel, as wide as 11.46 um, so its contacts",
+    "* take the same share of it as in the pairs of Rout units and the two share one",
+    "* temperature coefficient. A narrow unit let the drift at code 63 differ from",
+    "* that at code 0 by 7 ppm/C.",
     "* A set bit opens its switch and puts its segment in, so code 63 gives the",
     "* highest VBG. Bit 5 sits at VSS and bit 0 at TOP, below 0.15 V in every case.",
     "* Switch k has width 256/2^k um, so its on-resistance is the same share of its",
@@ -38,7 +39,8 @@ for bit in range(BITS):
     for unit in range(units):
         lower = node_bottom if unit == units - 1 else f"S{bit}_{unit + 1}"
         upper = node_top if unit == 0 else f"S{bit}_{unit}"
-        lines.append(f"XR{bit}_{unit + 1:<3}{upper:<7} {lower:<7} VSS {UNIT}")
+        for leg in "AB":
+            lines.append(f"XR{bit}_{unit + 1}{leg:<3}{upper:<7} {lower:<7} VSS {UNIT}")
     width = SWITCH_W0 / units
     lines.append(mos(f"XMS{bit}", node_top, f"G{bit}", node_bottom, "VSS",
                      "sky130_fd_pr__nfet_01v8", width, 0.15))

@@ -7,7 +7,7 @@
 import sys
 
 UNITS = 32
-WIDTH = 5.73          # standard res_high_po width, um
+WIDTH = 5.73          # width of the kit's res_high_po_5p73, um
 LENGTH = 19.5         # W L of 111.7 um^2 for the tap matching
 TAPS = {16: "VREF2", 8: "VREF4", 4: "VREF8", 2: "VREF16", 1: "VREF32"}
 
@@ -43,7 +43,7 @@ def netlist():
         name = f"XR{UNITS - height + 1}"
         lines.append(
             f"{name:<5} {node(height):<6} {node(height - 1):<6} VSS "
-            f"sky130_fd_pr__res_high_po w={WIDTH} l={LENGTH}"
+            f"sky130_fd_pr__res_high_po_5p73 l={LENGTH}"
         )
     lines += ["", ".ends tap_divider", ""]
     return "\n".join(lines)

@@ -80,8 +80,8 @@ xmin1    an    gp    tail  VSS  sky130_fd_pr__nfet_01v8 w=48 l=2  ad=13.92 as=13
 xmin2    ap    gn    tail  VSS  sky130_fd_pr__nfet_01v8 w=48 l=2  ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * 15 kohm loads set a gain of about 10 and a 1.2 V output level
-xrl1     VDD   an    VSS        sky130_fd_pr__res_high_po w=1 l=46
-xrl2     VDD   ap    VSS        sky130_fd_pr__res_high_po w=1 l=46
+xrl1     VDD   an    VSS        sky130_fd_pr__res_high_po_1p41 l=65
+xrl2     VDD   ap    VSS        sky130_fd_pr__res_high_po_1p41 l=65
 
 * 200 fF on each output narrows the noise band to about 30 MHz, for the noise
 * budget at ff_hot, and soaks up the latch kickback
