@@ -8,7 +8,7 @@ COSIM   := $(BUILD)/rtl/trim_cosim.so
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all rtl test unit signoff pending trim bench clean
+.PHONY: all rtl test unit signoff pending trim mismatch bench clean
 
 all: rtl
 
@@ -25,7 +25,9 @@ $(COSIM): rtl/trim_cosim.v rtl/trim_search.sv
 # Whole check: unit tests, the sign-off run and the open list
 test: rtl unit signoff pending
 
+# pytest is fetched on a machine that lacks it, so the command stands alone
 unit:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -38,6 +40,15 @@ pending:
 # Trim of the whole macro at the typical corner
 trim: rtl
 	signoff sim $(CONFIG) trim --corner tt
+
+# Trim at every corner over 50 mismatch samples of another seed than CI's.
+# It runs outside CI (about 150 trim runs), and doc/mismatch.rst keeps its result.
+MISMATCH_SEED    ?= 2027
+MISMATCH_SAMPLES ?= 50
+mismatch: rtl
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=27 --samples $(MISMATCH_SAMPLES) \
+	    --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.txt; \
+	    status=$$?; cat $(BUILD)/mismatch.txt; exit $$status
 
 # One bench at one corner: make bench BENCH=psrr CORNER=tt
 BENCH  ?= trim

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# measure.py  Drift and settling figures from ngspice wrdata files
+# measure.py  Drift, error and settling figures from wrdata files
 # ----------------------------------------------------------------------------
 """Reads the tables that the benches write (a first line of names, then one
 row of numbers per point, the scale first) and prints figures as
@@ -75,6 +75,18 @@ def box_drift_ppm(temperatures, volts, low=-40.0, high=125.0, nominal=27.0):
     if reference <= 0:
         raise MeasureError(f"the value at {nominal:g} C is {reference:g}, so no relative drift can be taken")
     return (max(inside) - min(inside)) / (reference * (high - low)) * 1e6
+
+
+def worst_error(temperatures, volts, target, low=-40.0, high=125.0):
+    """Largest distance from the target over the range, signed as the point that gives it."""
+    if len(temperatures) != len(volts) or len(temperatures) < 3:
+        raise MeasureError("an error over temperature needs three or more points")
+    if any(b <= a for a, b in zip(temperatures, temperatures[1:])):
+        raise MeasureError("temperatures must rise from row to row")
+    if temperatures[0] > low + 1e-9 or temperatures[-1] < high - 1e-9:
+        raise MeasureError(f"the sweep covers {temperatures[0]:g} to {temperatures[-1]:g} C, not {low:g} to {high:g} C")
+    inside = [volt - target for temperature, volt in zip(temperatures, volts) if low - 1e-9 <= temperature <= high + 1e-9]
+    return max(inside, key=abs)
 
 
 def interpolate(xs, ys, at):
@@ -158,6 +170,13 @@ def main(argv=None):
     drift.add_argument("--vector", default="v(vref)")
     drift.add_argument("--name", default="drift_ppm")
 
+    error = commands.add_parser("error", help="largest distance from a target over a temperature sweep")
+    error.add_argument("table")
+    error.add_argument("--vector", default="v(vref)")
+    error.add_argument("--target", type=float, required=True, help="target value, V")
+    error.add_argument("--scale", type=float, default=1e3, help="printed unit per volt (1e3 for mV)")
+    error.add_argument("--name", default="headline_mv")
+
     settle = commands.add_parser("settle", help="settling time after an event")
     settle.add_argument("table")
     settle.add_argument("--vector", default="v(vref)")
@@ -224,6 +243,10 @@ def main(argv=None):
             figure = largest_difference(values, column(table, arguments.against)) * arguments.scale
         elif arguments.command == "drift":
             figure = box_drift_ppm(scale, values)
+        elif arguments.command == "error":
+            signed = worst_error(scale, values, arguments.target) * arguments.scale
+            print(f"{arguments.name}_signed = {signed:.6g}")
+            figure = abs(signed)
         else:
             if (arguments.band is None) == (arguments.percent is None):
                 raise MeasureError("give exactly one of --band and --percent")

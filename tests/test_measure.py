@@ -76,6 +76,61 @@ def test_drift_from_the_command_line(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Error against a target over temperature
+# ----------------------------------------------------------------------------
+
+def test_error_of_a_bow_is_its_lower_end():
+    # 1.2010 V at 30 C, falling 8 mV by 125 C and 4.7 mV by -40 C
+    volts = [1.2010 - 9.8e-7 * (t - 30) ** 2 for t in TEMPERATURES]
+    expected = volts[-1] - 1.2
+    assert measure.worst_error(TEMPERATURES, volts, 1.2) == pytest.approx(expected, rel=1e-9)
+    assert expected < -7e-3
+
+
+def test_error_picks_the_larger_of_unequal_ends_in_both_orders():
+    high_cold = [1.2 + 3e-3 - 5e-5 * (t + 40) for t in TEMPERATURES]
+    high_hot = [1.2 + 3e-3 - 5e-5 * (125 - t) for t in TEMPERATURES]
+    assert measure.worst_error(TEMPERATURES, high_cold, 1.2) == pytest.approx(3e-3 - 5e-5 * 165)
+    assert measure.worst_error(TEMPERATURES, high_hot, 1.2) == pytest.approx(3e-3 - 5e-5 * 165)
+    above = [1.2 + 5e-3 - 1e-5 * (t + 40) for t in TEMPERATURES]
+    assert measure.worst_error(TEMPERATURES, above, 1.2) == pytest.approx(5e-3)
+
+
+def test_error_sign_follows_the_side_of_the_target():
+    volts = [1.2 + 2e-5 * (t - 27) for t in TEMPERATURES]
+    assert measure.worst_error(TEMPERATURES, volts, 1.2) == pytest.approx(2e-5 * 98)
+    assert measure.worst_error(TEMPERATURES, [2.4 - v for v in volts], 1.2) == pytest.approx(-2e-5 * 98)
+
+
+def test_error_needs_the_whole_range():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error(TEMPERATURES[:-2], [1.2] * 32, 1.2)
+
+
+def test_error_from_the_command_line_in_mv(tmp_path):
+    table = write_table(tmp_path / "drift.txt", ["temperature", "vref"],
+                        [(t, 1.2 + 1e-3 + 2e-5 * (t - 27)) for t in TEMPERATURES])
+    code, out, _ = run("error", table, "--vector", "vref", "--target", "1.2")
+    assert code == 0
+    values = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(values["headline_mv"]) == pytest.approx(1 + 0.02 * 98, rel=1e-5)
+    assert float(values["headline_mv_signed"]) == pytest.approx(1 + 0.02 * 98, rel=1e-5)
+
+
+def test_error_without_target_fails(tmp_path):
+    table = write_table(tmp_path / "drift.txt", ["temperature", "vref"], [(t, 1.2) for t in TEMPERATURES])
+    code, _, _ = run("error", table, "--vector", "vref")
+    assert code != 0
+
+
+def test_error_of_a_garbled_table_fails(tmp_path):
+    table = tmp_path / "drift.txt"
+    table.write_text("temperature vref\n-40 1.2\n-35 x\n")
+    code, _, err = run("error", table, "--vector", "vref", "--target", "1.2")
+    assert code == 2 and "not a number" in err
+
+
+# ----------------------------------------------------------------------------
 # Settling time
 # ----------------------------------------------------------------------------
 
