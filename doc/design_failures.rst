@@ -165,6 +165,51 @@ Decoupling capacitors on the taps made the tap error after a DAC switch worse
 (14.6 mV), because they share charge with VREF through the divider. The taps
 carry no capacitors, and the divider current was raised instead.
 
+The entries below were met over the whole supply and temperature range, with
+``--at "vdd=1.62,1.98" --at "temp=-40,125"`` on the three corners. Their
+figures of the fixed circuit come from ``signoff sim`` runs of the named
+benches on the schematic, not from a CI run.
+
+4.2 Slow load recovery at 125 C
+-------------------------------
+VREF took 65.2 ns to come back within 1 mV of a discharged 0.5 pF load at
+ss_cold, 125 C and 1.62 V (bench load), against 29 to 46 ns at -40 C. From
+-40 to 125 C the core current falls by 8 %, and the input pair's gm falls
+with it and with temperature, by a third in all. The tail was raised from 200 to 240 uA
+and the pair from 40 to 64 um. The worst recovery is 45.9 ns at the same
+crossing, and the pair's gm is 1.95 mS or more in buffer_ol.
+
+4.3 Output cascode in triode
+----------------------------
+At ff, 125 C and 1.62 V, XM6 had 0.18 V across it against a VDSAT of 0.20 V.
+VDD - VREF of about 0.42 V must hold XM4 and XM6, and the diode that biased
+the cascode gates let VSD of XM4 move from 0.16 to 0.27 V over the corners.
+The cascode gate is now set by a replica of XM5 in series with six resistor
+units carrying the core current, so VSD of XM3 and XM4 stays between 0.17 and
+0.19 V. XM3, XM4 and XM6 run at lower current density. In an operating point of
+the whole macro, every device of the buffer keeps 68 mV or more above its VDSAT
+over the three corners, 1.62 and 1.98 V, and -40 and 125 C.
+
+4.4 Buffer supply rejection of 40 dB
+------------------------------------
+With VBG held at 1.2 V through 200 kohm and a 5 uA bias, as in buffer_ol,
+the buffer alone passed VDD to VREF at -40.5 dB at 1 kHz (ff, 125 C,
+1.62 V). Three paths set it. The bias sinks XMB1 and XMB2 moved NBP and NBCP
+against VDD. XM6 near the edge of saturation let FOLDB follow VREF instead of
+VDD, so the output conductance of XM4 and XM4L injected current into VREF
+that XM3 did not cancel. The sinks are cascoded, XM3, XM4 and XM4L have
+L = 1 um, and the cascodes L = 1.5 um. The worst rejection in that deck is
+now 57.3 dB (ss, 125 C, 1.62 V).
+
+4.5 Bias dead with the cascoded sink
+------------------------------------
+NBCN, the gate of the sink's cascode XMB1C, is made from NBP through XMPB3. A
+deck of the whole macro started with NBP and NBCP at VDD and NBCN at VSS
+stayed there, with VBG at 1.2 V and VREF near 0 V after 100 us, at ss and ff,
+-40 and 125 C, 1.62 V. The long start leg XMB1S pulls NBP down without the
+cascode, and from the same state VREF reaches its working point at every
+corner, supply and temperature of the range.
+
 5. Trim comparator
 ==================
 
