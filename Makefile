@@ -8,7 +8,7 @@ COSIM   := $(BUILD)/rtl/trim_cosim.so
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all rtl test unit signoff pending trim bench clean
+.PHONY: all rtl test unit signoff pending trim bench layout clean
 
 all: rtl
 
@@ -47,3 +47,11 @@ bench: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# Layout of the bandgap core, from an empty folder so that no stale cell is read
+layout:
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/bg_core.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -f $(BUILD)/layout/bg_core.gds

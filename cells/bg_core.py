@@ -107,10 +107,6 @@ lines += chain("OUT", "VBG", "TRIM", ROUT_UNITS, legs=("A", "B"))
 lines += [
     "XTRIM VDD   VSS   TRIM  " + " ".join(f"CODE{bit}" for bit in range(6)) + " bg_trim",
     "",
-    "* Wire loads of the array",
-    "CWA   NA    VSS   15f",
-    "CWB   NB    VSS   15f",
-    "",
     ".ends bg_core",
     "",
 ]

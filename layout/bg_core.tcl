@@ -1,0 +1,555 @@
+# ----------------------------------------------------------------------------
+# bg_core.tcl  Magic layout of the bandgap core bg_core
+# ----------------------------------------------------------------------------
+# Every pin of a device is taken by a short metal1 stub into the routing
+# channel beside its row, where each net has one metal2 track. Tracks run
+# left to the net's metal3 trunk at the west edge of the cell.
+
+# ============================================================================
+# Sizes and counts
+# ============================================================================
+set mirror_w       24      ;# two units a mirror device
+set mirror_l       12
+set mirror_order   {M1 M2 M3A M3B M3B M3A M2 M1}
+set mirror_drain   {M1 DA M2 DB M3A VBG M3B VBG}
+set cascode_room   40      ;# a row of four cascodes beside the mirror
+set bias_w         24
+set bias_l         6
+set load_w         5
+set load_l         10
+set stage_w        32
+set stage_l        2
+set pair_w         20      ;# two units an input device
+set pair_l         8
+set tail_w         2
+set diode_w        4
+set bias_n_l       2
+set sink_w         32      ;# two units
+set sink_l         4
+set switch_unit_w  16      ;# bit 5 takes one unit of its own width
+set switch_w0      256
+set switch_l       0.15
+set inv_n_w        0.42
+set inv_p_w        0.84
+set inv_l          0.15
+
+set res_l          6
+set r1_units       4
+set r4_units       40
+set rd_units       12
+set rs_units       8
+set rout_units     37
+set res_pitch      1.27
+set trim_l         6.8
+set trim_bits      6
+set trim_row_units 9
+set trim_pitch     6.13
+set rz_l           80
+set cc_w           30
+set cc_l           60
+set pnp_pitch      6.44
+
+# ============================================================================
+# Grid
+# ============================================================================
+set track_pitch    0.7
+set trunk_pitch    0.8
+set trunk_room     48
+set block_x        [expr {1.0 + $trunk_room * $trunk_pitch + 3.0}]
+
+# ============================================================================
+# Paint
+# ============================================================================
+drc off
+snap internal
+cellname create bg_core
+load bg_core
+
+proc um {value} { return [expr {round($value / 0.005)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Contacts are painted last, so that no later wire paints over a cut.
+set ::cuts {}
+proc cut {kind x y} { lappend ::cuts [list $kind $x $y] }
+
+proc paint_cuts {} {
+    foreach item $::cuts {
+        lassign $item kind x y
+        switch $kind {
+            mcon {
+                rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+            via1 {
+                rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            }
+            via2 {
+                rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            }
+            via3 {
+                rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            }
+        }
+    }
+}
+
+# ============================================================================
+# Kit cells
+# ============================================================================
+set ::cells [dict create]
+proc device {type args} {
+    set key [list $type {*}$args]
+    if {![dict exists $::cells $key]} {
+        dict set ::cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
+        load bg_core
+    }
+    return [dict get $::cells $key]
+}
+
+proc place {cell x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+}
+
+# ============================================================================
+# Channels and trunks
+# ============================================================================
+# A channel holds one track a net (or a chain of straps); its tracks are
+# counted away from the row. A net whose name starts with a dot stays in its
+# channel; every other net has a trunk.
+set ::channels [dict create]
+set ::trunks   {}
+
+set ::trunk_top [dict create]
+
+# Pins may be hooked before their channel is placed.
+proc open_channel {name} {
+    if {![dict exists $::channels $name]} {
+        dict set ::channels $name [dict create y 0 direction 1 capacity 0 tracks {} pins {}]
+    }
+}
+
+proc channel {name y direction capacity} {
+    open_channel $name
+    dict set ::channels $name y $y
+    dict set ::channels $name direction $direction
+    dict set ::channels $name capacity $capacity
+}
+
+proc hook {name net x ypin {track ""} {layer m1}} {
+    open_channel $name
+    if {$track eq ""} { set track $net }
+    set tracks [dict get $::channels $name tracks]
+    if {[lsearch -exact $tracks $track] < 0} {
+        lappend tracks $track
+        dict set ::channels $name tracks $tracks
+    }
+    set pins [dict get $::channels $name pins]
+    lappend pins [list $net $track $x $ypin $layer]
+    dict set ::channels $name pins $pins
+    if {[string index $net 0] ne "." && [lsearch -exact $::trunks $net] < 0} {
+        lappend ::trunks $net
+    }
+}
+
+proc trunk_x {net} { return [expr {1.0 + [lsearch -exact $::trunks $net] * $::trunk_pitch}] }
+
+proc track_y {name track} {
+    set channel [dict get $::channels $name]
+    set index [lsearch -exact [dict get $channel tracks] $track]
+    return [expr {[dict get $channel y] + [dict get $channel direction] * $index * $::track_pitch}]
+}
+
+# The bottom edge of a channel that runs downwards, or its top edge.
+proc channel_end {name} {
+    set channel [dict get $::channels $name]
+    return [expr {[dict get $channel y] + [dict get $channel direction] * \
+                  (([dict get $channel capacity] - 1) * $::track_pitch + 0.8)}]
+}
+
+proc draw_channels {} {
+    set spans [dict create]
+    dict for {name channel} $::channels {
+        if {[llength [dict get $channel tracks]] > [dict get $channel capacity]} {
+            error "channel $name holds [llength [dict get $channel tracks]] tracks"
+        }
+        set extent [dict create]
+        foreach pin [dict get $channel pins] {
+            lassign $pin net track x ypin layer
+            set y [track_y $name $track]
+            if {$layer eq "m1"} {
+                rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ypin
+                cut via1 $x $y
+            } else {
+                rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ypin
+                cut via2 $x $y
+            }
+            set xs [list $x]
+            if {[string index $net 0] ne "."} {
+                set trunk [trunk_x $net]
+                lappend xs $trunk
+                dict lappend spans $net $y
+            }
+            if {[dict exists $extent $net]} { lappend xs {*}[lrange [dict get $extent $net] 0 1] }
+            dict set extent $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y]
+        }
+        dict for {net span} $extent {
+            set y [lindex $span 2]
+            rect m2 [expr {[lindex $span 0] - 0.16}] [expr {$y - 0.15}] [expr {[lindex $span 1] + 0.16}] [expr {$y + 0.15}]
+        }
+    }
+    if {[llength $::trunks] > $::trunk_room} { error "[llength $::trunks] trunks" }
+    dict for {net ys} $spans {
+        set x [trunk_x $net]
+        foreach y [lsort -unique -real $ys] { cut via2 $x $y }
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $low + 1.0)}]
+        rect m3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        dict set ::trunk_top $net $high
+    }
+}
+
+# ============================================================================
+# Taps
+# ============================================================================
+# Rings are drawn on local interconnect only, so the stubs cross them. Magic's
+# latch-up check missed the ring in the middle of the tall devices, so a tap
+# also stands between every two units.
+proc ring {kind x1 y1 x2 y2 {columns {}}} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    set sides [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
+    foreach x $columns { lappend sides $x $y1 $x $y2 }
+    foreach {a b c d} $sides {
+        rect $diff [expr {$a - 0.3}] [expr {$b - 0.3}] [expr {$c + 0.3}] [expr {$d + 0.3}]
+        rect li [expr {$a - 0.17}] [expr {$b - 0.17}] [expr {$c + 0.17}] [expr {$d + 0.17}]
+    }
+    foreach {a b c d} $sides {
+        rect $contact [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+}
+
+# ============================================================================
+# MOS rows
+# ============================================================================
+# A unit is {type w l drain gate source}, or {gap width}. Units stand on one
+# diffusion edge; sources and drains go to the channel below, gates above.
+proc mos_row {units x ybase below above} {
+    set top $ybase
+    set taps {}
+    foreach unit $units {
+        if {[lindex $unit 0] eq "gap"} {
+            set x [expr {$x + [lindex $unit 1]}]
+            continue
+        }
+        lappend taps [expr {$x - 0.7}]
+        lassign $unit type w l drain gate source
+        if {[string match p* $type]} {
+            set offset 0.18
+            set bar 0.32
+        } else {
+            set offset 0.155
+            set bar 0.275
+        }
+        set half [expr {$l / 2.0 + 0.29}]
+        set x [expr {$x + $half}]
+        place [device $type w $w l $l nf 1 guard 0 topc 1 botc 0] $x [expr {$ybase + $w / 2.0 + $offset}]
+        set strip [expr {$l / 2.0 + 0.145}]
+        hook $below $source [expr {$x - $strip}] [expr {$ybase + 0.2}]
+        hook $below $drain  [expr {$x + $strip}] [expr {$ybase + 0.2}]
+        hook $above $gate   $x [expr {$ybase + $w + $bar}]
+        set top [expr {max($top, $ybase + $w + $bar + 0.115)}]
+        set x [expr {$x + $half + 1.4}]
+    }
+    return [list $x $top [lrange $taps 1 end]]
+}
+
+# ============================================================================
+# Resistor rows
+# ============================================================================
+# slots lists a chain label or D (dummy) for every column. A chain is
+# {legs nodes}: nodes names the net at each end of each unit, "" for a strap.
+# Unit j of a chain enters at the bottom when j is even, so straps alternate
+# from top to bottom along the chain.
+proc res_row {type l pitch x yc slots chains below above} {
+    if {$type eq "res_high_po_0p35"} {
+        set inner [expr {$l / 2.0 + 0.2}]
+        set outer [expr {$l / 2.0 + 1.9}]
+    } else {
+        set inner [expr {$l / 2.0 + 0.2}]
+        set outer [expr {$l / 2.0 + 1.9}]
+    }
+    set cell [device $type l $l guard 0]
+    set count [dict create]
+    set row [incr ::rows]
+    foreach slot $slots {
+        place $cell $x $yc
+        if {$slot eq "D"} {
+            hook $below VSS $x [expr {$yc - $outer}]
+            hook $above VSS $x [expr {$yc + $outer}]
+        } else {
+            lassign [dict get $chains $slot] legs nodes
+            dict incr count $slot
+            set unit [expr {([dict get $count $slot] - 1) / $legs}]
+            foreach node [list $unit [expr {$unit + 1}]] end {entry exit} {
+                set bottom [expr {($unit % 2 == 0) == ($end eq "entry")}]
+                set net [lindex $nodes $node]
+                set track $net
+                if {$net eq ""} {
+                    set net ".$row.$slot.$node"
+                    set track ".$slot"
+                }
+                if {$bottom} {
+                    hook $below $net $x [expr {$yc - $inner}] $track
+                } else {
+                    hook $above $net $x [expr {$yc + $inner}] $track
+                }
+            }
+        }
+        set x [expr {$x + $pitch}]
+    }
+    return $x
+}
+
+proc chain_nodes {first units last} {
+    return [list $first {*}[lrepeat [expr {$units - 1}] ""] $last]
+}
+
+# ============================================================================
+# Bipolar array
+# ============================================================================
+# The 5 x 5 array at the kit's pitch shares its collector rings. Each base
+# ring is strapped to the collector ring on local interconnect, and so is each
+# dummy's emitter. Emitters leave upwards on metal2 lines.
+proc pnp_array {x0 y0 pattern above} {
+    set pitch $::pnp_pitch
+    set top [expr {$y0 + 4 * $pitch + 6.7}]
+    for {set row 0} {$row < 5} {incr row} {
+        for {set column 0} {$column < 5} {incr column} {
+            set x [expr {$x0 + $column * $pitch}]
+            set y [expr {$y0 + $row * $pitch}]
+            place sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 $x $y
+            set label [lindex $pattern [expr {4 - $row}] $column]
+            set reach [expr {$label eq "D" ? 1.75 : 1.2}]
+            rect li [expr {$x + 0.2}] [expr {$y + 3.15}] [expr {$x + $reach}] [expr {$y + 3.39}]
+        }
+    }
+    for {set column 0} {$column < 5} {incr column} {
+        set labels {}
+        for {set row 4} {$row >= 0} {incr row -1} {
+            lappend labels [lindex $pattern [expr {4 - $row}] $column]
+        }
+        set shared [expr {[lsearch $labels NA] >= 0}]
+        foreach net {E2 NA} shift [list [expr {$shared ? -0.9 : 0.0}] 0.9] {
+            set low {}
+            for {set row 0} {$row < 5} {incr row} {
+                if {[lindex $pattern [expr {4 - $row}] $column] ne $net} { continue }
+                set x [expr {$x0 + $column * $pitch + 3.35 + $shift}]
+                set y [expr {$y0 + $row * $pitch + 3.35}]
+                cut via1 $x $y
+                if {$low eq ""} { set low $y }
+            }
+            if {$low eq ""} { continue }
+            rect m2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$top + 0.6}]
+            cut via1 $x [expr {$top + 0.6}]
+            hook $above $net $x [expr {$top + 0.6}]
+        }
+    }
+    rect li [expr {$x0 + 0.13}] [expr {$top - 0.3}] [expr {$x0 + 0.6}] [expr {$top + 0.6}]
+    cut mcon [expr {$x0 + 0.365}] [expr {$top + 0.35}]
+    hook $above VSS [expr {$x0 + 0.365}] [expr {$top + 0.35}]
+    return $top
+}
+
+# ============================================================================
+# Floorplan, from the bottom up
+# ============================================================================
+set ::rows 0
+set y 2.0
+
+# ---- Trim segments, one chain from TRIM down to VSS ----
+set trim_nodes [list TRIM]
+set taps [dict create]
+set node 0
+for {set bit 0} {$bit < $trim_bits} {incr bit} {
+    incr node [expr {1 << $bit}]
+    dict set taps $node [expr {$bit == $trim_bits - 1 ? "VSS" : "TS[expr {$bit + 1}]"}]
+}
+set trim_units $node
+for {set index 1} {$index <= $trim_units} {incr index} {
+    if {[dict exists $taps $index]} {
+        lappend trim_nodes [dict get $taps $index]
+    } elseif {$index % $trim_row_units == 0} {
+        lappend trim_nodes TX$index
+    } else {
+        lappend trim_nodes ""
+    }
+}
+set trim_half [expr {$trim_l / 2.0 + 2.3}]
+for {set first 0} {$first < $trim_units} {incr first $trim_row_units} {
+    set units [expr {min($trim_row_units, $trim_units - $first)}]
+    channel trim$first.below [expr {$y + 5 * $track_pitch}] -1 6
+    set yc [expr {$y + 6 * $track_pitch + $trim_half}]
+    channel trim$first.above [expr {$yc + $trim_half + 0.8}] 1 6
+    set slots [list D {*}[lrepeat [expr {2 * $units}] T] D]
+    res_row res_high_po_5p73 $trim_l $trim_pitch $block_x $yc $slots \
+        [dict create T [list 2 [lrange $trim_nodes $first [expr {$first + $units}]]]] \
+        trim$first.below trim$first.above
+    set y [channel_end trim$first.above]
+}
+
+# ---- Bipolar array ----
+set pattern {
+    {D D  D  D  D}
+    {D E2 E2 E2 D}
+    {D E2 NA E2 D}
+    {D E2 E2 E2 D}
+    {D D  D  D  D}
+}
+set pnp_top [pnp_array $block_x [expr {$y + 1.0}] $pattern pnp.above]
+channel pnp.above [expr {$pnp_top + 1.4}] 1 3
+set y [channel_end pnp.above]
+
+# ---- Resistor rows: R4 with R1 at its centre, RD with RS, Rout ----
+set res_half [expr {$res_l / 2.0 + 2.3}]
+proc res_block {name slots chains} {
+    global y res_half res_l res_pitch block_x track_pitch
+    channel $name.below [expr {$y + 10 * $track_pitch}] -1 11
+    set yc [expr {$y + 11 * $track_pitch + $res_half}]
+    channel $name.above [expr {$yc + $res_half + 0.8}] 1 11
+    res_row res_high_po_0p35 $res_l $res_pitch $block_x $yc $slots $chains $name.below $name.above
+    set y [channel_end $name.above]
+}
+
+set half [expr {$r4_units / 2}]
+res_block r4 [list D {*}[lrepeat $half A B] {*}[lrepeat $r1_units C] {*}[lrepeat $half B A] D] \
+    [dict create A [list 1 [chain_nodes NA $r4_units VSS]] \
+                 B [list 1 [chain_nodes NB $r4_units VSS]] \
+                 C [list 1 [chain_nodes NB $r1_units E2]]]
+set half [expr {$rd_units / 2}]
+res_block rd [list D {*}[lrepeat $half A B] {*}[lrepeat $rs_units S] {*}[lrepeat $half B A] D] \
+    [dict create A [list 1 [chain_nodes DA $rd_units NA]] \
+                 B [list 1 [chain_nodes DB $rd_units NB]] \
+                 S [list 1 [chain_nodes VDD $rs_units S4]]]
+res_block rout [list D {*}[lrepeat [expr {2 * $rout_units}] O] D] \
+    [dict create O [list 2 [chain_nodes VBG $rout_units TRIM]]]
+
+# ---- NMOS row: op-amp, trim switches and inverters ----
+set nmos {}
+set lvt nfet_01v8_lvt
+lappend nmos [list $lvt $pair_w $pair_l VSS VSS VSS]
+foreach device {XM1 XM2 XM2 XM1} {
+    if {$device eq "XM1"} {
+        lappend nmos [list $lvt $pair_w $pair_l MIR NA TAIL]
+    } else {
+        lappend nmos [list $lvt $pair_w $pair_l FIRST NB TAIL]
+    }
+}
+lappend nmos [list $lvt $pair_w $pair_l VSS VSS VSS] {gap 2}
+lappend nmos [list nfet_01v8 $diode_w $bias_n_l VSS VSS VSS] \
+             [list nfet_01v8 $diode_w $bias_n_l OPBIAS OPBIAS VSS] \
+             [list nfet_01v8 $tail_w $bias_n_l TAIL OPBIAS VSS] \
+             [list nfet_01v8 $diode_w $bias_n_l VSS VSS VSS] {gap 2}
+lappend nmos [list nfet_01v8 $sink_w $sink_l OPOUT OPBIAS VSS] \
+             [list nfet_01v8 $sink_w $sink_l OPOUT OPBIAS VSS] {gap 2}
+set upper TRIM
+for {set bit 0} {$bit < $trim_bits} {incr bit} {
+    set lower [expr {$bit == $trim_bits - 1 ? "VSS" : "TS[expr {$bit + 1}]"}]
+    set width [expr {$switch_w0 / double(1 << $bit)}]
+    set unit_w [expr {min($width, $switch_unit_w)}]
+    for {set unit 0} {$unit < round($width / $unit_w)} {incr unit} {
+        lappend nmos [list nfet_01v8 $unit_w $switch_l $upper TG$bit $lower]
+    }
+    lappend nmos [list nfet_01v8 $inv_n_w $inv_l TG$bit CODE$bit VSS] {gap 1}
+    set upper $lower
+}
+channel nmos.below [expr {$y + 19 * $track_pitch}] -1 20
+set ybase [expr {$y + 20 * $track_pitch + 2.0}]
+lassign [mos_row $nmos [expr {$block_x + 2.0}] $ybase nmos.below nmos.above] nmos_right nmos_top taps
+ring p [expr {$block_x + 0.5}] [expr {$ybase - 1.2}] [expr {$nmos_right + 0.5}] [expr {$nmos_top + 0.8}] $taps
+cut mcon [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
+hook nmos.below VSS [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
+channel nmos.above [expr {$nmos_top + 2.0}] 1 17
+set y [channel_end nmos.above]
+
+# ---- PMOS row: mirror, bias outputs, op-amp loads and trim inverters ----
+set pmos {}
+set lvt pfet_01v8_lvt
+lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD]
+foreach device $mirror_order {
+    lappend pmos [list $lvt $mirror_w $mirror_l [dict get $mirror_drain $device] PG VDD]
+}
+lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD] [list gap $cascode_room]
+lappend pmos [list $lvt $bias_w $bias_l VDD VDD VDD] \
+             [list $lvt $bias_w $bias_l OPBIAS PG S4] \
+             [list $lvt $bias_w $bias_l IBUF PG VDD] \
+             [list $lvt $bias_w $bias_l ICMP PG VDD] \
+             [list $lvt $bias_w $bias_l VDD VDD VDD] {gap 2}
+lappend pmos [list $lvt $load_w $load_l VDD VDD VDD] \
+             [list $lvt $load_w $load_l MIR MIR VDD] \
+             [list $lvt $load_w $load_l FIRST MIR VDD] \
+             [list $lvt $load_w $load_l VDD VDD VDD] {gap 2}
+lappend pmos [list $lvt $stage_w $stage_l OPOUT FIRST VDD] {gap 2}
+for {set bit 0} {$bit < $trim_bits} {incr bit} {
+    lappend pmos [list pfet_01v8 $inv_p_w $inv_l TG$bit CODE$bit VDD]
+}
+channel pmos.below [expr {$y + 17 * $track_pitch}] -1 18
+set ybase [expr {$y + 18 * $track_pitch + 2.0}]
+lassign [mos_row $pmos [expr {$block_x + 2.0}] $ybase pmos.below pmos.above] pmos_right pmos_top taps
+ring n [expr {$block_x + 0.5}] [expr {$ybase - 1.2}] [expr {$pmos_right + 0.5}] [expr {$pmos_top + 0.8}] $taps
+rect nwell [expr {$block_x - 0.1}] [expr {$ybase - 1.8}] [expr {$pmos_right + 1.1}] [expr {$pmos_top + 1.4}]
+cut mcon [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
+hook pmos.below VDD [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
+channel pmos.above [expr {$pmos_top + 2.2}] 1 11
+set y [channel_end pmos.above]
+
+# ---- Miller capacitor and nulling resistor ----
+channel comp.below [expr {$y + 2 * $track_pitch}] -1 3
+set ybase [expr {$y + 3 * $track_pitch + 1.0}]
+set cc [device cap_mim_m3_1 w $cc_w l $cc_l]
+set cc_x [expr {$block_x + 2.0 + $cc_w / 2.0 + 1.0}]
+set cc_y [expr {$ybase + $cc_l / 2.0 + 0.3}]
+place $cc $cc_x $cc_y
+hook comp.below OPOUT $cc_x [expr {$cc_y - $cc_l / 2.0}] "" m3
+set rz_x [expr {$cc_x + $cc_w / 2.0 + 6.0}]
+set rz_y [expr {$ybase + $rz_l / 2.0 + 2.4}]
+place [device res_high_po_0p35 l $rz_l guard 0] $rz_x $rz_y
+hook comp.below FIRST $rz_x [expr {$rz_y - $rz_l / 2.0 - 0.2}]
+set top [expr {$rz_y + $rz_l / 2.0 + 2.3}]
+channel comp.above [expr {$top + 1.0}] 1 2
+hook comp.above ZERO $rz_x [expr {$rz_y + $rz_l / 2.0 + 0.2}]
+rect m4 [expr {$cc_x - 1.0}] [expr {$cc_y + $cc_l / 2.0 - 1.0}] [expr {$cc_x + 1.0}] [expr {$cc_y + $cc_l / 2.0 + 2.0}]
+cut via3 $cc_x [expr {$cc_y + $cc_l / 2.0 + 1.6}]
+hook comp.above ZERO $cc_x [expr {$cc_y + $cc_l / 2.0 + 1.6}] "" m3
+
+# ============================================================================
+# Wiring, ports and output
+# ============================================================================
+draw_channels
+paint_cuts
+
+set ports {VDD VSS VBG OPOUT PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5}
+set order 0
+foreach port $ports {
+    set x [trunk_x $port]
+    set y [dict get $::trunk_top $port]
+    box values [um [expr {$x - 0.15}]] [um [expr {$y - 0.4}]] [um [expr {$x + 0.15}]] [um [expr {$y - 0.1}]]
+    label $port c m3
+    port make [incr order]
+}
+
+select top cell
+puts "bg_core bounding box [box values]"
+gds write bg_core.gds
+quit -noprompt
