@@ -42,7 +42,7 @@ set rout_units     37
 set res_pitch      1.27
 set trim_l         6.8
 set trim_bits      6
-set trim_row_units 9
+set trim_row_units 16
 set trim_pitch     6.13
 set rz_l           80
 set cc_w           30
@@ -54,7 +54,7 @@ set pnp_pitch      6.44
 # ============================================================================
 set track_pitch    0.7
 set trunk_pitch    0.8
-set trunk_room     48
+set trunk_room     44
 set block_x        [expr {1.0 + $trunk_room * $trunk_pitch + 3.0}]
 
 # ============================================================================
@@ -181,6 +181,7 @@ proc channel_end {name} {
 proc draw_channels {} {
     set spans [dict create]
     dict for {name channel} $::channels {
+        puts "channel $name: [llength [dict get $channel tracks]] of [dict get $channel capacity] tracks"
         if {[llength [dict get $channel tracks]] > [dict get $channel capacity]} {
             error "channel $name holds [llength [dict get $channel tracks]] tracks"
         }
@@ -209,6 +210,7 @@ proc draw_channels {} {
             rect m2 [expr {[lindex $span 0] - 0.16}] [expr {$y - 0.15}] [expr {[lindex $span 1] + 0.16}] [expr {$y + 0.15}]
         }
     }
+    puts "[llength $::trunks] of $::trunk_room trunks"
     if {[llength $::trunks] > $::trunk_room} { error "[llength $::trunks] trunks" }
     dict for {net ys} $spans {
         set x [trunk_x $net]
@@ -399,8 +401,8 @@ for {set index 1} {$index <= $trim_units} {incr index} {
 set trim_half [expr {$trim_l / 2.0 + 2.3}]
 for {set first 0} {$first < $trim_units} {incr first $trim_row_units} {
     set units [expr {min($trim_row_units, $trim_units - $first)}]
-    channel trim$first.below [expr {$y + 5 * $track_pitch}] -1 6
-    set yc [expr {$y + 6 * $track_pitch + $trim_half}]
+    channel trim$first.below [expr {$y + 4 * $track_pitch}] -1 5
+    set yc [expr {$y + 5 * $track_pitch + $trim_half}]
     channel trim$first.above [expr {$yc + $trim_half + 0.8}] 1 6
     set slots [list D {*}[lrepeat [expr {2 * $units}] T] D]
     res_row res_high_po_5p73 $trim_l $trim_pitch $block_x $yc $slots \
@@ -423,11 +425,11 @@ set y [channel_end pnp.above]
 
 # ---- Resistor rows: R4 with R1 at its centre, RD with RS, Rout ----
 set res_half [expr {$res_l / 2.0 + 2.3}]
-proc res_block {name slots chains} {
+proc res_block {name slots chains below above} {
     global y res_half res_l res_pitch block_x track_pitch
-    channel $name.below [expr {$y + 10 * $track_pitch}] -1 11
-    set yc [expr {$y + 11 * $track_pitch + $res_half}]
-    channel $name.above [expr {$yc + $res_half + 0.8}] 1 11
+    channel $name.below [expr {$y + ($below - 1) * $track_pitch}] -1 $below
+    set yc [expr {$y + $below * $track_pitch + $res_half}]
+    channel $name.above [expr {$yc + $res_half + 0.8}] 1 $above
     res_row res_high_po_0p35 $res_l $res_pitch $block_x $yc $slots $chains $name.below $name.above
     set y [channel_end $name.above]
 }
@@ -436,16 +438,33 @@ set half [expr {$r4_units / 2}]
 res_block r4 [list D {*}[lrepeat $half A B] {*}[lrepeat $r1_units C] {*}[lrepeat $half B A] D] \
     [dict create A [list 1 [chain_nodes NA $r4_units VSS]] \
                  B [list 1 [chain_nodes NB $r4_units VSS]] \
-                 C [list 1 [chain_nodes NB $r1_units E2]]]
+                 C [list 1 [chain_nodes NB $r1_units E2]]] 7 4
 set half [expr {$rd_units / 2}]
 res_block rd [list D {*}[lrepeat $half A B] {*}[lrepeat $rs_units S] {*}[lrepeat $half B A] D] \
     [dict create A [list 1 [chain_nodes DA $rd_units NA]] \
                  B [list 1 [chain_nodes DB $rd_units NB]] \
-                 S [list 1 [chain_nodes VDD $rs_units S4]]]
+                 S [list 1 [chain_nodes VDD $rs_units S4]]] 10 4
 res_block rout [list D {*}[lrepeat [expr {2 * $rout_units}] O] D] \
-    [dict create O [list 2 [chain_nodes VBG $rout_units TRIM]]]
+    [dict create O [list 2 [chain_nodes VBG $rout_units TRIM]]] 3 3
 
-# ---- NMOS row: op-amp, trim switches and inverters ----
+# ---- MOS rows, each in its own ring of taps ----
+# A PMOS row stands in an n-well of its own.
+proc mos_block {name kind units below above} {
+    global y block_x track_pitch
+    channel $name.below [expr {$y + ($below - 1) * $track_pitch}] -1 $below
+    set ybase [expr {$y + $below * $track_pitch + 2.0}]
+    lassign [mos_row $units [expr {$block_x + 2.0}] $ybase $name.below $name.above] right top taps
+    ring $kind [expr {$block_x + 0.5}] [expr {$ybase - 1.2}] [expr {$right + 0.5}] [expr {$top + 0.8}] $taps
+    if {$kind eq "n"} {
+        rect nwell [expr {$block_x - 0.1}] [expr {$ybase - 1.8}] [expr {$right + 1.1}] [expr {$top + 1.4}]
+    }
+    cut mcon [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
+    hook $name.below [expr {$kind eq "n" ? "VDD" : "VSS"}] [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
+    channel $name.above [expr {$top + 2.2}] 1 $above
+    set y [channel_end $name.above]
+}
+
+# ---- NMOS: op-amp, trim switches and inverters ----
 set nmos {}
 set lvt nfet_01v8_lvt
 lappend nmos [list $lvt $pair_w $pair_l VSS VSS VSS]
@@ -474,16 +493,9 @@ for {set bit 0} {$bit < $trim_bits} {incr bit} {
     lappend nmos [list nfet_01v8 $inv_n_w $inv_l TG$bit CODE$bit VSS] {gap 1}
     set upper $lower
 }
-channel nmos.below [expr {$y + 19 * $track_pitch}] -1 20
-set ybase [expr {$y + 20 * $track_pitch + 2.0}]
-lassign [mos_row $nmos [expr {$block_x + 2.0}] $ybase nmos.below nmos.above] nmos_right nmos_top taps
-ring p [expr {$block_x + 0.5}] [expr {$ybase - 1.2}] [expr {$nmos_right + 0.5}] [expr {$nmos_top + 0.8}] $taps
-cut mcon [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
-hook nmos.below VSS [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
-channel nmos.above [expr {$nmos_top + 2.0}] 1 17
-set y [channel_end nmos.above]
+mos_block nmos p $nmos 19 17
 
-# ---- PMOS row: mirror, bias outputs, op-amp loads and trim inverters ----
+# ---- PMOS: mirror, with room for its cascodes ----
 set pmos {}
 set lvt pfet_01v8_lvt
 lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD]
@@ -491,6 +503,10 @@ foreach device $mirror_order {
     lappend pmos [list $lvt $mirror_w $mirror_l [dict get $mirror_drain $device] PG VDD]
 }
 lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD] [list gap $cascode_room]
+mos_block mirror n $pmos 5 3
+
+# ---- PMOS: bias outputs, op-amp loads and trim inverters ----
+set pmos {}
 lappend pmos [list $lvt $bias_w $bias_l VDD VDD VDD] \
              [list $lvt $bias_w $bias_l OPBIAS PG S4] \
              [list $lvt $bias_w $bias_l IBUF PG VDD] \
@@ -504,33 +520,25 @@ lappend pmos [list $lvt $stage_w $stage_l OPOUT FIRST VDD] {gap 2}
 for {set bit 0} {$bit < $trim_bits} {incr bit} {
     lappend pmos [list pfet_01v8 $inv_p_w $inv_l TG$bit CODE$bit VDD]
 }
-channel pmos.below [expr {$y + 17 * $track_pitch}] -1 18
-set ybase [expr {$y + 18 * $track_pitch + 2.0}]
-lassign [mos_row $pmos [expr {$block_x + 2.0}] $ybase pmos.below pmos.above] pmos_right pmos_top taps
-ring n [expr {$block_x + 0.5}] [expr {$ybase - 1.2}] [expr {$pmos_right + 0.5}] [expr {$pmos_top + 0.8}] $taps
-rect nwell [expr {$block_x - 0.1}] [expr {$ybase - 1.8}] [expr {$pmos_right + 1.1}] [expr {$pmos_top + 1.4}]
-cut mcon [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
-hook pmos.below VDD [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
-channel pmos.above [expr {$pmos_top + 2.2}] 1 11
-set y [channel_end pmos.above]
+mos_block pmos n $pmos 15 11
 
-# ---- Miller capacitor and nulling resistor ----
+# ---- Miller capacitor over the nulling resistor ----
+# The resistor lies on its side, so both its ends drop into the channel below.
 channel comp.below [expr {$y + 2 * $track_pitch}] -1 3
-set ybase [expr {$y + 3 * $track_pitch + 1.0}]
+set rz_x [expr {$block_x + 2.0 + $rz_l / 2.0 + 2.5}]
+set rz_y [expr {$y + 3 * $track_pitch + 2.0}]
+place [device res_high_po_0p35 l $rz_l guard 0] $rz_x $rz_y 90
+foreach end {-1 1} net {FIRST ZERO} {
+    hook comp.below $net [expr {$rz_x + $end * ($rz_l / 2.0 + 1.0)}] $rz_y
+}
 set cc [device cap_mim_m3_1 w $cc_w l $cc_l]
-set cc_x [expr {$block_x + 2.0 + $cc_w / 2.0 + 1.0}]
-set cc_y [expr {$ybase + $cc_l / 2.0 + 0.3}]
+set cc_x $rz_x
+set cc_y [expr {$rz_y + 3.0 + $cc_l / 2.0}]
 place $cc $cc_x $cc_y
 hook comp.below OPOUT $cc_x [expr {$cc_y - $cc_l / 2.0}] "" m3
-set rz_x [expr {$cc_x + $cc_w / 2.0 + 6.0}]
-set rz_y [expr {$ybase + $rz_l / 2.0 + 2.4}]
-place [device res_high_po_0p35 l $rz_l guard 0] $rz_x $rz_y
-hook comp.below FIRST $rz_x [expr {$rz_y - $rz_l / 2.0 - 0.2}]
-set top [expr {$rz_y + $rz_l / 2.0 + 2.3}]
-channel comp.above [expr {$top + 1.0}] 1 2
-hook comp.above ZERO $rz_x [expr {$rz_y + $rz_l / 2.0 + 0.2}]
 rect m4 [expr {$cc_x - 1.0}] [expr {$cc_y + $cc_l / 2.0 - 1.0}] [expr {$cc_x + 1.0}] [expr {$cc_y + $cc_l / 2.0 + 2.0}]
 cut via3 $cc_x [expr {$cc_y + $cc_l / 2.0 + 1.6}]
+channel comp.above [expr {$cc_y + $cc_l / 2.0 + 3.0}] 1 1
 hook comp.above ZERO $cc_x [expr {$cc_y + $cc_l / 2.0 + 1.6}] "" m3
 
 # ============================================================================
