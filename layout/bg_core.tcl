@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # bg_core.tcl  Magic layout of the bandgap core bg_core
 # ----------------------------------------------------------------------------
-# Every pin of a device is taken by a short metal1 stub into the routing
-# channel beside its row, where each net has one metal2 track. Tracks run
-# left to the net's metal3 trunk at the west edge of the cell.
 
 # ============================================================================
 # Sizes and counts
@@ -125,9 +122,11 @@ proc place {cell x y {orient 0}} {
 # ============================================================================
 # Channels and trunks
 # ============================================================================
-# A channel holds one track a net (or a chain of straps); its tracks are
-# counted away from the row. A net whose name starts with a dot stays in its
-# channel; every other net has a trunk.
+# Every pin is taken by a short metal1 stub (metal3 from a capacitor plate)
+# into the channel beside its row, which holds one metal2 track a net or a
+# chain of straps, counted away from the row. A net whose name starts with a
+# dot stays in its channel. Every other net runs on to its metal3 trunk at the
+# west edge of the cell.
 set ::channels [dict create]
 set ::trunks   {}
 
@@ -285,13 +284,8 @@ proc mos_row {units x ybase below above} {
 # Unit j of a chain enters at the bottom when j is even, so straps alternate
 # from top to bottom along the chain.
 proc res_row {type l pitch x yc slots chains below above} {
-    if {$type eq "res_high_po_0p35"} {
-        set inner [expr {$l / 2.0 + 0.2}]
-        set outer [expr {$l / 2.0 + 1.9}]
-    } else {
-        set inner [expr {$l / 2.0 + 0.2}]
-        set outer [expr {$l / 2.0 + 1.9}]
-    }
+    set inner [expr {$l / 2.0 + 0.2}]
+    set outer [expr {$l / 2.0 + 1.9}]
     set cell [device $type l $l guard 0]
     set count [dict create]
     set row [incr ::rows]
@@ -348,11 +342,7 @@ proc pnp_array {x0 y0 pattern above} {
         }
     }
     for {set column 0} {$column < 5} {incr column} {
-        set labels {}
-        for {set row 4} {$row >= 0} {incr row -1} {
-            lappend labels [lindex $pattern [expr {4 - $row}] $column]
-        }
-        set shared [expr {[lsearch $labels NA] >= 0}]
+        set shared [expr {"NA" in [lmap line $pattern {lindex $line $column}]}]
         foreach net {E2 NA} shift [list [expr {$shared ? -0.9 : 0.0}] 0.9] {
             set low {}
             for {set row 0} {$row < 5} {incr row} {
