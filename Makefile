@@ -8,9 +8,9 @@ COSIM   := $(BUILD)/rtl/trim_cosim.so
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all rtl test unit signoff pending trim mismatch bench clean
+.PHONY: all rtl layout test unit signoff pending trim mismatch bench clean
 
-all: rtl
+all: rtl layout
 
 # Verilator image of the trim logic for ngspice's d_cosim
 rtl: $(COSIM)
@@ -22,16 +22,17 @@ $(COSIM): rtl/trim_cosim.v rtl/trim_search.sv
 	    || { cat vlnggen.log; exit 1; }
 	test -f $@
 
-# Whole check: unit tests, the sign-off run and the open list
-test: rtl unit signoff pending
+# Whole check: unit tests, both sign-off runs and the open list
+test: rtl layout unit signoff pending
 
 # pytest is fetched on a machine that lacks it, so the command stands alone
 unit:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/bg_core.toml -j $(JOBS)
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -58,3 +59,11 @@ bench: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# Layout of the bandgap core, from an empty folder so that no stale cell is read
+layout:
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/bg_core.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -f $(BUILD)/layout/bg_core.gds
