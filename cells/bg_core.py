@@ -10,12 +10,22 @@ from mos_line import mos
 RES_UNIT = "sky130_fd_pr__res_high_po_0p35 l=6"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 R1_UNITS = 4
-RD_UNITS = 12
 RS_UNITS = 8
-MIRROR_W = 48
-MIRROR_L = 12
 R4_UNITS = 40
 ROUT_UNITS = 37
+MIRROR_W = 48
+MIRROR_L = 12
+CASCODE_W = 96
+CASCODE_L = 1
+RT_UNITS = 8
+RB_UNITS = 28
+PAIR_W = 2
+PAIR_L = 8
+LOAD_W = 4
+LOAD_L = 4
+STAGE_UNITS = 3
+RZ_UNITS = 3
+CC_SIDE = 30
 
 
 def chain(prefix, top, bottom, units, legs=("",)):
@@ -43,17 +53,69 @@ lines = [
     "* PMOS mirror, 5 uA a branch",
     "* " + "=" * 76,
     "* lvt, because a standard pfet needs about 1.3 V of VSG at ss and -40 C.",
-    "* 144 um^2 at W/L of 4 holds the M1 to M2 mismatch, a PTAT error, near 1 %",
-    "* sigma. The low VDSAT keeps M3 saturated with 0.42 V across it at 1.62 V, where\n* W/L of 1 let its current move with temperature against M1 and tilted VBG.",
+    "* 576 um^2 at W/L of 4 holds the M1 to M2 mismatch, a PTAT error, near 1 %",
+    "* sigma. M3A and M3B share one drain, C3.",
 ]
-mirror = [("XM1", "DA", "node A"), ("XM2", "DB", "node B"),
-          ("XM3A", "VBG", "output into Rout"), ("XM3B", "VBG", "output into Rout"),
+mirror = [("XM1", "CA", "node A"), ("XM2", "CB", "node B"),
+          ("XM3A", "C3", "output into Rout"), ("XM3B", "C3", "output into Rout"),
           ("XM4", "OPBIAS", "op-amp bias"), ("XM5", "IBUF", "buffer bias"),
           ("XM6", "ICMP", "comparator bias, left open when it is off")]
 for name, drain, note in mirror:
     width, length = (MIRROR_W, MIRROR_L) if name in ("XM1", "XM2", "XM3A", "XM3B") else (24, 6)
     source = "S4" if name == "XM4" else "VDD"
     lines.append(mos(name, drain, "PG", source, "VDD", "sky130_fd_pr__pfet_01v8_lvt", width, length, note))
+
+lines += [
+    "",
+    "* " + "=" * 76,
+    "* Cascodes and M3 drain regulation",
+    "* " + "=" * 76,
+    "* At 1.62 V and 125 C only 0.42 V lies across M3 and its cascode, less than",
+    "* a saturated pair needs, so VDD reached VBG through the output conductance",
+    "* of M3 (PSRR at VBG 25.6 dB at ff). Resistor units in the drains of M1 and",
+    "* M2 could not follow, because node A moves from 0.50 to 0.82 V with",
+    "* temperature. A passive cascode on all four outputs left M3's cascode near",
+    "* triode at 125 C, and C3 followed VDD (22 to 32 dB). Here M1 and M2 get",
+    "* passive cascodes from PC, and the amplifier XMRA to XMRF holds C3 at CA,",
+    "* so M3A and M3B see exactly the VSD of M1 at every code, supply and",
+    "* temperature, even where their cascodes run into triode.",
+    "* The cascodes are wide, so their VSG stays small and the second stage can",
+    "* reach their gate at ss and -40 C.",
+]
+for name, gate, source, drain in [("XM1C", "PC", "CA", "NA"), ("XM2C", "PC", "CB", "NB"),
+                                  ("XM3AC", "PC3", "C3", "VBG"), ("XM3BC", "PC3", "C3", "VBG")]:
+    lines.append(mos(name, drain, gate, source, "VDD", "sky130_fd_pr__pfet_01v8_lvt", CASCODE_W, CASCODE_L))
+
+lines += [
+    "",
+    "* Cascode bias",
+    "* XMCB is a cascode unit at 3.5 to 6 uA, near the cascodes' own 5 uA, so PC",
+    f"* sits the drop of RT ({RT_UNITS} units) below their source level. M1 and M2 get 0.20 V of VSD at",
+    "* ss and -40 C and 0.32 V at ff and 125 C, at 1.62 V. The bias runs from",
+    "* resistors alone, so the cascodes conduct before the core starts.",
+]
+lines.append(mos("XMCB", "PC", "PC", "SC", "VDD", "sky130_fd_pr__pfet_01v8_lvt", CASCODE_W, CASCODE_L))
+lines += chain("T", "VDD", "SC", RT_UNITS)
+lines += chain("PB", "PC", "VSS", RB_UNITS)
+
+lines += [
+    "",
+    "* Regulation amplifier, two stages",
+    "* The NMOS pair's tail sits a VGS below C3, so a single stage could not pull",
+    "* PC3 down to C3 less the cascode's VSG at ss and -40 C and lost its gain",
+    "* (PSRR at VBG 29 dB there). The PMOS second stage swings to the rail.",
+]
+lines.append(mos("XMRA", "RM", "C3", "RT", "VSS", "sky130_fd_pr__nfet_01v8", PAIR_W, PAIR_L, "16 um^2 a device"))
+lines.append(mos("XMRB", "AO", "CA", "RT", "VSS", "sky130_fd_pr__nfet_01v8", PAIR_W, PAIR_L))
+lines.append(mos("XMRD", "RM", "RM", "VDD", "VDD", "sky130_fd_pr__pfet_01v8_lvt", LOAD_W, LOAD_L, "wide, so RM clears the pair at ss and -40 C"))
+lines.append(mos("XMRC", "AO", "RM", "VDD", "VDD", "sky130_fd_pr__pfet_01v8_lvt", LOAD_W, LOAD_L))
+lines.append(mos("XMRT", "RT", "OPBIAS", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 2, 2, "tail, half the op-amp bias"))
+for unit in range(STAGE_UNITS):
+    lines.append(mos(f"XMRF{unit + 1}", "PC3", "AO", "VDD", "VDD", "sky130_fd_pr__pfet_01v8_lvt", LOAD_W, LOAD_L,
+                     "three load units against the sink" if unit == 0 else ""))
+lines.append(mos("XMRS", "PC3", "OPBIAS", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", 2, 2, "sink, half the op-amp bias"))
+lines += chain("Z", "AO", "RZ", RZ_UNITS)
+lines.append(f"XCRC  RZ    PC3         sky130_fd_pr__cap_mim_m3_1 w={CC_SIDE} l={CC_SIDE}   $ 1.8 pF Miller: the local loop crosses at 3 to 5 MHz with 57 degrees or more")
 
 lines += [
     "",
@@ -88,18 +150,11 @@ lines += [
     "* at the next trim decision.",
 ]
 lines += [
-    f"* RD ({RD_UNITS} units a side) lifts the drains of M1 and M2 to near VBG, so all",
-    "* three mirror outputs see the same VSD and move alike with VDD. Without it the",
-    "* PSRR at VBG was 38 dB, set by the output conductance of M3 against M1.",
-]
-lines += [
     f"* RS ({RS_UNITS} units) degenerates M4. The op-amp's sink follows M4, so an",
     "* undegenerated M4 closed a fast positive loop from the mirror gate back to",
     "* the op-amp output that took the phase margin down to 45 degrees.",
 ]
 lines += chain("S4", "VDD", "S4", RS_UNITS)
-lines += chain("DA", "DA", "NA", RD_UNITS)
-lines += chain("DB", "DB", "NB", RD_UNITS)
 lines += chain("1", "NB", "E2", R1_UNITS)
 lines += chain("4A", "NA", "VSS", R4_UNITS)
 lines += chain("4B", "NB", "VSS", R4_UNITS)

@@ -9,7 +9,7 @@ from mos_line import mos
 
 BITS = 6
 UNIT = "sky130_fd_pr__res_high_po_5p73 l=6.8"
-SWITCH_W0 = 256.0
+SWITCH_W0 = 512.0
 
 
 lines = [
@@ -27,8 +27,11 @@ lines = [
     "* that at code 0 by 7 ppm/C.",
     "* A set bit opens its switch and puts its segment in, so code 63 gives the",
     "* highest VBG. Bit 5 sits at VSS and bit 0 at TOP, below 0.15 V in every case.",
-    "* Switch k has width 256/2^k um, so its on-resistance is the same share of its",
-    "* segment for every bit (about 1.4 %) and the code stays monotonic whatever\n* that share is. The share is kept small because its temperature coefficient\n* is not that of the resistors.",
+    "* Switch k has width 512/2^k um, so its on-resistance is the same share of its",
+    "* segment for every bit (about 0.7 %) and the code stays monotonic whatever",
+    "* that share is. The share is kept small because its temperature coefficient",
+    "* is not that of the resistors. At 256/2^k um (1.4 %) codes 0 and 63 drifted",
+    "* 5.0 ppm/C apart at ff, against 2.8 ppm/C now.",
 ]
 
 node_top = "TOP"
