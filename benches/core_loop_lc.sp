@@ -7,8 +7,9 @@ core_loop_lc: core loop gain through an inductor break
 * closed loop's own. The test signal enters the gates through 1 F. The inductor
 * exists only in this bench, as a probe, outside the macro.
 * The op-amp output is left without the gate load above a few hertz, so this
-* figure runs higher than the injection method of stability.sp where that
-* load sets the second pole.
+* figure runs 10 to 19 degrees above that of stability.sp, where the load sets
+* the second pole. With 12 pF added on OPOUT it came within 1 degree of
+* stability.sp at ff, 125 C, 1.62 V and at tt, -40 C, 1.62 V.
 
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -37,10 +37,12 @@ XM4   FIRST  MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45
 XM5   OUT    FIRST  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28  as=9.28  pd=64.58  ps=64.58
 
 * Miller compensation with nulling resistor
-* 16 units (about 116 kohm) and 4.2 pF put a left-half-plane zero near 330 kHz,
-* inside the 180 to 630 kHz crossover, and hold the loop's phase margin above
-* 60 degrees over 1.62 to 1.98 V and -40 to 125 C. With 84 kohm and 3.6 pF it
-* fell to 46.8 degrees at ff, 125 C and 1.62 V.
+* 16 units (about 116 kohm) against 3.6 pF put a left-half-plane zero near
+* 380 kHz, inside the 220 to 790 kHz crossover, for 54.6 degrees or more over
+* 1.62 to 1.98 V and -40 to 125 C (46.8 degrees at ff, 125 C and 1.62 V with
+* 84 kohm). With 4.2 pF (61.8 degrees) core and start-up oscillated after a
+* start from the R4-only state at ss, -40 C and 1.98 V. 19 units flattened the
+* loop gain about 0 dB at ff and -40 C.
 XRZ1  FIRST  NZ1    VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ2  NZ1    NZ2    VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ3  NZ2    NZ3    VSS        sky130_fd_pr__res_high_po_0p35   l=6
@@ -57,6 +59,6 @@ XRZ13 NZ12   NZ13   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ14 NZ13   NZ14   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ15 NZ14   NZ15   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ16 NZ15   ZERO   VSS        sky130_fd_pr__res_high_po_0p35   l=6
-XCC   ZERO   OUT               sky130_fd_pr__cap_mim_m3_1  w=30   l=70                                         $ 4.2 pF
+XCC   ZERO   OUT               sky130_fd_pr__cap_mim_m3_1  w=30   l=60                                         $ 3.6 pF
 
 .ends bg_opamp

@@ -11,7 +11,9 @@ cuts were built. Each entry gives what was seen, its cause and the fix that
 stands in the sources now. A figure of the failing state comes from a
 ``signoff sim`` run of the bench named, at tt unless a corner is named, made
 while the block was built. A figure of the fixed circuit comes from the CI run
-of commit 03b633b on 2026-12-25 unless the entry names another run.
+of commit 03b633b on 2026-12-25 unless the entry names another run. The
+figures of 1.10 to 1.12 come from ``signoff sim`` runs of the benches named
+over the three corners, 1.62 and 1.98 V and -40 and 125 C.
 
 1. Bandgap core
 ===============
@@ -55,8 +57,9 @@ offset follow VDD (PSRR at VBG 44 dB).
 ------------------------
 The output conductance of M3 against M1 let VDD reach VBG. Twelve resistor
 units in the drains of M1 and M2 and channels of L = 12 um raised the PSRR
-at VBG above 46 dB at every corner. Sixteen units pushed M1 into triode at
-ss_cold and the PSRR fell to 24 dB.
+at VBG above 46 dB at the three corners. Sixteen units pushed M1 into triode
+at ss_cold and the PSRR fell to 24 dB. The resistor units were later removed
+(1.10).
 
 1.7 Drift tilt at 1.62 V
 ------------------------
@@ -80,6 +83,43 @@ so VREF was still 1.68 mV from its final value at the first decision and
 0.75 mV after a 16-LSB step. Rout is now two units a step and M3 two devices,
 which halves the source resistance at the same VBG for 4.4 uA more. The
 largest remaining error is 0.05 mV at tt.
+
+1.10 PSRR at VBG of 25.6 dB at 1.62 V and 125 C
+-----------------------------------------------
+Over the whole supply and temperature range the drain resistors of 1.6 did
+not hold. At ff, 125 C and 1.62 V only 0.42 V lay across M3 while M1 and M2
+had 0.73 V, because node A follows VEB (0.50 V hot, 0.82 V cold), and the
+PSRR at VBG was 25.6 dB (24.3 dB at VREF). A passive lvt cascode on all four
+mirror outputs, biased a fixed drop below VDD, was tried with several splits
+of the headroom and gave 21 to 32 dB at 1.62 V, because either the mains or
+M3's cascode ran near triode and C3 then followed VDD. M1 and M2 now keep
+passive cascodes, and a two-stage amplifier holds M3's drain C3 at M1's
+drain CA, so all outputs see the same VSD. A single-stage version lost its
+gain at ss and -40 C, where its NMOS pair's tail sits too close to the
+cascode gate it must reach (29 dB), and the second stage was added. The PSRR
+at VBG is 59 dB or more at every corner, 1.62 and 1.98 V, -40 and 125 C.
+
+1.11 Drift at codes 0 and 63 apart by up to 25 ppm/C
+----------------------------------------------------
+At 1.62 V the drift at code 63 differed from that at code 0 by 11 ppm/C at
+ss_cold and 19.5 ppm/C at ff, because M3 had less headroom at the higher VBG.
+The regulation of 1.10 removed the supply dependence and left 5.0 ppm/C at
+ff, from the trim switches' on-resistance, whose temperature coefficient is
+not that of the poly. The switches were doubled in width, which leaves
+2.8 ppm/C or less at every corner and supply.
+
+1.12 Core loop phase margin of 46.8 degrees
+-------------------------------------------
+At ff, 125 C and 1.62 V the core loop had 46.8 degrees with 3.6 pF and
+84 kohm. Doubling the op-amp's sink lowered it to 38.8 degrees. A Miller
+capacitor of 4.2 pF with 116 kohm gave 61.8 degrees or more, but core and
+start-up then oscillated after the start from the R4-only state at ss, -40 C
+and 1.98 V (VBG 1.13 and 1.46 V at the end of the forced starts). The
+capacitor stays at 3.6 pF and the nulling resistor is 16 units (about
+116 kohm), which gives 54.6 degrees or more and clean starts. The LC-break
+bench core_loop_lc reads the same crossover within 7 % and a phase margin
+10 to 19 degrees higher, because the op-amp output is left without the
+mirror-gate load above a few hertz.
 
 2. Core op-amp
 ==============

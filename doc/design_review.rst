@@ -50,9 +50,10 @@ The table lists the fourteen cases of the first plan review.
        coefficient.
      - ``dr2_drift_codes`` (codes 0 and 63 within 5 ppm/C at tt),
        ``drift``, ``drift_mismatch``.
-     - Met on the schematic at tt. At ss_cold the two codes differ by
-       11 ppm/C in the CI run of 03b633b, because M3 has less headroom at
-       code 63 and 1.62 V.
+     - Met on the schematic at tt. In ``signoff sim`` runs over the three
+       corners, 1.62 and 1.98 V and -40 and 125 C the two codes differ by
+       2.8 ppm/C or less, with M3's drain regulated and the trim switches
+       doubled in width.
    * - DR-3
      - Trim switches at the emitter end lacked gate drive at ss and -40 C,
        so codes went non-monotonic.
@@ -68,7 +69,8 @@ The table lists the fourteen cases of the first plan review.
        source-gate voltage (16 to 25 dB).
      - serious
      - PMOS common-source second stage from VDD, so the op-amp output
-       follows VDD. Drain resistors in M1 and M2 match the mirror outputs'
+       follows VDD. M1 and M2 have passive cascodes, and a two-stage
+       amplifier holds M3's drain at M1's, so the mirror outputs share one
        VSD.
      - ``psrr`` at every corner, ``dr4_psrr_vbg`` (46 dB).
      - Met on the schematic.

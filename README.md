@@ -30,7 +30,7 @@ The blocks are listed below, one file each in `cells/` and `rtl/`.
 
 | Block | File | Circuit |
 |---|---|---|
-| bg_core | cells/bg_core.spice (written by bg_core.py) | Banba core, pnp_05v5_W3p40L3p40 1:8 in a 3 x 3 centroid with 16 dummies, res_high_po units, lvt PMOS mirror |
+| bg_core | cells/bg_core.spice (written by bg_core.py) | Banba core, pnp_05v5_W3p40L3p40 1:8 in a 3 x 3 centroid with 16 dummies, res_high_po units, cascoded lvt PMOS mirror with M3's drain held at M1's |
 | bg_opamp | cells/bg_opamp.spice | Two-stage Miller op-amp, nfet_01v8_lvt pair, PMOS second stage from VDD |
 | bg_trim | cells/bg_trim.spice (written by bg_trim.py) | Six binary res_high_po segments at the VSS end of Rout with scaled NMOS switches |
 | bg_startup | cells/bg_startup.spice | VBG sense, kick into node A and the mirror gates, slow release |
