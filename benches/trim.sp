@@ -11,7 +11,12 @@ trim: whole macro trimmed by its own search, then held through FUSE over tempera
 .option trtol=1
 
 .param vdd = 1.8
-.param pad = 1.2011
+* The tester's target lies 1.0 mV above 1.2011 V (1.200 V and half an LSB).
+* The typical curve peaks near 50 C and the middle of its span lies 2.3 mV
+* below its 27 C value, so the raised target moves the curvature towards
+* 1.200 V. With 1.5 mV the highest sample read 1.2034 V at 27 C, too near
+* the 1.204 V limit, since the code still rounds by up to half an LSB.
+.param pad = 1.2021
 .param tester = 1k
 
 * ============================================================================
@@ -40,7 +45,7 @@ rfuse3   fusesrc3 fuse3  1k
 rfuse4   fusesrc4 fuse4  1k
 rfuse5   fusesrc5 fuse5  1k
 
-* Tester's 1.2011 V through 1 kohm. A run with tester=1T leaves the pad floating.
+* Tester's target through 1 kohm. A run with tester=1T leaves the pad floating.
 vpad     padsrc   0      {pad}
 rpad     padsrc   pad_trim {tester}
 
