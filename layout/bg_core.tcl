@@ -8,42 +8,65 @@
 set mirror_w       24      ;# two units a mirror device
 set mirror_l       12
 set mirror_order   {M1 M2 M3A M3B M3B M3A M2 M1}
-set mirror_drain   {M1 DA M2 DB M3A VBG M3B VBG}
-set cascode_room   40      ;# a row of four cascodes beside the mirror
+set mirror_drain   {M1 CA M2 CB M3A C3 M3B C3}
+set cascode_w      24      ;# four units a cascode
+set cascode_l      1
+set cascode_order  {M1C M2C M3AC M3BC M3BC M3AC M2C M1C M1C M2C M3AC M3BC M3BC M3AC M2C M1C}
+set cascode_pins   {M1C {NA PC CA} M2C {NB PC CB} M3AC {VBG PC3 C3} M3BC {VBG PC3 C3}}
+set cascode_bias_units 4
 set bias_w         24
 set bias_l         6
+
+# Op-amp
 set load_w         5
 set load_l         10
 set stage_w        32
 set stage_l        2
 set pair_w         20      ;# two units an input device
 set pair_l         8
+set pair_order     {XM1 XM2 XM2 XM1}
 set tail_w         2
 set diode_w        4
 set bias_n_l       2
-set sink_w         32      ;# two units
+set sink_w         32
 set sink_l         4
-set switch_unit_w  16      ;# bit 5 takes one unit of its own width
-set switch_w0      256
+set sink_units     2
+set rz_units       16
+set cc_w           30
+set cc_l           60
+
+# Regulation amplifier of C3
+set reg_pair_w     2
+set reg_pair_l     8
+set reg_load_w     4
+set reg_load_l     4
+set reg_stage_units 3
+set reg_bias_w     2
+set reg_bias_l     2
+set z_units        3
+set crc_side       30
+
+# Trim switches and inverters
+set switch_unit_w  32      ;# bit 5 takes one unit of its own width
+set switch_w0      512
 set switch_l       0.15
 set inv_n_w        0.42
 set inv_p_w        0.84
 set inv_l          0.15
 
+# Resistors
 set res_l          6
 set r1_units       4
 set r4_units       40
-set rd_units       12
 set rs_units       8
+set rt_units       8
+set pb_units       28
 set rout_units     37
 set res_pitch      1.27
 set trim_l         6.8
 set trim_bits      6
 set trim_row_units 16
 set trim_pitch     6.13
-set rz_l           80
-set cc_w           30
-set cc_l           60
 set pnp_pitch      6.44
 
 # ============================================================================
@@ -51,7 +74,7 @@ set pnp_pitch      6.44
 # ============================================================================
 set track_pitch    0.7
 set trunk_pitch    0.8
-set trunk_room     44
+set trunk_room     50
 set block_x        [expr {1.0 + $trunk_room * $trunk_pitch + 3.0}]
 
 # ============================================================================
@@ -413,7 +436,7 @@ set pnp_top [pnp_array $block_x [expr {$y + 1.0}] $pattern pnp.above]
 channel pnp.above [expr {$pnp_top + 1.4}] 1 3
 set y [channel_end pnp.above]
 
-# ---- Resistor rows: R4 with R1 at its centre, RD with RS, Rout ----
+# ---- Resistor rows: R4 with R1 at its centre, bias and compensation chains, Rout ----
 set res_half [expr {$res_l / 2.0 + 2.3}]
 proc res_block {name slots chains below above} {
     global y res_half res_l res_pitch block_x track_pitch
@@ -429,11 +452,13 @@ res_block r4 [list D {*}[lrepeat $half A B] {*}[lrepeat $r1_units C] {*}[lrepeat
     [dict create A [list 1 [chain_nodes NA $r4_units VSS]] \
                  B [list 1 [chain_nodes NB $r4_units VSS]] \
                  C [list 1 [chain_nodes NB $r1_units E2]]] 7 4
-set half [expr {$rd_units / 2}]
-res_block rd [list D {*}[lrepeat $half A B] {*}[lrepeat $rs_units S] {*}[lrepeat $half B A] D] \
-    [dict create A [list 1 [chain_nodes DA $rd_units NA]] \
-                 B [list 1 [chain_nodes DB $rd_units NB]] \
-                 S [list 1 [chain_nodes VDD $rs_units S4]]] 10 4
+res_block bias [list D {*}[lrepeat $rs_units S] {*}[lrepeat $rt_units T] {*}[lrepeat $pb_units P] \
+                      {*}[lrepeat $z_units Z] {*}[lrepeat $rz_units R] D] \
+    [dict create S [list 1 [chain_nodes VDD $rs_units S4]] \
+                 T [list 1 [chain_nodes VDD $rt_units SC]] \
+                 P [list 1 [chain_nodes PC $pb_units VSS]] \
+                 Z [list 1 [chain_nodes AO $z_units RZ]] \
+                 R [list 1 [chain_nodes FIRST $rz_units ZERO]]] 13 7
 res_block rout [list D {*}[lrepeat [expr {2 * $rout_units}] O] D] \
     [dict create O [list 2 [chain_nodes VBG $rout_units TRIM]]] 3 3
 
@@ -454,11 +479,11 @@ proc mos_block {name kind units below above} {
     set y [channel_end $name.above]
 }
 
-# ---- NMOS: op-amp, trim switches and inverters ----
+# ---- NMOS: op-amp, regulation amplifier, trim switches and inverters ----
 set nmos {}
 set lvt nfet_01v8_lvt
 lappend nmos [list $lvt $pair_w $pair_l VSS VSS VSS]
-foreach device {XM1 XM2 XM2 XM1} {
+foreach device $pair_order {
     if {$device eq "XM1"} {
         lappend nmos [list $lvt $pair_w $pair_l MIR NA TAIL]
     } else {
@@ -466,12 +491,20 @@ foreach device {XM1 XM2 XM2 XM1} {
     }
 }
 lappend nmos [list $lvt $pair_w $pair_l VSS VSS VSS] {gap 2}
+lappend nmos [list nfet_01v8 $reg_pair_w $reg_pair_l VSS VSS VSS] \
+             [list nfet_01v8 $reg_pair_w $reg_pair_l RM C3 RT] \
+             [list nfet_01v8 $reg_pair_w $reg_pair_l AO CA RT] \
+             [list nfet_01v8 $reg_pair_w $reg_pair_l VSS VSS VSS] {gap 2}
 lappend nmos [list nfet_01v8 $diode_w $bias_n_l VSS VSS VSS] \
              [list nfet_01v8 $diode_w $bias_n_l OPBIAS OPBIAS VSS] \
              [list nfet_01v8 $tail_w $bias_n_l TAIL OPBIAS VSS] \
+             [list nfet_01v8 $reg_bias_w $reg_bias_l RT OPBIAS VSS] \
+             [list nfet_01v8 $reg_bias_w $reg_bias_l PC3 OPBIAS VSS] \
              [list nfet_01v8 $diode_w $bias_n_l VSS VSS VSS] {gap 2}
-lappend nmos [list nfet_01v8 $sink_w $sink_l OPOUT OPBIAS VSS] \
-             [list nfet_01v8 $sink_w $sink_l OPOUT OPBIAS VSS] {gap 2}
+for {set unit 0} {$unit < $sink_units} {incr unit} {
+    lappend nmos [list nfet_01v8 $sink_w $sink_l OPOUT OPBIAS VSS]
+}
+lappend nmos {gap 2}
 set upper TRIM
 for {set bit 0} {$bit < $trim_bits} {incr bit} {
     set lower [expr {$bit == $trim_bits - 1 ? "VSS" : "TS[expr {$bit + 1}]"}]
@@ -483,19 +516,28 @@ for {set bit 0} {$bit < $trim_bits} {incr bit} {
     lappend nmos [list nfet_01v8 $inv_n_w $inv_l TG$bit CODE$bit VSS] {gap 1}
     set upper $lower
 }
-mos_block nmos p $nmos 19 17
+mos_block nmos p $nmos 23 19
 
-# ---- PMOS: mirror, with room for its cascodes ----
+# ---- PMOS: mirror and its cascodes, then the cascode bias ----
 set pmos {}
 set lvt pfet_01v8_lvt
 lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD]
 foreach device $mirror_order {
     lappend pmos [list $lvt $mirror_w $mirror_l [dict get $mirror_drain $device] PG VDD]
 }
-lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD] [list gap $cascode_room]
-mos_block mirror n $pmos 5 3
+lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD] {gap 2}
+lappend pmos [list $lvt $cascode_w $cascode_l VDD VDD VDD]
+foreach device $cascode_order {
+    lappend pmos [list $lvt $cascode_w $cascode_l {*}[dict get $cascode_pins $device]]
+}
+lappend pmos [list $lvt $cascode_w $cascode_l VDD VDD VDD]
+for {set unit 0} {$unit < $cascode_bias_units} {incr unit} {
+    lappend pmos [list $lvt $cascode_w $cascode_l PC PC SC]
+}
+lappend pmos [list $lvt $cascode_w $cascode_l VDD VDD VDD]
+mos_block mirror n $pmos 10 4
 
-# ---- PMOS: bias outputs, op-amp loads and trim inverters ----
+# ---- PMOS: bias outputs, op-amp and regulation loads, trim inverters ----
 set pmos {}
 lappend pmos [list $lvt $bias_w $bias_l VDD VDD VDD] \
              [list $lvt $bias_w $bias_l OPBIAS PG S4] \
@@ -507,29 +549,37 @@ lappend pmos [list $lvt $load_w $load_l VDD VDD VDD] \
              [list $lvt $load_w $load_l FIRST MIR VDD] \
              [list $lvt $load_w $load_l VDD VDD VDD] {gap 2}
 lappend pmos [list $lvt $stage_w $stage_l OPOUT FIRST VDD] {gap 2}
+lappend pmos [list $lvt $reg_load_w $reg_load_l VDD VDD VDD] \
+             [list $lvt $reg_load_w $reg_load_l RM RM VDD] \
+             [list $lvt $reg_load_w $reg_load_l AO RM VDD]
+for {set unit 0} {$unit < $reg_stage_units} {incr unit} {
+    lappend pmos [list $lvt $reg_load_w $reg_load_l PC3 AO VDD]
+}
+lappend pmos [list $lvt $reg_load_w $reg_load_l VDD VDD VDD] {gap 2}
 for {set bit 0} {$bit < $trim_bits} {incr bit} {
     lappend pmos [list pfet_01v8 $inv_p_w $inv_l TG$bit CODE$bit VDD]
 }
-mos_block pmos n $pmos 15 11
+mos_block pmos n $pmos 18 13
 
-# ---- Miller capacitor over the nulling resistor ----
-# The resistor lies on its side, so both its ends drop into the channel below.
-channel comp.below [expr {$y + 2 * $track_pitch}] -1 3
-set rz_x [expr {$block_x + 2.0 + $rz_l / 2.0 + 2.5}]
-set rz_y [expr {$y + 3 * $track_pitch + 2.0}]
-place [device res_high_po_0p35 l $rz_l guard 0] $rz_x $rz_y 90
-foreach end {-1 1} net {FIRST ZERO} {
-    hook comp.below $net [expr {$rz_x + $end * ($rz_l / 2.0 + 1.0)}] $rz_y
+# ---- Miller capacitors ----
+# Each top plate leaves upwards on metal4, each bottom plate downwards on metal3.
+channel comp.below [expr {$y + 1 * $track_pitch}] -1 2
+set cap_y [expr {$y + 2 * $track_pitch + 3.0}]
+set cap_x [expr {$block_x + 2.0}]
+set top_y $cap_y
+foreach name {cc crc} w [list $cc_w $crc_side] l [list $cc_l $crc_side] top {ZERO RZ} bottom {OPOUT PC3} {
+    set x [expr {$cap_x + $w / 2.0 + 2.0}]
+    set yc [expr {$cap_y + $l / 2.0}]
+    place [device cap_mim_m3_1 w $w l $l] $x $yc
+    hook comp.below $bottom $x $cap_y "" m3
+    rect m4 [expr {$x - 1.0}] [expr {$yc + $l / 2.0 - 1.0}] [expr {$x + 1.0}] [expr {$yc + $l / 2.0 + 2.0}]
+    cut via3 $x [expr {$yc + $l / 2.0 + 1.6}]
+    lappend tops $top $x [expr {$yc + $l / 2.0 + 1.6}]
+    set top_y [expr {max($top_y, $yc + $l / 2.0 + 3.0)}]
+    set cap_x [expr {$cap_x + $w + 6.0}]
 }
-set cc [device cap_mim_m3_1 w $cc_w l $cc_l]
-set cc_x $rz_x
-set cc_y [expr {$rz_y + 3.0 + $cc_l / 2.0}]
-place $cc $cc_x $cc_y
-hook comp.below OPOUT $cc_x [expr {$cc_y - $cc_l / 2.0}] "" m3
-rect m4 [expr {$cc_x - 1.0}] [expr {$cc_y + $cc_l / 2.0 - 1.0}] [expr {$cc_x + 1.0}] [expr {$cc_y + $cc_l / 2.0 + 2.0}]
-cut via3 $cc_x [expr {$cc_y + $cc_l / 2.0 + 1.6}]
-channel comp.above [expr {$cc_y + $cc_l / 2.0 + 3.0}] 1 1
-hook comp.above ZERO $cc_x [expr {$cc_y + $cc_l / 2.0 + 1.6}] "" m3
+channel comp.above $top_y 1 2
+foreach {net x ytop} $tops { hook comp.above $net $x $ytop "" m3 }
 
 # ============================================================================
 # Wiring, ports and output
