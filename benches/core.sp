@@ -47,12 +47,14 @@ XCVBG  VBG    0      sky130_fd_pr__cap_mim_m3_1  w=50  l=50
 CWVBG  VBG    0      40f
 RKICK  VDD    OPBIAS 10meg
 
-.nodeset v(vbg)=1.215 v(na)=0.697 v(pg)=1.107 v(opbias)=0.627
-.nodeset v(xcore.nb)=0.698 v(xcore.e2)=0.643 v(xcore.da)=1.071 v(xcore.db)=1.071
-.nodeset v(xcore.s4)=1.712 v(xcore.trim)=0.066
+.nodeset v(vbg)=1.218 v(na)=0.697 v(pg)=1.105 v(opbias)=0.627
+.nodeset v(xcore.nb)=0.698 v(xcore.e2)=0.643 v(xcore.s4)=1.711 v(xcore.trim)=0.066
+.nodeset v(xcore.ca)=1.499 v(xcore.cb)=1.499 v(xcore.c3)=1.500 v(xcore.sc)=1.511
+.nodeset v(xcore.pc)=1.011 v(xcore.pc3)=1.000 v(xcore.rm)=1.230 v(xcore.ao)=1.263
+.nodeset v(xcore.rz)=1.263 v(xcore.rt)=0.706
 
 .control
-save vbg
+save vbg xcore.ca xcore.c3 xcore.pc3
 
 op
 let vbg_op = v(vbg)

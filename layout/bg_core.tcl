@@ -76,6 +76,7 @@ set track_pitch    0.7
 set trunk_pitch    0.8
 set trunk_room     50
 set block_x        [expr {1.0 + $trunk_room * $trunk_pitch + 3.0}]
+set risers         {OPOUT PG C3 PC3 NA NB CA CB VBG PC}
 
 # ============================================================================
 # Paint
@@ -149,7 +150,8 @@ proc place {cell x y {orient 0}} {
 # into the channel beside its row, which holds one metal2 track a net or a
 # chain of straps, counted away from the row. A net whose name starts with a
 # dot stays in its channel. Every other net runs on to its metal3 trunk at the
-# west edge of the cell.
+# west edge of the cell, or, if it is a riser, to a metal3 line over the rows
+# at the mean of its pins. The risers keep the loop nodes off the long tracks.
 set ::channels [dict create]
 set ::trunks   {}
 
@@ -162,8 +164,11 @@ proc open_channel {name} {
     }
 }
 
-proc channel {name y direction capacity} {
+# order names the tracks nearest the row, ahead of the order of hooking.
+proc channel {name y direction capacity {order {}}} {
     open_channel $name
+    set tracks [dict get $::channels $name tracks]
+    dict set ::channels $name tracks [list {*}$order {*}[lmap track $tracks {expr {$track in $order ? [continue] : $track}}]]
     dict set ::channels $name y $y
     dict set ::channels $name direction $direction
     dict set ::channels $name capacity $capacity
@@ -180,12 +185,39 @@ proc hook {name net x ypin {track ""} {layer m1}} {
     set pins [dict get $::channels $name pins]
     lappend pins [list $net $track $x $ypin $layer]
     dict set ::channels $name pins $pins
-    if {[string index $net 0] ne "." && [lsearch -exact $::trunks $net] < 0} {
+    if {[string index $net 0] ne "." && $net ni $::risers && [lsearch -exact $::trunks $net] < 0} {
         lappend ::trunks $net
     }
 }
 
-proc trunk_x {net} { return [expr {1.0 + [lsearch -exact $::trunks $net] * $::trunk_pitch}] }
+proc trunk_x {net} {
+    if {[dict exists $::riser_x $net]} { return [dict get $::riser_x $net] }
+    return [expr {1.0 + [lsearch -exact $::trunks $net] * $::trunk_pitch}]
+}
+
+# A riser keeps 1 um clear of other risers and of the plate stubs.
+set ::riser_x [dict create]
+proc place_risers {} {
+    set taken {}
+    set pins [dict create]
+    dict for {name channel} $::channels {
+        foreach pin [dict get $channel pins] {
+            lassign $pin net track x ypin layer
+            dict lappend pins $net $x
+            if {$layer eq "m3"} { lappend taken $x }
+        }
+    }
+    foreach net $::risers {
+        set xs [dict get $pins $net]
+        set x [expr {round([tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs] / 0.01) * 0.01}]
+        while {[llength [lmap other $taken {expr {abs($other - $x) < 1.0 ? 1 : [continue]}}]]} {
+            set x [expr {$x + 1.0}]
+        }
+        lappend taken $x
+        dict set ::riser_x $net $x
+        puts "riser $net at $x"
+    }
+}
 
 proc track_y {name track} {
     set channel [dict get $::channels $name]
@@ -464,7 +496,7 @@ res_block rout [list D {*}[lrepeat [expr {2 * $rout_units}] O] D] \
 
 # ---- MOS rows, each in its own ring of taps ----
 # A PMOS row stands in an n-well of its own.
-proc mos_block {name kind units below above} {
+proc mos_block {name kind units below above {order {}}} {
     global y block_x track_pitch
     channel $name.below [expr {$y + ($below - 1) * $track_pitch}] -1 $below
     set ybase [expr {$y + $below * $track_pitch + 2.0}]
@@ -475,7 +507,7 @@ proc mos_block {name kind units below above} {
     }
     cut mcon [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
     hook $name.below [expr {$kind eq "n" ? "VDD" : "VSS"}] [expr {$block_x + 0.5}] [expr {$ybase + 1.0}]
-    channel $name.above [expr {$top + 2.2}] 1 $above
+    channel $name.above [expr {$top + 2.2}] 1 $above $order
     set y [channel_end $name.above]
 }
 
@@ -535,7 +567,7 @@ for {set unit 0} {$unit < $cascode_bias_units} {incr unit} {
     lappend pmos [list $lvt $cascode_w $cascode_l PC PC SC]
 }
 lappend pmos [list $lvt $cascode_w $cascode_l VDD VDD VDD]
-mos_block mirror n $pmos 10 4
+mos_block mirror n $pmos 10 4 {PG PC3 PC}
 
 # ---- PMOS: bias outputs, op-amp and regulation loads, trim inverters ----
 set pmos {}
@@ -559,7 +591,7 @@ lappend pmos [list $lvt $reg_load_w $reg_load_l VDD VDD VDD] {gap 2}
 for {set bit 0} {$bit < $trim_bits} {incr bit} {
     lappend pmos [list pfet_01v8 $inv_p_w $inv_l TG$bit CODE$bit VDD]
 }
-mos_block pmos n $pmos 18 13
+mos_block pmos n $pmos 18 13 {PG}
 
 # ---- Miller capacitors ----
 # Each top plate leaves upwards on metal4, each bottom plate downwards on metal3.
@@ -584,6 +616,7 @@ foreach {net x ytop} $tops { hook comp.above $net $x $ytop "" m3 }
 # ============================================================================
 # Wiring, ports and output
 # ============================================================================
+place_risers
 draw_channels
 paint_cuts
 
