@@ -4,10 +4,10 @@ core: drawn bandgap core alone, drift of VBG at mid code
 * ----------------------------------------------------------------------------
 * The start-up is left out. RKICK stands in for its kick into the op-amp
 * bias, so that the op-amp's sink pulls the mirror gates down when the core
-* is off. Its 0.12 uA is 4 % of the op-amp bias, and the operating point at
-* tt gave VBG = 1.21549 V with and without it. Without it, operating points
-* at all three corners landed in the state in which the op-amp's second stage
-* holds the mirror off.
+* is off. Its 0.12 uA is 4 % of the op-amp bias, and the extracted operating
+* point at tt gave VBG = 1.2179 V with and without it. Without it, some of the
+* operating points at every corner landed in the state in which the op-amp's
+* second stage holds the mirror off.
 * Each temperature has an operating point of its own, started from the
 * nodeset, which holds the working point of 27 C at tt. A dc sweep of the
 * temperature, which starts each point from the one before, fell back to gmin
@@ -54,7 +54,7 @@ RKICK  VDD    OPBIAS 10meg
 .nodeset v(xcore.rz)=1.263 v(xcore.rt)=0.706
 
 .control
-save vbg xcore.ca xcore.c3 xcore.pc3
+save vbg
 
 op
 let vbg_op = v(vbg)
