@@ -195,25 +195,34 @@ proc trunk_x {net} {
     return [expr {1.0 + [lsearch -exact $::trunks $net] * $::trunk_pitch}]
 }
 
-# A riser keeps 1 um clear of other risers and of the plate stubs.
+proc pin_mean {net} {
+    set xs {}
+    dict for {name channel} $::channels {
+        foreach pin [dict get $channel pins] {
+            if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 2] }
+        }
+    }
+    return [expr {round([::tcl::mathop::+ {*}$xs] / double([llength $xs]) / 0.01) * 0.01}]
+}
+
+# A riser keeps 1 um clear of other risers and of the plate stubs of other nets.
 set ::riser_x [dict create]
 proc place_risers {} {
     set taken {}
-    set pins [dict create]
     dict for {name channel} $::channels {
         foreach pin [dict get $channel pins] {
             lassign $pin net track x ypin layer
-            dict lappend pins $net $x
-            if {$layer eq "m3"} { lappend taken $x }
+            if {$layer eq "m3"} { lappend taken [list $x $net] }
         }
     }
     foreach net $::risers {
-        set xs [dict get $pins $net]
-        set x [expr {round([tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs] / 0.01) * 0.01}]
-        while {[llength [lmap other $taken {expr {abs($other - $x) < 1.0 ? 1 : [continue]}}]]} {
+        set x [pin_mean $net]
+        while {[llength [lmap other $taken {
+            expr {abs([lindex $other 0] - $x) < 1.0 && [lindex $other 1] ne $net ? 1 : [continue]}
+        }]]} {
             set x [expr {$x + 1.0}]
         }
-        lappend taken $x
+        lappend taken [list $x $net]
         dict set ::riser_x $net $x
         puts "riser $net at $x"
     }
@@ -594,20 +603,26 @@ for {set bit 0} {$bit < $trim_bits} {incr bit} {
 mos_block pmos n $pmos 18 13 {PG}
 
 # ---- Miller capacitors ----
-# Each top plate leaves upwards on metal4, each bottom plate downwards on metal3.
+# Each top plate leaves upwards on metal4, each bottom plate downwards on
+# metal3. The op-amp's capacitor lies on its side above its output devices.
 channel comp.below [expr {$y + 1 * $track_pitch}] -1 2
 set cap_y [expr {$y + 2 * $track_pitch + 3.0}]
-set cap_x [expr {$block_x + 2.0}]
+set cap_x [expr {[pin_mean OPOUT] - $cc_l / 2.0}]
 set top_y $cap_y
-foreach name {cc crc} w [list $cc_w $crc_side] l [list $cc_l $crc_side] top {ZERO RZ} bottom {OPOUT PC3} {
-    set x [expr {$cap_x + $w / 2.0 + 2.0}]
-    set yc [expr {$cap_y + $l / 2.0}]
-    place [device cap_mim_m3_1 w $w l $l] $x $yc
+foreach w [list $cc_l $crc_side] h [list $cc_w $crc_side] orient {90 0} top {ZERO RZ} bottom {OPOUT PC3} {
+    set x [expr {$cap_x + $w / 2.0}]
+    set yc [expr {$cap_y + $h / 2.0}]
+    if {$orient == 90} {
+        place [device cap_mim_m3_1 w $h l $w] $x $yc 90
+    } else {
+        place [device cap_mim_m3_1 w $w l $h] $x $yc
+    }
+    set plate_top [expr {[lindex [box values] 3] * 0.005}]
     hook comp.below $bottom $x $cap_y "" m3
-    rect m4 [expr {$x - 1.0}] [expr {$yc + $l / 2.0 - 1.0}] [expr {$x + 1.0}] [expr {$yc + $l / 2.0 + 2.0}]
-    cut via3 $x [expr {$yc + $l / 2.0 + 1.6}]
-    lappend tops $top $x [expr {$yc + $l / 2.0 + 1.6}]
-    set top_y [expr {max($top_y, $yc + $l / 2.0 + 3.0)}]
+    rect m4 [expr {$x - 1.0}] [expr {$yc + $h / 2.0 - 1.0}] [expr {$x + 1.0}] [expr {$plate_top + 1.8}]
+    cut via3 $x [expr {$plate_top + 1.4}]
+    lappend tops $top $x [expr {$plate_top + 1.4}]
+    set top_y [expr {max($top_y, $plate_top + 2.8)}]
     set cap_x [expr {$cap_x + $w + 6.0}]
 }
 channel comp.above $top_y 1 2
