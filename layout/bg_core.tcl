@@ -13,7 +13,7 @@ set cascode_w      24      ;# four units a cascode
 set cascode_l      1
 set cascode_order  {M1C M2C M3AC M3BC M3BC M3AC M2C M1C M1C M2C M3AC M3BC M3BC M3AC M2C M1C}
 set cascode_pins   {M1C {NA PC CA} M2C {NB PC CB} M3AC {VBG PC3 C3} M3BC {VBG PC3 C3}}
-set cascode_bias_units 4
+set pc_diode_units 4      ;# XMCB
 set bias_w         24
 set bias_l         6
 
@@ -40,7 +40,7 @@ set reg_pair_w     2
 set reg_pair_l     8
 set reg_load_w     4
 set reg_load_l     4
-set reg_stage_units 3
+set reg_out_units  3      ;# XMRF1 to XMRF3
 set reg_bias_w     2
 set reg_bias_l     2
 set z_units        3
@@ -572,7 +572,7 @@ foreach device $cascode_order {
     lappend pmos [list $lvt $cascode_w $cascode_l {*}[dict get $cascode_pins $device]]
 }
 lappend pmos [list $lvt $cascode_w $cascode_l VDD VDD VDD]
-for {set unit 0} {$unit < $cascode_bias_units} {incr unit} {
+for {set unit 0} {$unit < $pc_diode_units} {incr unit} {
     lappend pmos [list $lvt $cascode_w $cascode_l PC PC SC]
 }
 lappend pmos [list $lvt $cascode_w $cascode_l VDD VDD VDD]
@@ -593,7 +593,7 @@ lappend pmos [list $lvt $stage_w $stage_l OPOUT FIRST VDD] {gap 2}
 lappend pmos [list $lvt $reg_load_w $reg_load_l VDD VDD VDD] \
              [list $lvt $reg_load_w $reg_load_l RM RM VDD] \
              [list $lvt $reg_load_w $reg_load_l AO RM VDD]
-for {set unit 0} {$unit < $reg_stage_units} {incr unit} {
+for {set unit 0} {$unit < $reg_out_units} {incr unit} {
     lappend pmos [list $lvt $reg_load_w $reg_load_l PC3 AO VDD]
 }
 lappend pmos [list $lvt $reg_load_w $reg_load_l VDD VDD VDD] {gap 2}
