@@ -4,10 +4,10 @@ core: drawn bandgap core alone, drift of VBG at mid code
 * ----------------------------------------------------------------------------
 * The start-up is left out. RKICK stands in for its kick into the op-amp
 * bias, so that the op-amp's sink pulls the mirror gates down when the core
-* is off. Its 0.12 uA is 4 % of the op-amp bias, and the operating point at
-* tt gave VBG = 1.21549 V with and without it. Without it, operating points
-* at all three corners landed in the state in which the op-amp's second stage
-* holds the mirror off.
+* is off. Its 0.12 uA is 4 % of the op-amp bias, and the extracted operating
+* point at tt gave VBG = 1.2179 V with and without it. Without it, some of the
+* operating points at every corner landed in the state in which the op-amp's
+* second stage holds the mirror off.
 * Each temperature has an operating point of its own, started from the
 * nodeset, which holds the working point of 27 C at tt. A dc sweep of the
 * temperature, which starts each point from the one before, fell back to gmin
@@ -47,9 +47,11 @@ XCVBG  VBG    0      sky130_fd_pr__cap_mim_m3_1  w=50  l=50
 CWVBG  VBG    0      40f
 RKICK  VDD    OPBIAS 10meg
 
-.nodeset v(vbg)=1.215 v(na)=0.697 v(pg)=1.107 v(opbias)=0.627
-.nodeset v(xcore.nb)=0.698 v(xcore.e2)=0.643 v(xcore.da)=1.071 v(xcore.db)=1.071
-.nodeset v(xcore.s4)=1.712 v(xcore.trim)=0.066
+.nodeset v(vbg)=1.218 v(na)=0.697 v(pg)=1.105 v(opbias)=0.627
+.nodeset v(xcore.nb)=0.698 v(xcore.e2)=0.643 v(xcore.s4)=1.711 v(xcore.trim)=0.066
+.nodeset v(xcore.ca)=1.499 v(xcore.cb)=1.499 v(xcore.c3)=1.500 v(xcore.sc)=1.511
+.nodeset v(xcore.pc)=1.011 v(xcore.pc3)=1.000 v(xcore.rm)=1.230 v(xcore.ao)=1.263
+.nodeset v(xcore.rz)=1.263 v(xcore.rt)=0.706
 
 .control
 save vbg
