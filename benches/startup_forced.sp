@@ -3,10 +3,10 @@ startup_forced: core start-up from its degenerate states with the op-amp offset 
 * startup_forced.sp  Core start-up from forced states and a slow ramp
 * ----------------------------------------------------------------------------
 * Three starts, each with the op-amp's input offset forced to plus and minus
-* 4 sigma (2.8 mV on the non-inverting device): the all-off state (mirror
-* gates at VDD), the state in which current flows only through R4 (both
-* op-amp inputs at 0.3 V, pnps dark), and a 1 ms supply ramp. Each start
-* prints vbg_started_v, VBG at its end.
+* 4 sigma (2.8 mV): the all-off state (mirror gates at VDD), the state in
+* which current flows only through R4 (both op-amp inputs at 0.3 V, pnps
+* dark), and a 1 ms supply ramp. Each start prints vbg_started_v, VBG at its
+* end.
 
 .param vdd=1.8
 .param state=0
@@ -14,6 +14,7 @@ startup_forced: core start-up from its degenerate states with the op-amp offset 
 .param ramp={state == 2 ? 1m : 1u}
 .param gates={state == 0 ? vdd : vdd - 0.55}
 .param nodes={state == 1 ? 0.3 : 0}
+.param offset=1
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bg_opamp.spice
 .include ../cells/bg_trim.spice
@@ -45,21 +46,25 @@ XDECAP VREF VBG 0 ref_decap
 XTAPS  VREF 0 VREF2 VREF4 VREF8 VREF16 VREF32 tap_divider
 CWVBG  VBG    0      40f
 
+* Forced offset
+* 10 nA into or out of node A moves it 2.8 mV against node B while the pnps
+* are dark and R4 (about 277 kohm) alone loads it, as an op-amp offset of that
+* size would. The extracted core has no single input device whose threshold
+* could be shifted instead. The resistors are sized for node A near 0.3 V.
+RPULLUP   VDD NA {offset > 0 ? (vdd - 0.3) / 10n : 1e15}
+RPULLDOWN NA  0  {offset < 0 ? 0.3 / 10n : 1e15}
+
 .ic v(pg)={gates} v(na)={nodes} v(xcore.nb)={nodes} v(vbg)={nodes} v(vref)={nodes}
 
 .control
 save vbg
 
 * States: 0 all off, 1 current through R4 only, 2 the 1 ms ramp
-* The offset is added to the device's own delvto, which carries the process
-* corner and the mismatch draw. Setting delvto outright wiped out the ss and ff
-* shifts of that one device and forced an offset near 19 mV.
 foreach state 0 1 2
-  foreach offset 2.8m -2.8m
+  foreach offset 1 -1
     alterparam state=$state
+    alterparam offset=$offset
     reset
-    let shifted = @m.xcore.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto] + $offset
-    alter @m.xcore.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto]=$&shifted
     if $state = 2
       tran 0.5u 1.1m uic
       meas tran vbg_started_v find v(vbg) at=1.1m
