@@ -39,14 +39,14 @@ pending:
 	@cat signoff/pending
 
 # Trim of the whole macro at the typical corner
-trim: rtl
+trim: rtl layout
 	signoff sim $(CONFIG) trim --corner tt
 
 # Trim at every corner over 50 mismatch samples of another seed than CI's.
 # It runs outside CI (about 150 trim runs), and doc/mismatch.rst keeps its result.
 MISMATCH_SEED    ?= 2027
 MISMATCH_SAMPLES ?= 50
-mismatch: rtl
+mismatch: rtl layout
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=27 --samples $(MISMATCH_SAMPLES) \
 	    --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.txt; \
 	    status=$$?; cat $(BUILD)/mismatch.txt; exit $$status
@@ -54,7 +54,7 @@ mismatch: rtl
 # One bench at one corner: make bench BENCH=psrr CORNER=tt
 BENCH  ?= trim
 CORNER ?= tt
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
