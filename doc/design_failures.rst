@@ -121,6 +121,19 @@ bench core_loop_lc reads the same crossover within 7 % and a phase margin
 10 to 19 degrees higher, because the op-amp output is left without the
 mirror-gate load above a few hertz.
 
+1.13 Forced start ends in a relaxation cycle at ss, -40 C and 1.98 V
+--------------------------------------------------------------------
+With 3.6 pF and the 16-unit nulling resistor, both starts from the R4-only
+state of startup_forced at ss_cold, -40 C and 1.98 V end in a cycle of VBG
+(1.01 V at 60 us, and 0.56 to 1.47 V over the last 15 us in a copy of the
+deck). The core
+overshoots, the op-amp turns the mirror off, the op-amp bias from M4 falls
+with it, and VBG drops below the sense trip, so the kick starts again. A tail
+of 1.5 um (0.375 of the bias) gave clean starts at that crossing but made the
+starts with -2.8 mV of offset cycle at ff, -40 C and 1.98 V and at tt, -40 C
+and 1.98 V, where the present tail is clean. Tails of 1.75 um and a wider XM5
+(43 um) failed at one of the two crossings as well. This item is open.
+
 2. Core op-amp
 ==============
 
@@ -146,6 +159,19 @@ small XM5 (W/L of 4 at twice the bias) cut the offset but left the core loop
 now runs at the load's current per square with W/L of 16 at eight times the
 bias. The systematic offset
 is 0.26 mV at tt and the drift at tt is 22.5 ppm/C.
+
+2.4 Drift spread over mismatch
+------------------------------
+Over 10 samples at tt the drift at mid code spreads from 23.8 to 46.8 ppm/C.
+In a copy of core_block the threshold draw of chosen devices was set to zero
+within each sample, and the end-to-end slope of VBG over -40 to 125 C was
+compared. The slope has a sigma of 20.9 ppm/C. Removing the draw of the whole
+op-amp moved the slope by 2.6 ppm/C rms (0.3 ppm/C from the input pair, 2.5
+ppm/C from the load), and removing that of the core mirror and its cascodes
+moved it by 9.9 ppm/C rms. With both removed the sigma is still 19.2 ppm/C,
+which leaves the resistors and the pnps as the main cause. A constant op-amp
+offset shifts VBG by Rout/R1 times its value and leaves the slope unchanged,
+so a larger input pair would not narrow the spread.
 
 3. Start-up
 ===========
