@@ -7,10 +7,15 @@
 
 * Bias from the core mirror's degenerated M4, about 3 uA
 XMB   NBIAS  NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ diode
-XMT   TAIL   NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ tail, half the bias, which sets the loop bandwidth
+* The tail takes 0.375 of the bias and sets the loop bandwidth. At half the
+* bias the forced starts from the R4-only state at ss, -40 C and 1.98 V ended
+* in a 0.56 to 1.47 V cycle of VBG with the start-up.
+XMT   TAIL   NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=1.5  l=2    ad=0.435 as=0.435 pd=3.58   ps=3.58
 
 * Second-stage sink
-XMS   OUT    NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=64   l=4    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ sink, eight times the bias: gm of XM5 sets the second pole
+* Six times the bias, scaled with the tail so that XM5 keeps the load's current
+* per square. The gm of XM5 sets the second pole.
+XMS   OUT    NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=48   l=4    ad=13.92 as=13.92 pd=96.58  ps=96.58
 
 * Input pair
 * lvt devices of 320 um^2 hold their share of the offset to an estimated
@@ -28,7 +33,7 @@ XM3   MIR    MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45
 XM4   FIRST  MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 * Second stage from VDD, so OUT follows VDD above the dominant pole
-* XM5 runs at the load's current per square (24 uA in W/L 16 against 0.75 uA in
+* XM5 runs at the load's current per square (18 uA in W/L 16 against 0.56 uA in
 * W/L 0.5), so FIRST sits at MIR's voltage and the systematic offset is 0.26 mV
 * at tt. With a weak-inversion XM5 against this load the offset reached -4.9 mV
 * at ff and 125 C. Its full-on current is still
@@ -38,11 +43,11 @@ XM5   OUT    FIRST  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28
 
 * Miller compensation with nulling resistor
 * 16 units (about 116 kohm) against 3.6 pF put a left-half-plane zero near
-* 380 kHz, inside the 220 to 790 kHz crossover, for 54.6 degrees or more over
-* 1.62 to 1.98 V and -40 to 125 C (46.8 degrees at ff, 125 C and 1.62 V with
-* 84 kohm). With 4.2 pF (61.8 degrees) core and start-up oscillated after a
-* start from the R4-only state at ss, -40 C and 1.98 V. 19 units flattened the
-* loop gain about 0 dB at ff and -40 C.
+* 380 kHz, inside the 160 to 490 kHz crossover, for 56.8 degrees or more over
+* 1.62 to 1.98 V and -40 to 125 C, and 56.2 degrees with the wire loads of the
+* first extraction added to the stability bench. With the tail at half the
+* bias, 3.7 to 4.2 pF let core and start-up cycle after the forced starts at
+* ss, -40 C and 1.98 V. 19 units flattened the loop gain about 0 dB at ff and -40 C.
 XRZ1  FIRST  NZ1    VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ2  NZ1    NZ2    VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ3  NZ2    NZ3    VSS        sky130_fd_pr__res_high_po_0p35   l=6

@@ -123,16 +123,22 @@ mirror-gate load above a few hertz.
 
 1.13 Forced start ends in a relaxation cycle at ss, -40 C and 1.98 V
 --------------------------------------------------------------------
-With 3.6 pF and the 16-unit nulling resistor, both starts from the R4-only
-state of startup_forced at ss_cold, -40 C and 1.98 V end in a cycle of VBG
-(1.01 V at 60 us, and 0.56 to 1.47 V over the last 15 us in a copy of the
-deck). The core
-overshoots, the op-amp turns the mirror off, the op-amp bias from M4 falls
-with it, and VBG drops below the sense trip, so the kick starts again. A tail
-of 1.5 um (0.375 of the bias) gave clean starts at that crossing but made the
-starts with -2.8 mV of offset cycle at ff, -40 C and 1.98 V and at tt, -40 C
-and 1.98 V, where the present tail is clean. Tails of 1.75 um and a wider XM5
-(43 um) failed at one of the two crossings as well. This item is open.
+With 3.6 pF, the 16-unit nulling resistor and the tail at half the bias, both
+starts from the R4-only state of startup_forced at ss_cold, -40 C and 1.98 V
+ended in a cycle of VBG (1.01 V at 60 us, and 0.56 to 1.47 V over the last
+15 us in a copy of the deck). The core overshoots, the op-amp turns the mirror
+off, the op-amp bias from M4 falls with it, and VBG drops below the sense
+trip, so the kick starts again. A narrower tail alone (1.5 um) cleared that
+crossing but made the starts with -2.8 mV of offset cycle at ff, -40 C and
+1.98 V and at tt, -40 C and 1.98 V. A wider XM5 (43 um), a tail of 1.75 um,
+a sink of 96 um and capacitors of 3.7 to 4.0 pF failed at one of those
+crossings as well. The tail (1.5 um) and the sink (48 um) are now scaled
+down together, so XM5 keeps the load's current per square. All 72 forced
+starts (three corners, 1.62 and 1.98 V, -40 and 125 C, three states, plus
+and minus 2.8 mV) end at the working point, with VBG flat over the last
+15 us. The core loop has 56.8 degrees or more, and 56.2 degrees with the
+wire loads of the first extraction (277 fF on OPOUT, 121 fF on PG, 68 fF on
+NA and NB, 55 fF on VBG) added to a copy of the stability bench.
 
 2. Core op-amp
 ==============
