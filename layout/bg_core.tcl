@@ -25,10 +25,10 @@ set stage_l        2
 set pair_w         20      ;# two units an input device
 set pair_l         8
 set pair_order     {XM1 XM2 XM2 XM1}
-set tail_w         2
+set tail_w         1.5
 set diode_w        4
 set bias_n_l       2
-set sink_w         32
+set sink_w         24
 set sink_l         4
 set sink_units     2
 set rz_units       16
