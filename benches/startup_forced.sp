@@ -5,8 +5,9 @@ startup_forced: core start-up from its degenerate states with the op-amp offset 
 * Three starts, each with the op-amp's input offset forced to plus and minus
 * 4 sigma (2.8 mV): the all-off state (mirror gates at VDD), the state in
 * which current flows only through R4 (both op-amp inputs at 0.3 V, pnps
-* dark), and a 1 ms supply ramp. Each start prints vbg_started_v, VBG at its
-* end.
+* dark), and a 1 ms supply ramp. Each start prints vbg_started_v, the lowest
+* VBG over its last 10 us, so a start that ends in a cycle with the start-up
+* reads low.
 
 .param vdd=1.8
 .param state=0
@@ -67,10 +68,10 @@ foreach state 0 1 2
     reset
     if $state = 2
       tran 0.5u 1.1m uic
-      meas tran vbg_started_v find v(vbg) at=1.1m
+      meas tran vbg_started_v min v(vbg) from=1.09m to=1.1m
     else
       tran 50n 60u uic
-      meas tran vbg_started_v find v(vbg) at=60u
+      meas tran vbg_started_v min v(vbg) from=50u to=60u
     end
   end
 end
