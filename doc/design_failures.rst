@@ -228,6 +228,17 @@ copy of the forced-start deck, 40 starts from both forced states (tt at 1.8 V,
 ss and ff at 1.62 and 1.98 V, -40 and 125 C, plus and minus 2.8 mV of op-amp
 offset) all reached the working point within 60 us.
 
+3.7 Start-up cycling of the extracted core at -40 C and 1.98 V
+-------------------------------------------------------------
+With the core drawn and extracted, the forced starts from the all-off state
+at ss_cold and tt, -40 C and 1.98 V ended with VBG between 0.67 and 0.83 V,
+in a cycle with the start-up, while the schematic started cleanly. The
+layout adds about 100 fF to OPBIAS and the op-amp's first stage, which slows
+the op-amp bias as it follows the mirror. The kick now fades into 1 pF
+instead of 0.5 pF, so the op-amp bias is fed longer while the core settles.
+All 72 forced starts then end above 1.205 V, and the bench reads the lowest
+VBG over the last 10 us of each start, so a cycle can't pass as a start.
+
 4. Reference buffer
 ===================
 

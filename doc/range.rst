@@ -1,0 +1,269 @@
+.. ---------------------------------------------------------------------------
+.. range.rst  restap over its supply and temperature range
+.. ---------------------------------------------------------------------------
+
+==========================================
+restap over its supply and temperature range
+==========================================
+
+1. Range rows
+=============
+
+The specification holds restap over 1.62 to 1.98 V at any temperature from
+-40 to 125 C, while its three corners (tt at 1.8 V and 27 C, ss_cold at
+1.62 V and -40 C, ff_hot at 1.98 V and 125 C) reach only two of the four
+supply and temperature pairs each. The project rows below run their bench at
+every corner with both supply ends and both temperature ends, which is twelve
+runs a row. Their limits are the specification's, or the plan review's for the
+DR rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 14
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``psrr_range``
+     - PSRR at VREF, 1 kHz
+     - 40 dB
+   * - ``load_settle_range``
+     - VREF within 1 mV after a discharged 0.5 pF
+     - 70 ns
+   * - ``startup_range``
+     - VREF within 1 % after a 10 us ramp
+     - 20 us
+   * - ``pm_buffer_range``, ``pm_core_range``
+     - Phase margin of the buffer loop and of the core loop
+     - 45 deg
+   * - ``dr4_psrr_vbg_range``
+     - PSRR at VBG, 1 kHz
+     - 46 dB
+   * - ``dr14_startup_forced``
+     - Lowest VBG over the last 10 us of forced starts
+     - 1.1 V
+   * - ``dr2_drift_codes``
+     - Drift at code 0 against code 63, every corner
+     - 5 ppm/C
+   * - ``line_regulation``
+     - VREF from 1.62 to 1.98 V at -40, 27 and 125 C
+     - 0.5 mV
+
+The line-regulation limit is a share of the error budget of section 4, not a
+row of the specification. The design aimed at 46 dB of PSRR, 60 ns of load
+recovery and 55 degrees in both loops at the worst crossing, so that the rows
+keep a margin. The figures of the finished macro are in the README, from its
+CI run.
+
+2. Findings and mends
+=====================
+
+Runs of ``signoff sim`` on commit 160d78d at each corner with the other
+supply and temperature end found the cases below. The design failures
+document gives each cause and fix in full (sections 1.10 to 1.13, 3.7 and
+4.2 to 4.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 34
+
+   * - Case
+     - Before (160d78d)
+     - After (a96f5c4)
+     - Mend
+   * - PSRR at VREF, ff_hot, 125 C, 1.62 V
+     - 24.3 dB
+     - 55.6 dB
+     - Cascodes on M1 and M2, and M3's drain held at M1's by a two-stage
+       amplifier, so every mirror output sees the same VSD. Cascoded bias
+       sinks and longer devices in the buffer.
+   * - PSRR at VBG, same crossing
+     - 25.6 dB
+     - 60.0 dB
+     - As above.
+   * - Load recovery, ss_cold, 125 C, 1.62 V
+     - 65.2 ns
+     - 44.9 ns
+     - Buffer tail from 200 to 240 uA and an input pair of 64 um.
+   * - Core loop phase margin, worst crossing
+     - 46.8 deg
+     - 54.9 deg
+     - Op-amp tail and sink scaled down together.
+   * - Drift at code 0 against code 63
+     - 19.5 ppm/C
+     - 2.8 ppm/C
+     - The regulation above, and trim switches twice as wide.
+   * - Line regulation, ff_hot, 125 C
+     - 6.26 mV
+     - 0.26 mV
+     - The regulation above.
+   * - Forced start, extracted core, -40 C, 1.98 V
+     - 0.67 V
+     - 1.205 V
+     - Start-up kick fading into 1 pF.
+
+The "after" figures come from ``signoff sim`` runs of the extracted core on
+a96f5c4 (line regulation on the schematic of ca35ec9), at every corner and
+crossing.
+
+3. Core loop phase margin by two methods
+========================================
+
+The ``stability`` bench breaks the core loop between the op-amp output and
+the mirror gates and combines a voltage and a current injection at the
+break, which takes the loading of both sides into account. The
+``core_loop_lc`` bench closes the loop at DC through a 1 MH inductor and
+injects through a 1 F capacitor, so the operating point is the closed
+loop's, and reads the loop gain as the ratio of the returned to the injected
+voltage. The inductor and capacitor exist only in the bench.
+
+The table gives both figures from ``signoff sim`` runs of the two benches on
+commit a96f5c4, on the schematic and on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Case
+     - ``stability``, schematic
+     - ``core_loop_lc``, schematic
+     - ``stability``, extracted
+     - ``core_loop_lc``, extracted
+   * - tt, 1.8 V, 27 C
+     - 66.3 deg at 293 kHz
+     - 76.6 deg at 296 kHz
+     - 64.3 deg at 287 kHz
+     - 74.9 deg at 290 kHz
+   * - ff_hot, 125 C, 1.62 V (worst)
+     - 56.8 deg at 258 kHz
+     - 67.9 deg at 262 kHz
+     - 54.9 deg at 251 kHz
+     - 66.3 deg at 255 kHz
+
+The two methods agree on the crossover within 2 %. The LC figure is 10 to 11
+degrees higher because the break leaves the op-amp output without the
+mirror-gate load above a few hertz. With 12 pF added on the op-amp output
+the LC figure came within 1 degree of the injection figure (57.5 against
+56.5 degrees at ff_hot, 125 C, 1.62 V, on commit 50381f3). The injection
+figure is the one that the rows judge. At the worst crossing the extracted
+core keeps 54.9 degrees, 0.1 degree short of the 55 degrees that the design
+aimed at and 9.9 degrees above the row's limit.
+
+4. Headline error
+=================
+
+4.1 Budget
+----------
+
+The headline figure is the largest distance of VREF from 1.200 V over -40 to
+125 C with the code that the search found at 27 C (row ``headline`` at each
+corner and ``headline_mismatch`` over ten samples a corner, 4 mV). The trim
+bench measures it from the same temperature sweep as the drift. Its terms,
+from ``signoff sim`` runs of the trim bench at tt on commit 785f957, are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Term
+     - Size
+     - Source
+   * - Code rounding after the two passes
+     - up to 1.15 mV
+     - half an LSB of 2.29 mV
+   * - Curvature of the typical core
+     - 5.3 mV span
+     - typical curve, peak near 50 C, 4.9 mV lower at -40 C
+   * - Slope spread over mismatch
+     - half-span 2.0 to 4.1 mV
+     - ten samples at tt
+   * - Supply, 1.62 to 1.98 V
+     - 0.26 mV or less
+     - ``line_regulation``
+   * - Comparator residual and settling
+     - 0.3 mV
+     - ``cmp_offset``, ``dr6_decision_settle``
+
+The curvature alone needs 2.65 mV of the 4 mV when it is centred on
+1.200 V, and the code rounding leaves 1.15 mV, so a typical part meets the
+headline only where its rounding falls the right way, and a part whose slope
+is a sigma off does not. Op-amp offset shifts VBG by Rout/R1 times its value
+but leaves the slope alone, and the spread of the slope comes mostly from
+the resistors and pnps with some share from the core mirror (design
+failures, section 2.4). A finer trim and a curvature correction, both named
+as later work by the specification, are what would close it.
+
+4.2 Attempts
+------------
+
+Three attempts were recorded, each measured by the trim bench at tt with ten
+mismatch samples (``signoff sim signoff/restap.toml trim --corner tt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - State
+     - Typical
+     - Worst of 10
+     - Outcome
+   * - First cut (160d78d)
+     - 5.19 mV
+     - 7.01 mV
+     - Curve 5.2 mV below 1.200 V at 125 C.
+   * - 1. Trim switches that no longer tilt the slope, with the range mends
+       (ca35ec9)
+     - 5.70 mV
+     - 7.43 mV
+     - Drift at code 0 against 63 down from 19.5 to 2.8 ppm/C, but the curve
+       now peaks near 50 C and falls 4.9 mV by -40 C.
+   * - 2. Tester target 1.0 mV above 1.2011 V, which centres the curvature
+       (785f957)
+     - 3.68 mV
+     - 5.68 mV
+     - Typical met. A 1.5 mV shift gave 5.45 mV but put a sample at 1.2034 V
+       at 27 C, too near the 1.204 V limit.
+   * - 3. Core op-amp offset as the cause of the slope spread (b555656)
+     - not changed
+     - not changed
+     - Forcing each group's mismatch to zero in a copy of the core bench
+       showed that the op-amp moves the slope by 2.6 ppm/C rms against a
+       spread of 20.9 ppm/C, so larger op-amp devices were not drawn.
+
+The ``headline_mismatch`` row stays in ``signoff/pending`` with its best
+figure, 5.68 mV.
+
+5. Mismatch run
+===============
+
+``make mismatch`` runs the trim bench at every corner with 50 mismatch
+samples of seed 2027, apart from CI's seeds. A run on commit 10e3a51 was
+stopped after the nominal and 36 samples at tt, because the 150 runs on the
+extracted core take about two hours on four workers and the session could
+not hold them. The samples of ss_cold and ff_hot were not run, and the op-amp
+and start-up changes after 10e3a51 are not covered by it. The complete
+samples at tt gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Worst of 37 runs
+     - Limit
+   * - VREF after the search, 27 C
+     - 1.20045 to 1.20289 V
+     - 1.196 to 1.204 V
+   * - Box-method drift
+     - 62.6 ppm/C
+     - 100 ppm/C
+   * - Headline error
+     - 8.31 mV, 18 of 37 over 4 mV
+     - 4 mV
+   * - TRIM_FAIL
+     - low in every run
+     -
+
+The item ``mismatch_50`` in ``signoff/pending`` stands until a whole run is
+recorded.
