@@ -62,15 +62,20 @@ def _is_number(word):
 # Figures
 # ----------------------------------------------------------------------------
 
-def box_drift_ppm(temperatures, volts, low=-40.0, high=125.0, nominal=27.0):
-    """Box-method drift: full spread over the range, per degree, against the value at nominal."""
+def sweep_inside(temperatures, volts, low, high):
+    """Values of a rising temperature sweep that covers low to high, inside that range."""
     if len(temperatures) != len(volts) or len(temperatures) < 3:
-        raise MeasureError("a drift needs three or more temperature points")
+        raise MeasureError("a temperature sweep needs three or more points")
     if any(b <= a for a, b in zip(temperatures, temperatures[1:])):
         raise MeasureError("temperatures must rise from row to row")
     if temperatures[0] > low + 1e-9 or temperatures[-1] < high - 1e-9:
         raise MeasureError(f"the sweep covers {temperatures[0]:g} to {temperatures[-1]:g} C, not {low:g} to {high:g} C")
-    inside = [volt for temperature, volt in zip(temperatures, volts) if low - 1e-9 <= temperature <= high + 1e-9]
+    return [volt for temperature, volt in zip(temperatures, volts) if low - 1e-9 <= temperature <= high + 1e-9]
+
+
+def box_drift_ppm(temperatures, volts, low=-40.0, high=125.0, nominal=27.0):
+    """Box-method drift: full spread over the range, per degree, against the value at nominal."""
+    inside = sweep_inside(temperatures, volts, low, high)
     reference = interpolate(temperatures, volts, nominal)
     if reference <= 0:
         raise MeasureError(f"the value at {nominal:g} C is {reference:g}, so no relative drift can be taken")
@@ -79,14 +84,7 @@ def box_drift_ppm(temperatures, volts, low=-40.0, high=125.0, nominal=27.0):
 
 def worst_error(temperatures, volts, target, low=-40.0, high=125.0):
     """Largest distance from the target over the range, signed as the point that gives it."""
-    if len(temperatures) != len(volts) or len(temperatures) < 3:
-        raise MeasureError("an error over temperature needs three or more points")
-    if any(b <= a for a, b in zip(temperatures, temperatures[1:])):
-        raise MeasureError("temperatures must rise from row to row")
-    if temperatures[0] > low + 1e-9 or temperatures[-1] < high - 1e-9:
-        raise MeasureError(f"the sweep covers {temperatures[0]:g} to {temperatures[-1]:g} C, not {low:g} to {high:g} C")
-    inside = [volt - target for temperature, volt in zip(temperatures, volts) if low - 1e-9 <= temperature <= high + 1e-9]
-    return max(inside, key=abs)
+    return max((volt - target for volt in sweep_inside(temperatures, volts, low, high)), key=abs)
 
 
 def interpolate(xs, ys, at):

@@ -191,3 +191,73 @@ Two further cases were found by reading the plan and the specification.
        tap and finds the largest load that recovers within 1 mV in 70 ns.
      - ``taps_loaded`` (``taps_dynamic`` bench).
      - Met on the schematic. The largest loads are in the README.
+
+4. Range review
+===============
+
+The cases below were found by running the landed netlists at each corner with
+the other supply or temperature end of the specification's range. The figures
+of the failing cases come from ``signoff sim`` runs on commit 160d78d, and
+the mends and their figures are in the range document (sections 2 and 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run
+     - State
+   * - R3-1
+     - PSRR at VREF of 24.3 dB at ff, 125 C and 1.62 V (27.7 dB at ss), and
+       25.6 dB at VBG. M3 had 0.42 V across it against 0.73 V on M1 and M2,
+       and the buffer's output cascode ran in triode.
+     - serious
+     - Cascodes on M1 and M2 and a two-stage amplifier that holds M3's drain
+       at M1's. Buffer with cascoded bias sinks, longer sources and
+       cascodes, and its cascode gate from a copy of XM5.
+     - ``psrr_range``, ``dr4_psrr_vbg_range``, ``line_regulation``.
+     - Met on the extracted core in the CI run of bdfe82a.
+   * - R3-2
+     - Load recovery of 68.4 and 65.2 ns at 125 C and 1.62 V, from the gm
+       that falls with temperature.
+     - serious
+     - Buffer tail of 240 uA and an input pair of 64 um.
+     - ``load_settle_range``.
+     - Met in the CI run of bdfe82a.
+   * - R3-3
+     - Core loop phase margin of 46.8 degrees at ff, 125 C, 1.62 V.
+     - minor
+     - Op-amp tail and sink scaled down together, and a nulling resistor
+       of 16 units.
+     - ``pm_core_range``, and the ``core_loop_lc`` bench as a second method
+       (range document, section 3).
+     - Met in the CI run of bdfe82a.
+   * - R3-4
+     - Drift at code 0 and code 63 apart by 8 to 25 ppm/C at the crossings,
+       while the row judged tt only.
+     - serious
+     - The regulation of R3-1 and trim switches twice as wide.
+     - ``dr2_drift_codes`` at every corner.
+     - Met in the CI run of bdfe82a.
+   * - R3-5
+     - The largest distance of VREF from 1.200 V over -40 to 125 C was 2.2
+       to 8.56 mV over the CI runs, 21 of 33 over 4 mV, although the
+       specification's headline is 4 mV.
+     - serious
+     - Error budget worked out, tester target raised to centre the
+       curvature, trim switches that no longer tilt the slope, and the
+       cause of the slope spread found by simulation (range document,
+       section 4).
+     - ``headline`` and ``headline_mismatch``, ``make mismatch``.
+     - Not met. Both rows stand in ``signoff/pending`` with their best
+       figures after three recorded attempts.
+   * - R3-6
+     - ``make test`` failed on a machine without pytest, which only
+       ``.ci/run`` installed.
+     - minor
+     - The ``unit`` target installs pytest where it is missing.
+     - ``make unit`` on this machine, which had no pytest.
+     - Fixed.

@@ -98,28 +98,32 @@ proc rect {layer x1 y1 x2 y2} {
 set ::cuts {}
 proc cut {kind x y} { lappend ::cuts [list $kind $x $y] }
 
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc paint_cuts {} {
     foreach item $::cuts {
         lassign $item kind x y
         switch $kind {
             mcon {
-                rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+                square m1   $x $y 0.16
+                square mcon $x $y 0.085
             }
             via1 {
-                rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+                square m1   $x $y 0.16
+                square m2   $x $y 0.16
+                square via1 $x $y 0.13
             }
             via2 {
-                rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+                square m2   $x $y 0.2
+                square m3   $x $y 0.2
+                square via2 $x $y 0.14
             }
             via3 {
-                rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                square m3   $x $y 0.2
+                square m4   $x $y 0.2
+                square via3 $x $y 0.16
             }
         }
     }

@@ -30,11 +30,11 @@ The blocks are listed below, one file each in `cells/` and `rtl/`.
 
 | Block | File | Circuit |
 |---|---|---|
-| bg_core | cells/bg_core.spice (written by bg_core.py) | Banba core, pnp_05v5_W3p40L3p40 1:8 in a 3 x 3 centroid with 16 dummies, res_high_po units, cascoded lvt PMOS mirror with M3's drain held at M1's |
+| bg_core | cells/bg_core.spice (written by bg_core.py), drawn by layout/bg_core.tcl | Banba core, pnp_05v5_W3p40L3p40 1:8 in a 3 x 3 centroid with 16 dummies, res_high_po_0p35 units, cascoded lvt PMOS mirror with M3's drain held at M1's |
 | bg_opamp | cells/bg_opamp.spice | Two-stage Miller op-amp, nfet_01v8_lvt pair, PMOS second stage from VDD |
 | bg_trim | cells/bg_trim.spice (written by bg_trim.py) | Six binary res_high_po segments at the VSS end of Rout with scaled NMOS switches |
-| bg_startup | cells/bg_startup.spice | VBG sense, kick into node A and the mirror gates, slow release |
-| ref_buffer | cells/ref_buffer.spice | Folded cascode in unity gain, NMOS input pair |
+| bg_startup | cells/bg_startup.spice | VBG sense, kick into node A and the mirror gates, release fading into 1 pF |
+| ref_buffer | cells/ref_buffer.spice | Folded cascode in unity gain, NMOS input pair, 240 uA tail, cascoded bias sinks |
 | ref_decap | cells/ref_decap.spice (written by ref_decap.py) | 20 pF on VREF and 5 pF on VBG of cap_mim_m3_1 |
 | tap_divider | cells/tap_divider.spice (written by tap_divider.py) | 32 res_high_po units of 112 um^2, 32 uA |
 | trim_cmp | cells/trim_cmp.spice | Swap switches, resistor-loaded preamp, regenerative and SR latch |
@@ -121,16 +121,23 @@ The trim of the whole macro at the typical corner runs with
 
     make trim
 
-It builds the search with Verilator, runs the trim bench at tt (the nominal run, ten mismatch samples and a run with
-PAD_TRIM floating) and prints, for each run, VREF after the search (`vref_v`), the two pass codes (`code_a`, `code_b`),
-TRIM_CODE (`code`) and TRIM_FAIL (`fail`). It took 2 minutes on 8 cores on a clean clone of 03b633b.
+It builds the search with Verilator, draws the core (`make layout`), runs the trim bench at tt on the extracted core (the
+nominal run, ten mismatch samples and a run with PAD_TRIM floating) and prints, for each run, VREF after the search
+(`vref_v`), the two pass codes (`code_a`, `code_b`), TRIM_CODE (`code`), TRIM_FAIL (`fail`) and the largest distance from
+1.200 V over -40 to 125 C (`headline_mv`).
 
 The whole check runs with
 
     make test
 
-It builds the search from source, runs the unit tests (the measurement script and the typed-out netlists), runs
-`signoff run signoff/restap.toml` whole and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an empty HOME.
+It builds the search and the layout from source, runs the unit tests (the measurement script and the typed-out
+netlists, fetching pytest where it is missing), runs `signoff run` whole on `signoff/restap.toml` and on
+`signoff/bg_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an
+empty HOME.
+
+Two more targets run outside CI. `make layout` writes the drawn core to `build/layout/bg_core.gds` with Magic in batch.
+`make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027, which takes about two hours
+on four workers.
 
 ## 5. Tools
 
@@ -141,23 +148,30 @@ The project needs the tools below on PATH.
 | signoff | The project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 | Every bench, with d_cosim for the search |
 | Verilator 5 | Builds the search for d_cosim through ngspice's vlnggen |
+| Magic 8 | Draws bg_core from the kit's device generators (`make layout`) |
 | Python 3 with pytest | Measurement script and its tests |
-| sky130A under /opt/pdk | Devices, corners and the sky130_fd_sc_hd cells that drive the analog pins |
+| sky130A under /opt/pdk | Devices, corners, Magic's technology files and the sky130_fd_sc_hd cells that drive the analog pins |
+
+The sign-off run extracts the drawn core with Magic and matches it with Netgen itself. The layout picture
+`doc/bg_core_layout.png` is made by `layout/plot_layout.py`, which needs the klayout module of `$PYTHON_EXE`.
 
 The search runs in d_cosim with Verilator instead of Icarus. Under d_cosim Icarus runs one analysis a process, and the
 trim bench needs the search and then the temperature sweep in one ngspice session, so that both see the same mismatch draw.
 
-The CI run of commit 03b633b took 9 minutes on 8 cores from a clean clone, of which the sign-off run took about 8.6 minutes.
+CI_TIME_LINE
 
 ## 6. Open items
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in `signoff/pending` with its
-figure or reason, and `make test` prints the list. The drawn core, the real-number model, the logic bench, reset test and
-flow, the datasheet and three of the four planted faults are still to come.
+figure or reason, and `make test` prints the list. The headline error (4 mV over -40 to 125 C) stays unmet after three
+recorded attempts. The 50-sample mismatch run is not complete. The real-number model, the logic bench, reset test and
+flow, the datasheet and two of the four planted faults are still to come.
 
 ## 7. Documents
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | The review cases of the plan, their fixes and the rows that show them |
+| doc/range.rst | The macro over its supply and temperature range, the core loop's phase margin by two methods, the headline error budget and its attempts, and the mismatch run |
+| doc/design_review.rst | The review cases of the plan and of the range, their fixes and the rows that show them |
 | doc/design_failures.rst | Each design failure met while building, with its cause and fix |
+| doc/bg_core_layout.png | The drawn core |
