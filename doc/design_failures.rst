@@ -348,3 +348,19 @@ state, so the sigma row over mismatch samples had two values a sample and no
 statistic. The systematic offset of 0.001 mV was also refused as a figure in
 the wrong unit. The sigma row now reads the signed offset with SWAP low, and
 the bench declares its offsets as printed in mV.
+
+6.5 Line sweep lost on the extracted core
+-----------------------------------------
+The line bench sweeps the supply with a DC analysis from 1.62 to 1.98 V. Its
+first point is solved afresh, and with the extracted core it landed off the
+working point at tt and ff_hot (236.6 mV in the CI run of 41589e0), while the
+schematic read 0.25 mV at worst. Not fixed yet: the sweep has to start from
+the solved point at the corner's supply and run to each end.
+
+6.6 Planted trim fault no longer seen
+-------------------------------------
+The fault trim_bit5_gate patches the schematic of bg_trim. Once the macro
+simulated the drawn core, the patch changed nothing that a bench saw, and
+dr3_trim_step_min stayed met (CI run of 41589e0). Not fixed yet: the fault
+has to be planted in the layout script, where the switch gate is drawn.
+

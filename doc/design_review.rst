@@ -219,14 +219,17 @@ the mends and their figures are in the range document (sections 2 and 4).
        at M1's. Buffer with cascoded bias sinks, longer sources and
        cascodes, and its cascode gate from a copy of XM5.
      - ``psrr_range``, ``dr4_psrr_vbg_range``, ``line_regulation``.
-     - Met on the extracted core in the CI run of bdfe82a.
+     - PSRR rows met on the extracted core in the CI run of 41589e0.
+       ``line_regulation`` is met on the schematic (0.25 mV) and stands in
+       ``signoff/pending``, because its bench finds a wrong operating point
+       on the extracted core.
    * - R3-2
      - Load recovery of 68.4 and 65.2 ns at 125 C and 1.62 V, from the gm
        that falls with temperature.
      - serious
      - Buffer tail of 240 uA and an input pair of 64 um.
      - ``load_settle_range``.
-     - Met in the CI run of bdfe82a.
+     - Met in the CI run of 41589e0.
    * - R3-3
      - Core loop phase margin of 46.8 degrees at ff, 125 C, 1.62 V.
      - minor
@@ -234,14 +237,14 @@ the mends and their figures are in the range document (sections 2 and 4).
        of 16 units.
      - ``pm_core_range``, and the ``core_loop_lc`` bench as a second method
        (range document, section 3).
-     - Met in the CI run of bdfe82a.
+     - Met in the CI run of 41589e0.
    * - R3-4
      - Drift at code 0 and code 63 apart by 8 to 25 ppm/C at the crossings,
        while the row judged tt only.
      - serious
      - The regulation of R3-1 and trim switches twice as wide.
      - ``dr2_drift_codes`` at every corner.
-     - Met in the CI run of bdfe82a.
+     - Met in the CI run of 41589e0.
    * - R3-5
      - The largest distance of VREF from 1.200 V over -40 to 125 C was 2.2
        to 8.56 mV over the CI runs, 21 of 33 over 4 mV, although the

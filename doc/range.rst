@@ -69,17 +69,17 @@ document gives each cause and fix in full (sections 1.10 to 1.13, 3.7 and
 
    * - Case
      - Before (160d78d)
-     - After (a96f5c4)
+     - After (CI, 41589e0)
      - Mend
    * - PSRR at VREF, ff_hot, 125 C, 1.62 V
      - 24.3 dB
-     - 55.6 dB
+     - 55.9 dB
      - Cascodes on M1 and M2, and M3's drain held at M1's by a two-stage
        amplifier, so every mirror output sees the same VSD. Cascoded bias
        sinks and longer devices in the buffer.
    * - PSRR at VBG, same crossing
      - 25.6 dB
-     - 60.0 dB
+     - 60.1 dB
      - As above.
    * - Load recovery, ss_cold, 125 C, 1.62 V
      - 65.2 ns
@@ -91,7 +91,7 @@ document gives each cause and fix in full (sections 1.10 to 1.13, 3.7 and
      - Op-amp tail and sink scaled down together.
    * - Drift at code 0 against code 63
      - 19.5 ppm/C
-     - 2.8 ppm/C
+     - 2.76 ppm/C
      - The regulation above, and trim switches twice as wide.
    * - Line regulation, ff_hot, 125 C
      - 6.26 mV
@@ -102,9 +102,13 @@ document gives each cause and fix in full (sections 1.10 to 1.13, 3.7 and
      - 1.205 V
      - Start-up kick fading into 1 pF.
 
-The "after" figures come from ``signoff sim`` runs of the extracted core on
-a96f5c4 (line regulation on the schematic of ca35ec9), at every corner and
-crossing.
+The "after" figures come from the CI run of 41589e0 on the extracted core,
+at every corner and crossing. The line regulation is the schematic's, from a
+``signoff sim`` run on ca35ec9, because on the extracted core the bench's DC
+sweep of the supply starts from a fresh operating point at 1.62 V, which
+lands off the working point at tt and ff_hot (236.6 mV in that CI run). The
+row stands in ``signoff/pending`` until the bench sweeps from the solved
+point.
 
 3. Core loop phase margin by two methods
 ========================================
