@@ -43,7 +43,7 @@ trim: rtl layout
 	signoff sim $(CONFIG) trim --corner tt
 
 # Trim at every corner over 50 mismatch samples of another seed than CI's.
-# It runs outside CI (about 150 trim runs), and doc/mismatch.rst keeps its result.
+# It runs outside CI (about 150 trim runs), and the range document keeps its result.
 MISMATCH_SEED    ?= 2027
 MISMATCH_SAMPLES ?= 50
 mismatch: rtl layout
