@@ -155,11 +155,14 @@ alter @vfuse5[pwl] = [ 0 0 1u 0 1.002u $&fuse5 ]
 alter vten dc=0
 alter @vsupply[pwl] = [ 0 $&level 1 $&level ]
 
-* Loop state is kept in variables, because each tran makes a new plot
+* Loop state is kept in variables, because each tran makes a new plot.
+* Twelve points, 15 C apart: against 5 C steps the 34 runs of the CI run of
+* 41589e0 read the box drift at most 0.15 ppm/C and the headline error at
+* most 0.02 mV lower, for a third of the time.
 echo "temperature vref" > drift.txt
 set point = 0
-while $point < 34
-  let temperature = $point * 5 - 40
+while $point < 12
+  let temperature = $point * 15 - 40
   set celsius = "$&temperature"
   option temp=$celsius
   tran 50n 15u 0 0.5u

@@ -351,16 +351,41 @@ the bench declares its offsets as printed in mV.
 
 6.5 Line sweep lost on the extracted core
 -----------------------------------------
-The line bench sweeps the supply with a DC analysis from 1.62 to 1.98 V. Its
-first point is solved afresh, and with the extracted core it landed off the
-working point at tt and ff_hot (236.6 mV in the CI run of 41589e0), while the
-schematic read 0.25 mV at worst. Not fixed yet: the sweep has to start from
-the solved point at the corner's supply and run to each end.
+The line bench swept the supply with a DC analysis from 1.62 to 1.98 V, and
+with the extracted core it landed off the working point at tt and ff_hot
+(236.6 mV in the CI run of 41589e0), while the schematic read 0.25 mV at
+worst. Starting each sweep at the corner's own supply and stepping to each
+end did not help (213.9 mV at tt and -40 C, 148.7 mV at ff_hot and 27 C).
+Cause: under the sign-off's simulator settings (ngspice's ngbehavior=hsa)
+the Newton iteration from the previous sweep point fails at every point of
+the core's DC sweeps, on the schematic too, so each point is solved afresh
+through gmin stepping and can land in another state. Without that setting
+the same deck needs gmin stepping at 9 of 104 points. Fix: the supply now
+moves in a transient, down to 1.62 V and up to 1.98 V at 9 mV/us with 20 us
+holds, as a supply moves on a chip. On the extracted core it reads 0.12 mV
+at tt, 0.16 mV at ss_cold and 0.26 mV at ff_hot (runs of this section's
+change), and 0.16 mV at ss_cold where the old sweep had held.
 
 6.6 Planted trim fault no longer seen
 -------------------------------------
-The fault trim_bit5_gate patches the schematic of bg_trim. Once the macro
+The fault trim_bit5_gate patched the schematic of bg_trim. Once the macro
 simulated the drawn core, the patch changed nothing that a bench saw, and
-dr3_trim_step_min stayed met (CI run of 41589e0). Not fixed yet: the fault
-has to be planted in the layout script, where the switch gate is drawn.
+dr3_trim_step_min stayed met (CI run of 41589e0). Fix: the fault is planted
+in layout/bg_core.tcl, where the bit-5 switches take their gates from CODE5
+instead of their inverter. On the patched and extracted core the smallest
+step reads -62.4 LSB at ss_cold and -40 C.
 
+6.7 Sign-off time of the macro
+------------------------------
+The macro's sign-off took 2243 s of the 2353 s CI run of 41589e0. The sum of
+run times was near 17,000 s: 6,400 s for core_block, whose three DC
+temperature sweeps ran for each of its 45 runs, though 42 of them judge only
+VBG and its rejection, and 6,400 s for trim, of which about four fifths was
+the drift loop of 34 short transients. Cause: each point of a DC sweep is
+solved afresh (6.5), and a transient point starts from a new operating point.
+Fix: the drift at three codes is its own bench, core_tc, run at the three
+corners only; core_block keeps the operating point and the .ac. The trim
+drift loop takes 12 points 15 C apart; on the 34 drift files of the CI run of
+41589e0 that reads the box drift at most 0.15 ppm/C and the headline error at
+most 0.02 mV lower than 5 C steps. A trim run now takes 78 s at tt (188 s
+before), core_block 4 s.
