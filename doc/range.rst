@@ -122,7 +122,8 @@ loop's, and reads the loop gain as the ratio of the returned to the injected
 voltage. The inductor and capacitor exist only in the bench.
 
 The table gives both figures from ``signoff sim`` runs of the two benches on
-commit a96f5c4, on the schematic and on the extracted core.
+commit 59e2f2b, on the schematic and on the extracted core, with the 4.0 pF
+Miller capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -134,24 +135,29 @@ commit a96f5c4, on the schematic and on the extracted core.
      - ``stability``, extracted
      - ``core_loop_lc``, extracted
    * - tt, 1.8 V, 27 C
-     - 66.3 deg at 293 kHz
-     - 76.6 deg at 296 kHz
-     - 64.3 deg at 287 kHz
-     - 74.9 deg at 290 kHz
+     - 69.8 deg at 258 kHz
+     - 78.8 deg at 260 kHz
+     - 68.1 deg at 252 kHz
+     - 77.4 deg at 254 kHz
    * - ff_hot, 125 C, 1.62 V (worst)
-     - 56.8 deg at 258 kHz
-     - 67.9 deg at 262 kHz
-     - 54.9 deg at 251 kHz
-     - 66.3 deg at 255 kHz
+     - 60.1 deg at 228 kHz
+     - 69.9 deg at 231 kHz
+     - 58.5 deg at 221 kHz
+     - 68.5 deg at 224 kHz
 
-The two methods agree on the crossover within 2 %. The LC figure is 10 to 11
+The two methods agree on the crossover within 2 %. The LC figure is 9 to 10
 degrees higher because the break leaves the op-amp output without the
 mirror-gate load above a few hertz. With 12 pF added on the op-amp output
 the LC figure came within 1 degree of the injection figure (57.5 against
-56.5 degrees at ff_hot, 125 C, 1.62 V, on commit 50381f3). The injection
-figure is the one that the rows judge. At the worst crossing the extracted
-core keeps 54.9 degrees, 0.1 degree short of the 55 degrees that the design
-aimed at and 9.9 degrees above the row's limit.
+56.5 degrees at ff_hot, 125 C, 1.62 V, on commit 50381f3, with 3.6 pF). The
+injection figure is the one that the rows judge.
+
+With the earlier 3.6 pF the extracted core kept 54.9 degrees at the worst
+crossing (CI run of 41589e0), 0.1 degree short of the 55 degrees aimed at.
+4.0 pF gives 58.5 degrees there; start-up at ss_cold then takes 14.8 us
+against 14.4 us, and every forced start still holds VBG at 1.205 V or more
+(``signoff sim`` runs of ``startup`` and ``startup_forced`` with the same
+change, before commit 59e2f2b).
 
 4. Headline error
 =================
