@@ -363,8 +363,8 @@ through gmin stepping and can land in another state. Without that setting
 the same deck needs gmin stepping at 9 of 104 points. Fix: the supply now
 moves in a transient, down to 1.62 V and up to 1.98 V at 9 mV/us with 20 us
 holds, as a supply moves on a chip. On the extracted core it reads 0.12 mV
-at tt, 0.16 mV at ss_cold and 0.26 mV at ff_hot (runs of this section's
-change), and 0.16 mV at ss_cold where the old sweep had held.
+at tt, 0.16 mV at ss_cold and 0.26 mV at ff_hot in the CI run of 1c343b2,
+and 0.16 mV at ss_cold, where the old sweep had held.
 
 6.6 Planted trim fault no longer seen
 -------------------------------------
@@ -373,7 +373,8 @@ simulated the drawn core, the patch changed nothing that a bench saw, and
 dr3_trim_step_min stayed met (CI run of 41589e0). Fix: the fault is planted
 in layout/bg_core.tcl, where the bit-5 switches take their gates from CODE5
 instead of their inverter. On the patched and extracted core the smallest
-step reads -62.4 LSB at ss_cold and -40 C.
+step reads -62.4 LSB at ss_cold and -40 C (a ``signoff sim`` run of
+``core_trim_steps`` on a patched copy), and the CI run of 1c343b2 catches it.
 
 6.7 Sign-off time of the macro
 ------------------------------
@@ -388,4 +389,4 @@ corners only; core_block keeps the operating point and the .ac. The trim
 drift loop takes 12 points 15 C apart; on the 34 drift files of the CI run of
 41589e0 that reads the box drift at most 0.15 ppm/C and the headline error at
 most 0.02 mV lower than 5 C steps. A trim run now takes 78 s at tt (188 s
-before), core_block 4 s.
+before), core_block 4 s, and the whole CI run of 1c343b2 took 1231 s.

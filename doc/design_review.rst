@@ -62,8 +62,10 @@ The table lists the fourteen cases of the first plan review.
        is scaled to its segment, so its on-resistance is the same share of
        every bit.
      - ``dr3_trim_step_min`` and ``dr3_trim_step_max``, all 64 codes at
-       ss_cold, -40 and 125 C. Planted fault ``trim_bit5_gate``.
-     - Met on the schematic. The fault is caught.
+       ss_cold, -40 and 125 C. Planted fault ``trim_bit5_gate``, drawn in
+       the layout script.
+     - Met on the extracted core and the fault caught in the CI run of
+       1c343b2.
    * - DR-4
      - A ground-referenced second stage put VDD ripple on the mirror's
        source-gate voltage (16 to 25 dB).
@@ -219,32 +221,30 @@ the mends and their figures are in the range document (sections 2 and 4).
        at M1's. Buffer with cascoded bias sinks, longer sources and
        cascodes, and its cascode gate from a copy of XM5.
      - ``psrr_range``, ``dr4_psrr_vbg_range``, ``line_regulation``.
-     - PSRR rows met on the extracted core in the CI run of 41589e0.
-       ``line_regulation`` is met on the schematic (0.25 mV) and stands in
-       ``signoff/pending``, because its bench finds a wrong operating point
-       on the extracted core.
+     - Met on the extracted core in the CI run of 1c343b2, with
+       ``line_regulation`` at 0.26 mV at worst.
    * - R3-2
      - Load recovery of 68.4 and 65.2 ns at 125 C and 1.62 V, from the gm
        that falls with temperature.
      - serious
      - Buffer tail of 240 uA and an input pair of 64 um.
      - ``load_settle_range``.
-     - Met in the CI run of 41589e0.
+     - Met in the CI run of 1c343b2.
    * - R3-3
      - Core loop phase margin of 46.8 degrees at ff, 125 C, 1.62 V.
      - minor
-     - Op-amp tail and sink scaled down together, and a nulling resistor
-       of 16 units.
+     - Op-amp tail and sink scaled down together, a nulling resistor
+       of 16 units and a Miller capacitor of 4.0 pF.
      - ``pm_core_range``, and the ``core_loop_lc`` bench as a second method
        (range document, section 3).
-     - Met in the CI run of 41589e0.
+     - Met in the CI run of 1c343b2: 58.5 degrees at worst.
    * - R3-4
      - Drift at code 0 and code 63 apart by 8 to 25 ppm/C at the crossings,
        while the row judged tt only.
      - serious
      - The regulation of R3-1 and trim switches twice as wide.
      - ``dr2_drift_codes`` at every corner.
-     - Met in the CI run of 41589e0.
+     - Met in the CI run of 1c343b2.
    * - R3-5
      - The largest distance of VREF from 1.200 V over -40 to 125 C was 2.2
        to 8.56 mV over the CI runs, 21 of 33 over 4 mV, although the

@@ -69,7 +69,7 @@ document gives each cause and fix in full (sections 1.10 to 1.13, 3.7 and
 
    * - Case
      - Before (160d78d)
-     - After (CI, 41589e0)
+     - After (CI, 1c343b2)
      - Mend
    * - PSRR at VREF, ff_hot, 125 C, 1.62 V
      - 24.3 dB
@@ -79,7 +79,7 @@ document gives each cause and fix in full (sections 1.10 to 1.13, 3.7 and
        sinks and longer devices in the buffer.
    * - PSRR at VBG, same crossing
      - 25.6 dB
-     - 60.1 dB
+     - 60.0 dB
      - As above.
    * - Load recovery, ss_cold, 125 C, 1.62 V
      - 65.2 ns
@@ -87,8 +87,9 @@ document gives each cause and fix in full (sections 1.10 to 1.13, 3.7 and
      - Buffer tail from 200 to 240 uA and an input pair of 64 um.
    * - Core loop phase margin, worst crossing
      - 46.8 deg
-     - 54.9 deg
-     - Op-amp tail and sink scaled down together.
+     - 58.5 deg
+     - Op-amp tail and sink scaled down together, and a Miller capacitor of
+       4.0 pF (section 3).
    * - Drift at code 0 against code 63
      - 19.5 ppm/C
      - 2.76 ppm/C
@@ -102,13 +103,9 @@ document gives each cause and fix in full (sections 1.10 to 1.13, 3.7 and
      - 1.205 V
      - Start-up kick fading into 1 pF.
 
-The "after" figures come from the CI run of 41589e0 on the extracted core,
-at every corner and crossing. The line regulation is the schematic's, from a
-``signoff sim`` run on ca35ec9, because on the extracted core the bench's DC
-sweep of the supply starts from a fresh operating point at 1.62 V, which
-lands off the working point at tt and ff_hot (236.6 mV in that CI run). The
-row stands in ``signoff/pending`` until the bench sweeps from the solved
-point.
+The "after" figures come from the CI run of 1c343b2 on the extracted core,
+at every corner and crossing. The line regulation is read with the supply
+moving slowly in a transient (design failures, section 6.5).
 
 3. Core loop phase margin by two methods
 ========================================
@@ -242,38 +239,66 @@ mismatch samples (``signoff sim signoff/restap.toml trim --corner tt``).
        spread of 20.9 ppm/C, so larger op-amp devices were not drawn.
 
 The ``headline_mismatch`` row stays in ``signoff/pending`` with its best
-figure, 5.68 mV.
+figure over ten samples at tt, 5.68 mV. On the extracted core the CI run of
+1c343b2 reads 3.74 mV at tt, 3.63 mV at ss_cold and 4.07 mV at ff_hot, and
+5.34 mV at worst over its 30 samples (8 over 4 mV). The extraction's device
+order decides which random draw each device gets, so a change of the drawn
+core gives CI another set of samples: the CI run of 41589e0 read 7.21 mV
+with 15 of 30 over. The 150 samples of section 5 show the spread better.
 
 5. Mismatch run
 ===============
 
 ``make mismatch`` runs the trim bench at every corner with 50 mismatch
-samples of seed 2027, apart from CI's seeds. A run on commit 10e3a51 was
-stopped after the nominal and 36 samples at tt, because the 150 runs on the
-extracted core take about two hours on four workers and the session could
-not hold them. The samples of ss_cold and ff_hot were not run, and the op-amp
-and start-up changes after 10e3a51 are not covered by it. The complete
-samples at tt gave the figures below.
+samples of seed 2027, apart from CI's seeds. The whole run, the nominal and
+50 samples at each of tt, ss_cold and ff_hot on the extracted core, was made
+on commit 0bce9d5 (with the 3.6 pF Miller capacitor; the 4.0 pF of 59e2f2b
+moves no DC figure) in 40 minutes on six workers. Its worst figures over the
+50 samples of each corner are below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
    * - Figure
-     - Worst of 37 runs
+     - tt
+     - ss_cold
+     - ff_hot
      - Limit
    * - VREF after the search, 27 C
-     - 1.20045 to 1.20289 V
+     - 1.2002 to 1.2027 V
+     - 1.2002 to 1.2025 V
+     - 1.2004 to 1.2027 V
      - 1.196 to 1.204 V
+   * - Outside the stretch band of 1.198 to 1.202 V
+     - 5 of 50
+     - 12 of 50
+     - 11 of 50
+     - none (stretch)
    * - Box-method drift
-     - 62.6 ppm/C
+     - 61.9 ppm/C
+     - 66.6 ppm/C
+     - 58.2 ppm/C
      - 100 ppm/C
    * - Headline error
-     - 8.31 mV, 18 of 37 over 4 mV
+     - 7.82 mV, 27 of 50 over 4 mV
+     - 9.89 mV, 29 of 50 over 4 mV
+     - 7.61 mV, 25 of 50 over 4 mV
      - 4 mV
+   * - Median headline error
+     - 4.22 mV
+     - 4.42 mV
+     - 4.16 mV
+     -
    * - TRIM_FAIL
+     - low in every run
+     - low in every run
      - low in every run
      -
 
-The item ``mismatch_50`` in ``signoff/pending`` stands until a whole run is
-recorded.
+The locked rows VREF after the search and drift hold in all 150 samples. The
+headline error is over 4 mV in 81 of 150 samples, as section 4 expects from
+the slope spread, and the stretch band of VREF after the search is missed in
+28. The settling of VREF at the trim decisions, judged at tt only by
+``dr6_decision_settle`` (0.08 mV there), read 0.31 mV at the ss_cold nominal
+run of this record against the row's 0.23 mV.

@@ -59,33 +59,32 @@ The macro has the pins below. Digital pins are 1.8 V CMOS on the same supply.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 41589e0 on 2026-12-25 (`.ci/run` on a clean clone, empty HOME), in
+The figures below come from the CI run of commit 1c343b2 on 2026-12-25 (`.ci/run` on a clean clone, empty HOME), in
 which every macro bench simulated the drawn and extracted bg_core with the other blocks as schematics. Each is the
 worst over the corners, crossings and mismatch samples that the row covers. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high resistor and capacitor corner) and ff_hot (1.98 V, 125 C), a crossing is a corner at 1.62 or 1.98 V
 and -40 or 125 C, and a sample is one fixed-seed mismatch draw. The schematic column comes from `signoff sim
---schematic` runs of the same cells (commit a96f5c4) at the three corners, and is left empty where no such run was made.
+--schematic` runs of the same cells at the three corners (commit 1c343b2 for the phase margins and start-up, a96f5c4,
+before the 4.0 pF Miller capacitor, for the rest), and is left empty where no such run was made.
 
-That run ended SIGNOFF FAIL. The row `line_regulation` read 236.6 mV at tt, because its DC sweep of the supply finds a
-wrong operating point on the extracted core, and the planted fault `trim_bit5_gate` was no longer caught, because it
-patches the schematic of bg_trim that the macro no longer simulates. Both now stand in `signoff/pending` with those
-reasons, and CI was not run again after that change.
+That run ended SIGNOFF OPEN for the macro: every item that failed is listed in `signoff/pending` (the headline error and
+the parts not built yet). The drawn core's own run ended SIGNOFF PASS.
 
 | Row | Limit | Schematic | Extracted | Worst at |
 |---|---|---|---|---|
 | VREF after the search, typical (function_tt) | 1.196 to 1.204 V | | 1.2011 V | tt |
-| VREF after the search, 10 samples a corner | 1.196 to 1.204 V | | 1.2004 to 1.2028 V | tt |
-| Drift, box method | 100 ppm/C | | 27.8 ppm/C | ss_cold |
-| Drift, 10 samples a corner | 100 ppm/C | | 50.3 ppm/C | ss_cold |
+| VREF after the search, 10 samples a corner | 1.196 to 1.204 V | | 1.2003 to 1.2029 V | ff_hot |
+| Drift, box method | 100 ppm/C | | 27.7 ppm/C | ss_cold |
+| Drift, 10 samples a corner | 100 ppm/C | | 48.1 ppm/C | ff_hot |
 | Tap error, 30 samples a corner | 1 mV | | 0.56 mV | ss_cold |
-| PSRR at VREF, 1 kHz | 40 dB | 60.8 dB | 61.1 dB | ss_cold |
+| PSRR at VREF, 1 kHz | 40 dB | 60.8 dB | 61.2 dB | ss_cold |
 | Recovery after a 0.5 pF load | 70 ns | 32.1 ns | 32.0 ns | ss_cold |
-| Start-up within 1 % after a 10 us ramp | 20 us | 15.3 us | 14.3 us | ss_cold |
+| Start-up within 1 % after a 10 us ramp | 20 us | 15.2 us | 14.7 us | ss_cold |
 | Buffer phase margin | 45 deg | 77.2 deg | 77.2 deg | ff_hot |
-| Core loop phase margin | 45 deg | 56.9 deg | 55.3 deg | ff_hot |
+| Core loop phase margin | 45 deg | 60.3 deg | 58.9 deg | ff_hot |
 | Supply current, comparator off | 520 uA | 407.9 uA | 408.5 uA | tt |
 | Drift, stretch | 40 ppm/C | | 26.6 ppm/C | tt |
-| VREF after the search, stretch | 1.198 to 1.202 V | | 1.2028 V, 6 of 30 outside | tt |
+| VREF after the search, stretch | 1.198 to 1.202 V | | 1.2029 V, 12 of 30 outside | ff_hot |
 
 The project's rows over the specification's supply and temperature range, and the headline error, are met as follows in
 the same run. Each range row runs at the twelve crossings.
@@ -94,27 +93,27 @@ the same run. Each range row runs at the twelve crossings.
 |---|---|---|---|---|
 | PSRR at VREF, 1 kHz (psrr_range) | 40 dB | 55.5 dB | 55.9 dB | ff_hot, 125 C, 1.62 V |
 | Load recovery (load_settle_range) | 70 ns | 45.0 ns | 44.9 ns | ss_cold, 125 C, 1.62 V |
-| Start-up (startup_range) | 20 us | 15.3 us | 14.4 us | ss_cold, -40 C |
+| Start-up (startup_range) | 20 us | 15.2 us | 14.8 us | ss_cold, -40 C |
 | Buffer phase margin (pm_buffer_range) | 45 deg | 77.2 deg | 77.2 deg | ff_hot, 125 C, 1.98 V |
-| Core loop phase margin (pm_core_range) | 45 deg | 56.8 deg | 54.9 deg | ff_hot, 125 C, 1.62 V |
-| PSRR at VBG (dr4_psrr_vbg_range) | 46 dB | 59.1 dB | 60.1 dB | ff_hot, 125 C, 1.62 V |
+| Core loop phase margin (pm_core_range) | 45 deg | 60.1 deg | 58.5 deg | ff_hot, 125 C, 1.62 V |
+| PSRR at VBG (dr4_psrr_vbg_range) | 46 dB | 59.1 dB | 60.0 dB | ff_hot, 125 C, 1.62 V |
 | Forced starts, lowest VBG (dr14_startup_forced) | 1.1 V | | 1.205 V | ff_hot, -40 C, 1.98 V |
-| Line regulation, 1.62 to 1.98 V (line_regulation) | 0.5 mV | 0.25 mV | not valid, see above | ff_hot |
-| Headline error, typical (headline) | 4 mV | | 4.07 mV, unmet | ff_hot |
-| Headline error, 10 samples a corner (headline_mismatch) | 4 mV | | 7.21 mV, 15 of 30 over | ss_cold |
+| Line regulation, 1.62 to 1.98 V (line_regulation) | 0.5 mV | 0.25 mV | 0.26 mV | ff_hot, 125 C |
+| Headline error, typical (headline) | 4 mV | | 4.07 mV, unmet (3.74 mV at tt) | ff_hot |
+| Headline error, 10 samples a corner (headline_mismatch) | 4 mV | | 5.34 mV, 8 of 30 over | ff_hot |
 
 The other project rows, from the plan review and the comparator budget, are met as follows in the same run.
 
 | Row | Limit | Extracted | Worst at |
 |---|---|---|---|
-| Untrimmed VBG at mid code, 10 samples a corner | 1.145 to 1.255 V | 1.1927 to 1.2441 V | ss_cold |
+| Untrimmed VBG at mid code, 10 samples a corner | 1.145 to 1.255 V | 1.1960 to 1.2433 V | ss_cold |
 | Core op-amp offset, sigma of 30 samples | 0.7 mV | 0.62 mV | tt |
 | Core op-amp DC gain | 80 dB | 81.4 dB | ss_cold |
 | Drift at code 0 against code 63, every corner | 5 ppm/C | 2.76 ppm/C | ff_hot |
 | Trim step over all 64 codes, -40 and 125 C | 0.5 to 1.5 LSB | 0.99 to 1.01 LSB | ss_cold |
-| PSRR at VBG, 1 kHz | 46 dB | 67.7 dB | ff_hot |
+| PSRR at VBG, 1 kHz | 46 dB | 67.9 dB | ff_hot |
 | Buffer input-pair gm | 1.2 mS | 1.95 mS | ff_hot |
-| VREF at each trim decision against its settled value | 0.23 mV | 0.08 mV | tt |
+| VREF at each trim decision against its settled value | 0.23 mV | 0.13 mV | tt |
 | TRIM_FAIL with PAD_TRIM floating | raised | raised | tt |
 | Core drift at mid code | 100 ppm/C | 26.8 ppm/C | ss_cold |
 | Tap error 70 ns after a discharged 0.5 pF switches on | 1 mV | 0.11 mV | ss_cold |
@@ -124,10 +123,12 @@ The other project rows, from the plan review and the comparator budget, are met 
 | Comparator current, on and off | 100 uA, 10 nA | 79.4 uA, 5.5 nA | ff_hot |
 | Comparator input noise, estimated from .noise | 200 uV | 140 uV | ff_hot |
 
-The drawn core signs off alone with `signoff run signoff/bg_core.toml`, which ended SIGNOFF PASS on the same clean clone
-of 41589e0 (run by hand after CI, because the failing macro run stopped `make test` before it). DRC and LVS pass, and
-the planted layout fault `pnp_emitter_vias` (three pnp emitters left without vias) is caught by LVS. The drawn core is
-104,885 um^2 with 5.2 pF of extracted wiring in that run. Its locked row core_drift is given below for the extracted core.
+The drawn core signs off alone with `signoff run signoff/bg_core.toml`, which `make test` runs after the macro; it ended
+SIGNOFF PASS in the same CI run. DRC and LVS pass, and the planted layout fault `pnp_emitter_vias` (three pnp emitters
+left without vias) is caught by LVS. The drawn core is 104,885 um^2 with 5.2 pF of extracted wiring in that run. Its
+locked row core_drift is given below for the extracted core. In the macro's run the planted fault `trim_bit5_gate` (the
+bit-5 trim switches drawn with their gates on CODE5 instead of its inverter) is caught by `dr3_trim_step_min` on the
+extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -156,8 +157,9 @@ netlists, fetching pytest where it is missing), runs `signoff run` whole on `sig
 empty HOME.
 
 Two more targets run outside CI. `make layout` writes the drawn core to `build/layout/bg_core.gds` with Magic in batch.
-`make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027, which takes about two hours
-on four workers.
+`make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027, which took 40 minutes on six
+workers for commit 0bce9d5. Its worst figures are in the range document, section 5: VREF after the search 1.2002 to
+1.2027 V, drift 66.6 ppm/C, and a headline error of up to 9.89 mV, over 4 mV in 81 of the 150 samples.
 
 ## 5. Tools
 
@@ -178,17 +180,19 @@ The sign-off run extracts the drawn core with Magic and matches it with Netgen i
 The search runs in d_cosim with Verilator instead of Icarus. Under d_cosim Icarus runs one analysis a process, and the
 trim bench needs the search and then the temperature sweep in one ngspice session, so that both see the same mismatch draw.
 
-The CI run of commit 41589e0 took 39 minutes on 8 cores from a clean clone, of which the macro's sign-off run took
-37 minutes, over the 30 minutes aimed at. The drawn core's own sign-off run took about 1 minute.
+The CI run of commit 1c343b2 took 1231 s (20.5 minutes) on 8 cores from a clean clone. In the macro's sign-off run the
+benches took 979 s and the planted fault 109 s; the drawn core's own sign-off run took under a minute. The drift of the
+core at three codes is a bench of its own (`core_tc`, three runs) and the trim bench reads its drift at 12 temperatures
+15 C apart, because each point of a DC sweep and each short transient starts from a new operating point under the
+sign-off's simulator settings (design failures, sections 6.5 and 6.7).
 
 ## 6. Open items
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in `signoff/pending` with its
 figure or reason, and `make test` prints the list. The headline error (4 mV over -40 to 125 C) stays unmet after three
-recorded attempts. The 50-sample mismatch run is not complete. The line-regulation bench must sweep the supply from a
-solved operating point to read the extracted core, and the planted fault `trim_bit5_gate` must move into the layout
-script to reach the extracted core. The real-number model, the logic bench, reset test and
-flow, the datasheet and two of the four planted faults are still to come.
+recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples. The real-number model, the logic bench,
+reset test and flow, the datasheet, the row on the tap error under DAC switching and two of the four planted faults are
+still to come.
 
 ## 7. Documents
 
