@@ -1,0 +1,378 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_fit.py  Model parameters from transistor runs, and the model check
+# ----------------------------------------------------------------------------
+"""Command of the model bench. At the corner that the sign-off sets, it runs
+the whole macro on transistors at codes 0, 32 and 63 from -40 to 125 C, fits
+the parameters of the real-number model (rtl/restap_model.sv) to the core's
+VEB and VBG and the buffer's offset, runs the model in Icarus at codes the fit
+never saw, and prints the worst difference from the transistors' VREF.
+A run that fails, a table that cannot be read or a fit that cannot be made
+ends the program with a message and exit code 2."""
+
+import math
+import os
+import subprocess
+import sys
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+T0 = 300.15
+
+FIT_CODES = (0, 32, 63)
+CHECK_CODES = (10, 25, 50)
+TEMPERATURES = tuple(range(-40, 126, 15))
+TAPS = (2, 4, 8, 16, 32)
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Equations of the model
+# ----------------------------------------------------------------------------
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + KELVIN) / CHARGE
+
+
+def veb(celsius, vg0, veb_nom, eta):
+    ratio = (celsius + KELVIN) / T0
+    return vg0 - (vg0 - veb_nom) * ratio - (eta - 1.0) * thermal_voltage(celsius) * math.log(ratio)
+
+
+def vbg(celsius, code, p):
+    delta = celsius - 27.0
+    trim = 1.0 + p["lsb"] * (1.0 + p["lsb_tc"] * delta) * (code - 32)
+    ratio = p["a"] * (1.0 + p["a_tc"] * delta)
+    return trim * (ratio * veb(celsius, p["vg0"], p["veb_nom"], p["eta"]) + p["b"] * thermal_voltage(celsius))
+
+
+def vref(celsius, code, p, supply=1.8):
+    offset = p["buf_offset"] + p["buf_offset_tc"] * (celsius - 27.0) + p["line"] * (supply - 1.8)
+    return p["buf_gain"] * vbg(celsius, code, p) + offset
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+def least_squares(rows, targets):
+    """Least-squares solution of rows x = targets, by the normal equations."""
+    size = len(rows[0])
+    if len(rows) < size or len(rows) != len(targets):
+        raise ModelError(f"{len(rows)} points can't fix {size} parameters")
+    matrix = [[sum(r[i] * r[j] for r in rows) for j in range(size)] for i in range(size)]
+    vector = [sum(r[i] * t for r, t in zip(rows, targets)) for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda k: abs(matrix[k][column]))
+        if abs(matrix[pivot][column]) < 1e-30:
+            raise ModelError("the fit is singular")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for k in range(size):
+            if k != column:
+                factor = matrix[k][column] / matrix[column][column]
+                matrix[k] = [x - factor * y for x, y in zip(matrix[k], matrix[column])]
+                vector[k] -= factor * vector[column]
+    return [vector[i] / matrix[i][i] for i in range(size)]
+
+
+def fit_veb(temperatures, volts):
+    """vg0, veb_nom (VEB at T0) and eta of VEB(T)."""
+    rows = []
+    for celsius in temperatures:
+        ratio = (celsius + KELVIN) / T0
+        rows.append([1.0 - ratio, ratio, -thermal_voltage(celsius) * math.log(ratio)])
+    vg0, veb_nom, eta_less_one = least_squares(rows, list(volts))
+    return {"vg0": vg0, "veb_nom": veb_nom, "eta": eta_less_one + 1.0}
+
+
+def fit_core(temperatures, vbg_volts, veb_parameters):
+    """a, a_tc and b of VBG = a (1 + a_tc (T - 27)) VEB(T) + b VT, on the fitted VEB(T).
+    a_tc carries the unequal temperature coefficients of R4 and Rout."""
+    rows = []
+    for t in temperatures:
+        emitter = veb(t, veb_parameters["vg0"], veb_parameters["veb_nom"], veb_parameters["eta"])
+        rows.append([emitter, (t - 27.0) * emitter, thermal_voltage(t)])
+    a, a_slope, b = least_squares(rows, list(vbg_volts))
+    return {"a": a, "a_tc": a_slope / a, "b": b}
+
+
+def fit_lsb(temperatures, low, middle, high):
+    """Relative step per code at 27 C and its slope, from VBG at codes 0, 32 and 63."""
+    rows, steps = [], []
+    for t, v0, v32, v63 in zip(temperatures, low, middle, high):
+        if v32 <= 0:
+            raise ModelError(f"VBG at code 32 is {v32:g} V")
+        rows += [[1.0, t - 27.0], [1.0, t - 27.0]]
+        steps += [(1.0 - v0 / v32) / 32.0, (v63 / v32 - 1.0) / 31.0]
+    lsb, slope = least_squares(rows, steps)
+    return {"lsb": lsb, "lsb_tc": slope / lsb}
+
+
+def fit_buffer(temperatures, vref_curves, vbg_curves):
+    """Gain, offset at 27 C and offset slope of VREF = g VBG + offset, over every code given."""
+    rows, targets = [], []
+    for vref_volts, vbg_volts in zip(vref_curves, vbg_curves):
+        for t, out, core in zip(temperatures, vref_volts, vbg_volts):
+            rows.append([core, 1.0, t - 27.0])
+            targets.append(out)
+    gain, offset, slope = least_squares(rows, targets)
+    return {"buf_gain": gain, "buf_offset": offset, "buf_offset_tc": slope}
+
+
+def worst_difference(model, transistors):
+    """Largest absolute difference, in the unit given, and its key."""
+    if set(model) != set(transistors) or not model:
+        raise ModelError("the model and the transistors were not run at the same points")
+    key = max(model, key=lambda k: abs(model[k] - transistors[k]))
+    return abs(model[key] - transistors[key]), key
+
+
+# ----------------------------------------------------------------------------
+# Tables and parameter files
+# ----------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Rows of a wrdata file (single scale, vector names on the first line)."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    if len(lines) < 2:
+        raise ModelError(f"{path}: no data rows")
+    header = [word.lower() for word in lines[0]]
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise ModelError(f"{path}: no column {name!r}")
+        index = header.index(name.lower())
+        values = []
+        for number, words in enumerate(lines[1:], start=2):
+            try:
+                value = float(words[index])
+            except (IndexError, ValueError):
+                raise ModelError(f"{path}: line {number} can't be read") from None
+            if not math.isfinite(value):
+                raise ModelError(f"{path}: line {number} holds {value}")
+            values.append(value)
+        columns[name] = values
+    return columns
+
+
+def write_parameters(path, parameters):
+    with open(path, "w") as handle:
+        for name, value in parameters.items():
+            handle.write(f"{name} {value:.9g}\n")
+
+
+# ----------------------------------------------------------------------------
+# Transistor run
+# ----------------------------------------------------------------------------
+
+def top_subcircuit(path):
+    """The restap subcircuit alone, without the block includes of its file."""
+    with open(path) as handle:
+        text = handle.read()
+    start = text.find(".subckt restap ")
+    end = text.find(".ends restap", start)
+    if start < 0 or end < 0:
+        raise ModelError(f"{path}: no restap subcircuit")
+    return text[start:end + len(".ends restap")] + "\n"
+
+
+def transistor_deck(root, header, netlist, codes):
+    lines = [
+        "model: restap VREF, VBG and VEB against temperature at fixed codes",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        top_subcircuit(os.path.join(root, "cells", "restap.spice")),
+        ".param code=32",
+        f".include {os.path.join(root, 'benches', 'normal_mode.inc')}",
+        "vsupply vdd 0 {vdd}",
+        "cdac vref 0 2p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save vref vref2 vref4 vref8 vref16 vref32 xmacro.vbg xmacro.na vdd",
+    ]
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    for code in codes:
+        for bit in range(6):
+            lines.append(f"alter vfuse{bit} dc={supply * ((code >> bit) & 1):g}")
+        lines += [
+            f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} {TEMPERATURES[1] - TEMPERATURES[0]}",
+            f"wrdata code{code}.txt v(vref) v(xmacro.vbg) v(xmacro.na)"
+            " v(vref2) v(vref4) v(vref8) v(vref16) v(vref32)",
+        ]
+    # Line regulation at 27 C and code 32, each end from its own operating point
+    for bit in range(6):
+        lines.append(f"alter vfuse{bit} dc={supply * ((32 >> bit) & 1):g}")
+    lines.append("option temp=27")
+    for end in (1.62, 1.98):
+        lines += [
+            f"alter vsupply dc={end}",
+            "op",
+            "let vref_end = v(vref)",
+            "let vbg_end = v(xmacro.vbg)",
+            f"echo \"{end} $&vref_end $&vbg_end\" >> line.txt",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+
+def run(command, folder, log):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICE_INIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    with open(os.path.join(folder, log), "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    if result.returncode != 0:
+        raise ModelError(f"{' '.join(command)} failed (exit {result.returncode}), see {log}")
+    with open(os.path.join(folder, log)) as handle:
+        for line in handle:
+            if line.lower().startswith("error") or " error:" in line.lower():
+                raise ModelError(f"{' '.join(command)}: {line.strip()}, see {log}")
+
+
+def line_slope(folder):
+    """VREF per volt of supply from the two ends of line.txt."""
+    path = os.path.join(folder, "line.txt")
+    try:
+        with open(path) as handle:
+            rows = [[float(word) for word in line.split()] for line in handle if line.strip()]
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    except ValueError:
+        raise ModelError(f"{path}: a line can't be read") from None
+    if len(rows) != 2 or any(len(row) != 3 for row in rows):
+        raise ModelError(f"{path}: two rows of supply, VREF and VBG are needed")
+    for supply, _, core in rows:
+        if not 1.1 < core < 1.3:
+            raise ModelError(f"{path}: VBG is {core:g} V at {supply:g} V, off the working point")
+    (low, vref_low, _), (high, vref_high, _) = sorted(rows)
+    return (vref_high - vref_low) / (high - low)
+
+
+def transistor_curves(folder, codes):
+    curves = {}
+    for code in codes:
+        table = read_columns(os.path.join(folder, f"code{code}.txt"),
+                             ["temp-sweep", "v(vref)", "v(xmacro.vbg)", "v(xmacro.na)"]
+                             + [f"v(vref{k})" for k in TAPS])
+        if [round(t) for t in table["temp-sweep"]] != list(TEMPERATURES):
+            raise ModelError(f"code{code}.txt: the sweep is not {TEMPERATURES[0]} to {TEMPERATURES[-1]} C")
+        for celsius, volt in zip(TEMPERATURES, table["v(xmacro.vbg)"]):
+            if not 1.1 < volt < 1.3:
+                raise ModelError(f"code {code}, {celsius} C: VBG is {volt:g} V, off the working point")
+        curves[code] = table
+    return curves
+
+
+# ----------------------------------------------------------------------------
+# Model run
+# ----------------------------------------------------------------------------
+
+def model_curves(root, folder, parameters_path, codes):
+    points = os.path.join(folder, "points.txt")
+    with open(points, "w") as handle:
+        for code in codes:
+            for celsius in TEMPERATURES:
+                handle.write(f"{code} {celsius}\n")
+    image = os.path.join(folder, "model_vref.vvp")
+    run(["iverilog", "-g2012", "-o", image,
+         os.path.join(root, "rtl", "restap_model.sv"),
+         os.path.join(root, "rtl", "trim_search.sv"),
+         os.path.join(root, "benches", "model", "tb_model_vref.sv")], folder, "iverilog.log")
+    supply = os.environ.get("SIGNOFF_VDD", "1.8")
+    run(["vvp", "-n", image, f"+parameters={parameters_path}", f"+points={points}", "+out=model.txt",
+         f"+vdd={supply}"], folder, "vvp.log")
+    values = {}
+    try:
+        with open(os.path.join(folder, "model.txt")) as handle:
+            for number, line in enumerate(handle, start=1):
+                words = line.split()
+                if len(words) != 3:
+                    raise ModelError(f"model.txt: line {number} can't be read")
+                values[(int(words[0]), int(round(float(words[1]))))] = float(words[2])
+    except (OSError, ValueError) as error:
+        raise ModelError(f"model.txt: {error}") from None
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def fit_parameters(curves):
+    middle = curves[32]
+    parameters = fit_veb(TEMPERATURES, middle["v(xmacro.na)"])
+    parameters.update(fit_core(TEMPERATURES, middle["v(xmacro.vbg)"], parameters))
+    parameters.update(fit_lsb(TEMPERATURES, curves[0]["v(xmacro.vbg)"], middle["v(xmacro.vbg)"],
+                              curves[63]["v(xmacro.vbg)"]))
+    parameters.update(fit_buffer(TEMPERATURES, [curves[c]["v(vref)"] for c in FIT_CODES],
+                                 [curves[c]["v(xmacro.vbg)"] for c in FIT_CODES]))
+    at27 = min(range(len(TEMPERATURES)), key=lambda i: abs(TEMPERATURES[i] - 27))
+    for k in TAPS:
+        parameters[f"tap_err{k}"] = middle[f"v(vref{k})"][at27] * k / middle["v(vref)"][at27] - 1.0
+    parameters["line"] = 0.0
+    parameters["cmp_offset"] = 0.0
+    parameters["t_start"] = 15.0
+    return parameters
+
+
+def main():
+    root = os.getcwd()
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"model_fit.py: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        codes = FIT_CODES + CHECK_CODES
+        with open(os.path.join(folder, "model_run.sp"), "w") as handle:
+            handle.write(transistor_deck(root, header, netlist, codes))
+        run(["ngspice", "-b", "model_run.sp"], folder, "ngspice.log")
+        curves = transistor_curves(folder, codes)
+        parameters = fit_parameters(curves)
+        parameters["line"] = line_slope(folder)
+        supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        parameters["buf_offset"] -= parameters["line"] * (supply - 1.8)
+        parameters_path = os.path.join(folder, "parameters.txt")
+        write_parameters(parameters_path, parameters)
+
+        model = model_curves(root, folder, parameters_path, CHECK_CODES)
+        transistors = {(code, celsius): curves[code]["v(vref)"][i]
+                       for code in CHECK_CODES for i, celsius in enumerate(TEMPERATURES)}
+        fitted = model_curves(root, folder, parameters_path, FIT_CODES)
+        fitted_transistors = {(code, celsius): curves[code]["v(vref)"][i]
+                              for code in FIT_CODES for i, celsius in enumerate(TEMPERATURES)}
+        error, (code, celsius) = worst_difference(model, transistors)
+        fit_error, _ = worst_difference(fitted, fitted_transistors)
+    except ModelError as error:
+        print(f"model_fit.py: {error}", file=sys.stderr)
+        return 2
+    for name, value in parameters.items():
+        print(f"param_{name} = {value:.6g}")
+    print(f"fit_err_mv = {fit_error * 1e3:.4f}")
+    print(f"worst_code = {code}")
+    print(f"worst_temp = {celsius}")
+    print(f"vref_err_mv = {error * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
