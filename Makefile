@@ -8,7 +8,7 @@ COSIM   := $(BUILD)/rtl/trim_cosim.so
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all rtl layout test unit signoff pending trim mismatch bench clean
+.PHONY: all rtl layout test unit signoff pending trim mismatch bench logic reset clean
 
 all: rtl layout
 
@@ -56,6 +56,14 @@ BENCH  ?= trim
 CORNER ?= tt
 bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Trim search in Icarus, on the RTL and on the flow's gate-level netlist
+NETLIST ?= $(BUILD)/flow/trim_search_final.v
+logic:
+	tests/logic/run.sh logic --netlist $(NETLIST)
+
+reset:
+	tests/logic/run.sh reset --netlist $(NETLIST)
 
 clean:
 	rm -rf $(BUILD)
