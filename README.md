@@ -40,6 +40,7 @@ The blocks are listed below, one file each in `cells/` and `rtl/`.
 | trim_cmp | cells/trim_cmp.spice | Swap switches, resistor-loaded preamp, regenerative and SR latch |
 | restap | cells/restap.spice | Top level |
 | trim_search | rtl/trim_search.sv | Two-pass binary search with swap, 7-bit average and TRIM_FAIL |
+| restap_model | rtl/restap_model.sv | Real-number model of the macro for chip-level simulation, around the search's own RTL |
 
 ## 2. Pins
 
@@ -136,6 +137,24 @@ extracted core.
 
 A picture of the drawn core is in `doc/bg_core_layout.png`.
 
+The trim search was run in Icarus Verilog 13 at commit b8b0393 with `signoff sim signoff/restap.toml logic` and
+`signoff sim signoff/restap.toml reset`, which run `tests/logic/run.sh` on the RTL and then on a gate-level netlist.
+The flow's netlist did not exist yet, so the gate-level figures come from a netlist of 220 sky130_fd_sc_hd cells
+synthesised with Yosys (`synth`, `dfflibmap` and `abc` on the tt liberty) and placed at
+`build/flow/trim_search_final.v` for these runs only. The logic bench made 5973 checks with 0 failures on the RTL and
+0 on the gate-level netlist. The reset test found 0 unknown outputs on either (16 output bits of three copies, with
+the clock running, held low and held high, at 28 sample times). The planted fault `trim_average_round` (the average
+without its +1) was applied to a copy of the project, where the same `signoff sim` run gave 35 failures on the RTL, all
+in cases with a comparator offset, and 0 on the unpatched netlist, so the row logic_bench was missed. The faults check
+of `signoff run` has not been run on it. The model ran with its typical parameters, which are not fitted to the
+transistor runs yet.
+
+| Row | Limit | RTL | Gate level |
+|---|---|---|---|
+| logic_bench, failed checks | 0 | 0 | 0 |
+| logic_checks, checks made | 100 or more | 5973 | 5973 |
+| logic_reset, outputs unknown after reset | 0 | 0 | 0 |
+
 ## 4. Use
 
 The trim of the whole macro at the typical corner runs with
@@ -156,6 +175,10 @@ netlists, fetching pytest where it is missing), runs `signoff run` whole on `sig
 `signoff/bg_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an
 empty HOME.
 
+`make logic` and `make reset` run the logic bench and the reset test on the RTL and on the flow's netlist
+`build/flow/trim_search_final.v` (another netlist with `NETLIST=...`), and stop with an error if the netlist is missing.
+`tests/logic/run.sh logic --parameters FILE` runs the bench on the model with a parameter file of "name value" lines.
+
 Two more targets run outside CI. `make layout` writes the drawn core to `build/layout/bg_core.gds` with Magic in batch.
 `make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027, which took 40 minutes on six
 workers for commit 0bce9d5. Its worst figures are in the range document, section 5: VREF after the search 1.2002 to
@@ -170,6 +193,7 @@ The project needs the tools below on PATH.
 | signoff | The project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 | Every bench, with d_cosim for the search |
 | Verilator 5 | Builds the search for d_cosim through ngspice's vlnggen |
+| Icarus Verilog 13 | Logic bench and reset test, on the model, the RTL and the gate-level netlist with the kit's cell models |
 | Magic 8 | Draws bg_core from the kit's device generators (`make layout`) |
 | Python 3 with pytest | Measurement script and its tests |
 | sky130A under /opt/pdk | Devices, corners, Magic's technology files and the sky130_fd_sc_hd cells that drive the analog pins |
@@ -190,9 +214,9 @@ sign-off's simulator settings (design failures, sections 6.5 and 6.7).
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in `signoff/pending` with its
 figure or reason, and `make test` prints the list. The headline error (4 mV over -40 to 125 C) stays unmet after three
-recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples. The real-number model, the logic bench,
-reset test and flow, the datasheet, the row on the tap error under DAC switching and two of the four planted faults are
-still to come.
+recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples. The model's fit to the transistor
+runs and its yield run, the flow of the trim search, the datasheet, the row on the tap error under DAC switching and
+the planted fault that must move a figure of the model are still to come.
 
 ## 7. Documents
 
