@@ -17,8 +17,9 @@ import random
 import re
 import sys
 
-import model_fit
-from model_fit import ModelError
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_fit  # noqa: E402
+from model_fit import ModelError  # noqa: E402
 
 SAMPLES = 8
 SAMPLE_SEED = 7001

@@ -35,10 +35,13 @@ module restap_analog (
   real veb_nom       = 0.70;
   real eta           = 4.0;
   real a             = 0.97131;
+  real a_tc          = 0.0;
   real b             = 20.6875;
   real lsb           = 0.0019;
+  real lsb_tc        = 0.0;
 
   // Buffer, divider and comparator
+  real buf_gain      = 1.0;
   real buf_offset    = 0.0;
   real buf_offset_tc = 0.0;
   real line          = 0.0;
@@ -59,8 +62,9 @@ module restap_analog (
   assign kelvin  = temp + 273.15;
   assign vt      = K_BOLTZMANN * kelvin / Q_ELECTRON;
   assign veb     = vg0 - (vg0 - veb_nom) * kelvin / T0 - (eta - 1.0) * vt * $ln(kelvin / T0);
-  assign vbg     = (1.0 + lsb * (real'(code) - 32.0)) * (a * veb + b * vt);
-  assign vref_on = vbg + buf_offset + buf_offset_tc * (temp - 27.0) + line * (vdd - 1.8);
+  assign vbg     = (1.0 + lsb * (1.0 + lsb_tc * (temp - 27.0)) * (real'(code) - 32.0))
+                   * (a * (1.0 + a_tc * (temp - 27.0)) * veb + b * vt);
+  assign vref_on = buf_gain * vbg + buf_offset + buf_offset_tc * (temp - 27.0) + line * (vdd - 1.8);
 
   assign vref    = started ? vref_on : 0.0;
   assign vref2   = vref / 2.0  * (1.0 + tap_err2);
@@ -101,6 +105,31 @@ module restap_analog (
   // --------------------------------------------------------------------------
   // Parameter file
   // --------------------------------------------------------------------------
+  // Returns 0 for a name that it doesn't know
+  function automatic bit set_parameter(input string name, input real value);
+    set_parameter = 1'b1;
+    if      (name == "vg0")           vg0           = value;
+    else if (name == "veb_nom")       veb_nom       = value;
+    else if (name == "eta")           eta           = value;
+    else if (name == "a")             a             = value;
+    else if (name == "a_tc")          a_tc          = value;
+    else if (name == "b")             b             = value;
+    else if (name == "lsb")           lsb           = value;
+    else if (name == "lsb_tc")        lsb_tc        = value;
+    else if (name == "buf_gain")      buf_gain      = value;
+    else if (name == "buf_offset")    buf_offset    = value;
+    else if (name == "buf_offset_tc") buf_offset_tc = value;
+    else if (name == "line")          line          = value;
+    else if (name == "tap_err2")      tap_err2      = value;
+    else if (name == "tap_err4")      tap_err4      = value;
+    else if (name == "tap_err8")      tap_err8      = value;
+    else if (name == "tap_err16")     tap_err16     = value;
+    else if (name == "tap_err32")     tap_err32     = value;
+    else if (name == "cmp_offset")    cmp_offset    = value;
+    else if (name == "t_start")       t_start       = value;
+    else                              set_parameter = 1'b0;
+  endfunction
+
   // One "name value" pair a line. Blank lines and lines that start with #
   // are passed over.
   task automatic load_parameters(input string path);
@@ -127,23 +156,7 @@ module restap_analog (
       if (fields != 2)
         $fatal(1, "restap_analog: %s line %0d cannot be read: %s", path, number, text);
 
-      if      (name == "vg0")           vg0           = value;
-      else if (name == "veb_nom")       veb_nom       = value;
-      else if (name == "eta")           eta           = value;
-      else if (name == "a")             a             = value;
-      else if (name == "b")             b             = value;
-      else if (name == "lsb")           lsb           = value;
-      else if (name == "buf_offset")    buf_offset    = value;
-      else if (name == "buf_offset_tc") buf_offset_tc = value;
-      else if (name == "line")          line          = value;
-      else if (name == "tap_err2")      tap_err2      = value;
-      else if (name == "tap_err4")      tap_err4      = value;
-      else if (name == "tap_err8")      tap_err8      = value;
-      else if (name == "tap_err16")     tap_err16     = value;
-      else if (name == "tap_err32")     tap_err32     = value;
-      else if (name == "cmp_offset")    cmp_offset    = value;
-      else if (name == "t_start")       t_start       = value;
-      else
+      if (!set_parameter(name, value))
         $fatal(1, "restap_analog: %s line %0d names no parameter: %s", path, number, name);
     end
     $fclose(file);
