@@ -122,9 +122,11 @@ The table lists the fourteen cases of the first plan review.
      - minor
      - Divider of 32 uA with 9.4 kohm at VREF2, and the largest load per tap
        stated.
-     - A row on the tap error under switching at 1 MS/s.
-     - Divider built, and one switched load is judged (``taps_loaded``). The
-       1 MS/s row is not built yet.
+     - ``dr10_tap_average`` (``taps_switched`` bench: a 24.6 fF unit
+       reset to VSS and switched onto every tap in every conversion at
+       1 MS/s), ``taps_loaded``.
+     - Met on the schematic, 0.26 mV at ss_cold on VREF2 (10.5 kohm). The
+       bench prints each tap's source resistance and largest average load.
    * - DR-11
      - The sign-off run fits its time only if the trim rows share runs.
      - minor

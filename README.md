@@ -123,6 +123,19 @@ The other project rows, from the plan review and the comparator budget, are met 
 | Comparator current, on and off | 100 uA, 10 nA | 79.4 uA, 5.5 nA | ff_hot |
 | Comparator input noise, estimated from .noise | 200 uV | 140 uV | ff_hot |
 
+The row on the tap error under DAC switching (dr10_tap_average) was added after that run, and its bench uses no drawn
+block. A `signoff sim` run of the bench `taps_switched` at the three corners meets it with 0.26 mV against 1 mV, worst at
+ss_cold on VREF2. Each tap's source resistance and the largest average load current that moves it by 1 mV come from the
+same run and are given below.
+
+| Tap | Source resistance, tt | Source resistance, ss_cold | Largest average load, ss_cold | Error with a 24.6 fF unit at 1 MS/s, ss_cold |
+|---|---|---|---|---|
+| VREF2 | 9.53 kohm | 10.50 kohm | 95 nA | 0.26 mV |
+| VREF4 | 7.09 kohm | 7.83 kohm | 128 nA | 0.20 mV |
+| VREF8 | 4.13 kohm | 4.56 kohm | 219 nA | 0.11 mV |
+| VREF16 | 2.21 kohm | 2.44 kohm | 410 nA | 0.06 mV |
+| VREF32 | 1.14 kohm | 1.26 kohm | 793 nA | 0.03 mV |
+
 The drawn core signs off alone with `signoff run signoff/bg_core.toml`, which `make test` runs after the macro; it ended
 SIGNOFF PASS in the same CI run. DRC and LVS pass, and the planted layout fault `pnp_emitter_vias` (three pnp emitters
 left without vias) is caught by LVS. The drawn core is 104,885 um^2 with 5.2 pF of extracted wiring in that run. Its
@@ -191,8 +204,7 @@ sign-off's simulator settings (design failures, sections 6.5 and 6.7).
 Every row of the specification that is not met yet, and every part not built yet, is listed in `signoff/pending` with its
 figure or reason, and `make test` prints the list. The headline error (4 mV over -40 to 125 C) stays unmet after three
 recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples. The real-number model, the logic bench,
-reset test and flow, the datasheet, the row on the tap error under DAC switching and two of the four planted faults are
-still to come.
+reset test and flow, the datasheet and two of the four planted faults are still to come.
 
 ## 7. Documents
 
