@@ -210,7 +210,8 @@ def transistor_deck(root, header, netlist, codes):
             f"wrdata code{code}.txt v(vref) v(xmacro.vbg) v(xmacro.na)"
             " v(vref2) v(vref4) v(vref8) v(vref16) v(vref32)",
         ]
-    # Line regulation at 27 C and code 32, each end from its own operating point
+    # Line regulation at 27 C and code 32, each end from its own operating point.
+    # echo keeps six digits, so VREF and VBG are written in uV from 1.2 V.
     for bit in range(6):
         lines.append(f"alter vfuse{bit} dc={supply * ((32 >> bit) & 1):g}")
     lines.append("option temp=27")
@@ -218,8 +219,8 @@ def transistor_deck(root, header, netlist, codes):
         lines += [
             f"alter vsupply dc={end}",
             "op",
-            "let vref_end = v(vref)",
-            "let vbg_end = v(xmacro.vbg)",
+            "let vref_end = (v(vref) - 1.2) * 1e6",
+            "let vbg_end = (v(xmacro.vbg) - 1.2) * 1e6",
             f"echo \"{end} $&vref_end $&vbg_end\" >> line.txt",
         ]
     lines += [".endc", ".end", ""]
@@ -247,7 +248,8 @@ def run(command, folder, log):
 
 
 def line_slope(folder):
-    """VREF per volt of supply from the two ends of line.txt."""
+    """VREF per volt of supply from the two ends of line.txt (supply in V,
+    then VREF and VBG in uV from 1.2 V)."""
     path = os.path.join(folder, "line.txt")
     try:
         with open(path) as handle:
@@ -258,6 +260,7 @@ def line_slope(folder):
         raise ModelError(f"{path}: a line can't be read") from None
     if len(rows) != 2 or any(len(row) != 3 for row in rows):
         raise ModelError(f"{path}: two rows of supply, VREF and VBG are needed")
+    rows = [[supply, 1.2 + reference * 1e-6, 1.2 + core * 1e-6] for supply, reference, core in rows]
     for supply, _, core in rows:
         if not 1.1 < core < 1.3:
             raise ModelError(f"{path}: VBG is {core:g} V at {supply:g} V, off the working point")

@@ -107,12 +107,12 @@ def macro_deck(root, header, netlist, supply):
         f"dc temp {SAMPLE_TEMPERATURES[0]} {SAMPLE_TEMPERATURES[-1]} {step}",
         "wrdata sample.txt v(vref) v(xmacro.vbg) v(xmacro.na)",
         "option temp=27",
-        "echo \"code vbg\" > ends.txt",
+        "echo \"code vbg_uv\" > ends.txt",
     ]
     for code in (0, 32, 63):
         for bit in range(6):
             lines.append(f"alter vfuse{bit} dc={supply * ((code >> bit) & 1):g}")
-        lines += ["op", "let vbg_end = v(xmacro.vbg)", f"echo \"{code} $&vbg_end\" >> ends.txt"]
+        lines += ["op", "let vbg_end = (v(xmacro.vbg) - 1.2) * 1e6", f"echo \"{code} $&vbg_end\" >> ends.txt"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -161,12 +161,13 @@ def sample_parameters(folder, nominal):
     for volt in table["v(xmacro.vbg)"]:
         if not 1.1 < volt < 1.3:
             raise ModelError(f"{folder}: VBG is {volt:g} V, off the working point")
-    ends = model_fit.read_columns(os.path.join(folder, "ends.txt"), ["code", "vbg"])
+    # VBG at the three codes, in uV from 1.2 V because echo keeps six digits
+    ends = model_fit.read_columns(os.path.join(folder, "ends.txt"), ["code", "vbg_uv"])
     if [round(c) for c in ends["code"]] != [0, 32, 63]:
         raise ModelError(f"{folder}: ends.txt lacks codes 0, 32 and 63")
     parameters = model_fit.fit_veb(temperatures, table["v(xmacro.na)"])
     parameters.update(model_fit.fit_core(temperatures, table["v(xmacro.vbg)"], parameters))
-    low, middle, high = ends["vbg"]
+    low, middle, high = (1.2 + value * 1e-6 for value in ends["vbg_uv"])
     parameters["lsb"] = ((1.0 - low / middle) / 32.0 + (high / middle - 1.0) / 31.0) / 2.0
     gain = nominal["buf_gain"]
     offsets = [r - gain * b for r, b in zip(table["v(vref)"], table["v(xmacro.vbg)"])]

@@ -109,14 +109,14 @@ def test_missing_column_fails(tmp_path):
 
 def test_line_slope_known_answer_and_garbled(tmp_path):
     path = tmp_path / "line.txt"
-    path.write_text("1.98 1.20020 1.2150\n1.62 1.20002 1.2150\n")
+    path.write_text("1.98 200 15000\n1.62 20 15000\n")
     assert model_fit.line_slope(tmp_path) == pytest.approx(0.00018 / 0.36)
-    path.write_text("1.62 1.20002 1.2150\n1.98 nonsense 1.2150\n")
+    path.write_text("1.62 20 15000\n1.98 nonsense 15000\n")
     with pytest.raises(model_fit.ModelError):
         model_fit.line_slope(tmp_path)
 
 
 def test_line_off_working_point_fails(tmp_path):
-    (tmp_path / "line.txt").write_text("1.62 0.1 0.05\n1.98 1.2 1.215\n")
+    (tmp_path / "line.txt").write_text("1.62 -1100000 -1150000\n1.98 200 15000\n")
     with pytest.raises(model_fit.ModelError):
         model_fit.line_slope(tmp_path)
