@@ -1,0 +1,264 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  restap trimmed bandgap reference, datasheet
+.. ---------------------------------------------------------------------------
+
+==========================================
+restap trimmed bandgap reference, SKY130
+==========================================
+
+1. Description
+==============
+
+restap is a trimmed bandgap reference macro for SKY130 (sky130A). It delivers
+a buffered 1.200 V reference, VREF, and five unbuffered taps, VREF/2 to
+VREF/32, to the capacitor DAC of a 10 to 12-bit SAR converter whose low
+binary capacitors are replaced by scaled references. An on-chip binary search
+trims VREF against a voltage that the tester forces on PAD_TRIM, twice with
+the comparator inputs swapped, so that the comparator's offset cancels. The
+found code is read on TRIM_CODE, blown into the chip's fuses, and applied on
+FUSE in normal mode.
+
+The core is a Banba current-mode bandgap with pnp_05v5 units at 1:8, held by
+a two-stage Miller op-amp, with a 6-bit binary trim of its output resistor.
+A folded-cascode buffer drives VREF, which is decoupled on chip by 20 pF, and
+a divider of 32 equal res_high_po units makes the taps. The trim comparator
+is powered only in trim mode. The bandgap core is drawn in Magic from the
+kit's device generators.
+
+2. Block diagram
+================
+
+The blocks are connected as shown below.
+
+::
+
+   VDD --+---------------+------------------------------+
+         |               |                              |
+    bg_startup --> bg_core --VBG--> ref_buffer --VREF---+--> tap_divider --> VREF2 ... VREF32
+                    ^ CODE[5:0]       |                 |
+                    |              ref_decap            v
+   FUSE[5:0] --> trim_search <-- decision -- trim_cmp <-- PAD_TRIM
+   CLK, RST_N,      |
+   TRIM_EN ---------+--> TRIM_CODE[5:0], TRIM_DONE, TRIM_FAIL
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Circuit
+   * - bg_core
+     - Banba core, 3 x 3 common-centroid pnp array with a dummy ring,
+       res_high_po resistors, cascoded PMOS mirror, op-amp bg_opamp and trim
+       bg_trim. Drawn and extracted.
+   * - bg_startup
+     - Senses VBG and kicks node A and the mirror gates until the core runs.
+   * - ref_buffer
+     - Folded cascode in unity gain with an NMOS input pair.
+   * - ref_decap
+     - 20 pF of cap_mim_m3_1 on VREF and 5 pF on VBG.
+   * - tap_divider
+     - 32 equal res_high_po units from VREF to VSS.
+   * - trim_cmp
+     - Swap switches, preamplifier, regenerative latch and SR latch.
+   * - trim_search
+     - Two-pass binary search with swap and average, synthesised for
+       sky130_fd_sc_hd.
+
+3. Pins
+=======
+
+The macro has the pins below. Digital pins are 1.8 V CMOS on the same supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VREF
+     - output
+     - 1.200 V after trim, decoupled on chip, loaded by the DAC top plates
+   * - VREF2, VREF4, VREF8, VREF16, VREF32
+     - output
+     - VREF/2 to VREF/32, unbuffered (section 7)
+   * - PAD_TRIM
+     - analog input
+     - Trim target, forced by the tester through its source impedance
+   * - TRIM_EN
+     - input
+     - Trim mode: powers the comparator and runs the search after reset
+   * - CLK, RST_N
+     - input
+     - Trim clock (100 kHz) and active-low asynchronous reset
+   * - FUSE[5:0]
+     - input
+     - Trim code in normal mode
+   * - TRIM_CODE[5:0]
+     - output
+     - Averaged code for the fuse block
+   * - TRIM_DONE, TRIM_FAIL
+     - output
+     - Search finished, and result not to be fused
+
+4. Operating conditions
+=======================
+
+The macro is specified over the conditions below. The three process corners
+of the characterisation are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with
+high resistors and capacitors, and ff at 1.98 V and 125 C with low ones; the
+range rows of section 5 also run each corner at the other supply and
+temperature ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Load on VREF (DAC top plates, average)
+     -
+     - 2 pF
+     -
+   * - Trim clock CLK
+     -
+     - 100 kHz
+     - 100 kHz
+   * - Tester source impedance on PAD_TRIM
+     -
+     - 1 kohm
+     -
+
+5. Electrical characteristics
+=============================
+
+FIGURES_FROM_CI
+
+6. Trim procedure
+=================
+
+6.1 Sequence
+------------
+
+The trim is done once at wafer or final test at 27 C, with VDD anywhere in
+its range. The steps are:
+
+1. Power up and wait 50 us for VREF (section 8).
+2. Force PAD_TRIM to 1.2021 V through the tester's source, 1 kohm or less.
+3. Hold RST_N low, raise TRIM_EN, run CLK at 100 kHz, then release RST_N.
+4. Wait 14 CLK periods (140 us). The search resolves one bit a period, six
+   in pass A and six in pass B with SWAP high, then sets TRIM_CODE and
+   raises TRIM_DONE.
+5. Read TRIM_CODE[5:0] and TRIM_FAIL while TRIM_DONE is high.
+6. Blow the fuses with TRIM_CODE only if TRIM_FAIL is low. A part with
+   TRIM_FAIL high is rejected.
+7. Lower TRIM_EN. The comparator turns off, and the core takes its code from
+   FUSE.
+
+The whole trim takes about 0.2 ms of tester time after power-up.
+
+6.2 Target
+----------
+
+The target is 1.2021 V, which is 1.200 V plus half an LSB (1.1 mV) plus
+1.0 mV. A binary search on a sign decision returns the code below the target,
+so the half LSB centres the result. The further 1.0 mV centres the curvature
+of VREF against temperature on 1.200 V: the typical curve peaks near 50 C,
+and the middle of its span lies about 2.3 mV below its 27 C value. A larger
+shift moved some samples too near the 1.204 V limit at 27 C (range document,
+section 4).
+
+6.3 TRIM_FAIL
+-------------
+
+TRIM_FAIL rises with TRIM_DONE when either pass ends at code 0 or 63, or when
+the two passes differ by more than 4 codes. This catches a floating pad, a
+dead or stuck comparator, a swap switch that does not swap, and a target out
+of the trim's reach. TRIM_CODE is (A + B + 1) >> 1 of the two pass results A
+and B. TRIM_CODE keeps its last value after TRIM_EN falls, and a new search
+clears it.
+
+7. Taps
+=======
+
+The taps are unbuffered, so each has the source resistance below, and the
+average current that the DAC draws from it moves it. The figures come from
+``signoff sim`` runs of the bench ``taps_switched`` (README, section 3). The
+largest average load is the current that moves the tap by 1 mV at ss_cold.
+
+TAPS_TABLE
+
+8. Start-up and power-up order
+==============================
+
+VREF is within 1 % of its final value 15 us or less after the start of a
+10 us supply ramp at every corner and supply and temperature end. The
+start-up circuit senses VBG and kicks the core until it runs, and lets go of
+it through a 1 pF capacitor so that the release is smooth. It also pulls the
+core out of the states in which the pnps carry no current. FUSE must be valid
+before VREF is used, because the core takes its code from FUSE whenever no
+search runs. Starts with the op-amp's offset at plus and minus 4 sigma and
+from both forced degenerate states reach VBG of 1.205 V or more at every
+corner (row ``dr14_startup_forced``).
+
+9. Real-number model
+====================
+
+``rtl/restap_model.sv`` is a real-number SystemVerilog model of the macro for
+chip-level simulation. Module ``restap_model`` has the macro's pins, with the
+supply, the temperature, PAD_TRIM, VREF and the taps as ``real`` ports, and it
+contains the search's own RTL. Its analog part, ``restap_analog``, computes
+
+.. code-block:: text
+
+   VT(T)        = k T / q
+   VEB(T)       = vg0 - (vg0 - veb_nom) T/T0 - (eta - 1) VT ln(T/T0)
+   VBG(T, code) = (1 + lsb (1 + lsb_tc (T - 27)) (code - 32))
+                  (a (1 + a_tc (T - 27)) VEB(T) + b VT(T))
+   VREF         = buf_gain VBG + buf_offset + buf_offset_tc (T - 27) + line (VDD - 1.8)
+   VREFk        = VREF / k (1 + tap_errk)
+
+and latches the comparator's decision on the falling edge of CLK, with the
+offset cmp_offset and the inputs exchanged while SWAP is high. VREF is 0
+until VDD has stayed above 1.5 V for t_start.
+
+The parameters are set from a text file of ``name value`` lines with the
+task ``load_parameters``, or one by one with ``set_parameter``. The bench
+``model`` fits them at each corner to transistor runs of the whole macro at
+codes 0, 32 and 63 (``benches/model_fit.py``), and writes them to
+``parameters.txt`` in its run folder, which can be loaded as it is. It then
+compares the model with the transistors at codes 10, 25 and 50 from -40 to
+125 C in 15 C steps. The typical parameters are the defaults of the file.
+
+MODEL_TABLE
+
+10. Trim logic
+==============
+
+FLOW_TEXT
+
+11. Area
+========
+
+AREA_TEXT
+
+12. Known limits
+================
+
+LIMITS_TEXT
