@@ -8,7 +8,7 @@ COSIM   := $(BUILD)/rtl/trim_cosim.so
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all rtl layout test unit signoff pending trim mismatch bench clean
+.PHONY: all rtl layout flow test unit signoff pending trim mismatch bench clean
 
 all: rtl layout
 
@@ -22,17 +22,22 @@ $(COSIM): rtl/trim_cosim.v rtl/trim_search.sv
 	    || { cat vlnggen.log; exit 1; }
 	test -f $@
 
-# Whole check: unit tests, both sign-off runs and the open list
-test: rtl layout unit signoff pending
+# Whole check: unit tests, the flow, both sign-off runs and the open list
+test: rtl layout unit flow signoff pending
 
 # pytest is fetched on a machine that lacks it, so the command stands alone
 unit:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout flow
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run signoff/bg_core.toml -j $(JOBS)
+
+# Stock ORFS flow of the trim logic. It leaves the gate-level netlist in
+# build/flow, which the logic benches read.
+flow:
+	flow/run.sh
 
 pending:
 	@echo "---- signoff/pending ----"
