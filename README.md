@@ -136,6 +136,22 @@ extracted core.
 
 A picture of the drawn core is in `doc/bg_core_layout.png`.
 
+The trim search (`rtl/trim_search.sv`) is synthesised, placed and routed by the stock OpenROAD flow for sky130hd with
+`flow/run.sh` (`make flow`). The figures below come from `signoff sim signoff/restap.toml flow --out /tmp/flow/sim` at
+commit ee7be60. After the final stage the routed netlist is timed by OpenSTA with the flow's extracted parasitics, one
+corner loaded at a time, with a 5 % early and late derate. The slow corner is the ss library at -40 C and 1.60 V and the
+fast corner the ff library at -40 C and 1.95 V. The block is 74.2 um square. Setup slack is large because the longest
+path starts at the comparator's decision, which is strobed at the falling clock edge, and so has half of the 10 us
+period.
+
+| Row | Limit | slow | fast | Result |
+|---|---|---|---|---|
+| Routing violations after detailed routing, antenna nets included (flow_violations) | 0 | | | 0 |
+| Worst setup slack, 5 % derate (flow_setup_slack) | 0 ns | 4892.15 ns | 4897.79 ns | 4892.15 ns |
+| Worst hold slack, 5 % derate (flow_hold_slack) | 0 ns | 0.875 ns | 0.231 ns | 0.231 ns |
+| Standard cells, tap cells included, fillers excluded | | | | 339 |
+| Standard-cell area | | | | 2616.3 um^2 |
+
 ## 4. Use
 
 The trim of the whole macro at the typical corner runs with
@@ -172,6 +188,7 @@ The project needs the tools below on PATH.
 | Verilator 5 | Builds the search for d_cosim through ngspice's vlnggen |
 | Magic 8 | Draws bg_core from the kit's device generators (`make layout`) |
 | Python 3 with pytest | Measurement script and its tests |
+| OpenROAD flow scripts with Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1 and KLayout 0.30 | Synthesis, place and route of the trim search for sky130hd, and its timing at the slow and fast corners (`make flow`, in `$FLOW_HOME`) |
 | sky130A under /opt/pdk | Devices, corners, Magic's technology files and the sky130_fd_sc_hd cells that drive the analog pins |
 
 The sign-off run extracts the drawn core with Magic and matches it with Netgen itself. The layout picture
@@ -179,6 +196,9 @@ The sign-off run extracts the drawn core with Magic and matches it with Netgen i
 
 The search runs in d_cosim with Verilator instead of Icarus. Under d_cosim Icarus runs one analysis a process, and the
 trim bench needs the search and then the temperature sweep in one ngspice session, so that both see the same mismatch draw.
+
+The flow of the trim search takes about two minutes on two cores (124 s in the run of section 3), and writes its
+results under `build/flow`.
 
 The CI run of commit 1c343b2 took 1231 s (20.5 minutes) on 8 cores from a clean clone. In the macro's sign-off run the
 benches took 979 s and the planted fault 109 s; the drawn core's own sign-off run took under a minute. The drift of the
