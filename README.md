@@ -210,8 +210,8 @@ sign-off's simulator settings (design failures, sections 6.5 and 6.7).
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in `signoff/pending` with its
 figure or reason, and `make test` prints the list. The headline error (4 mV over -40 to 125 C) stays unmet after three
-recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples. The real-number model, the logic bench,
-reset test and flow, the datasheet, the row on the tap error under DAC switching and two of the four planted faults are
+recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples. The real-number model, the logic bench and
+reset test, the datasheet, the row on the tap error under DAC switching and two of the four planted faults are
 still to come.
 
 ## 7. Documents
