@@ -36,7 +36,10 @@ signoff: rtl layout flow
 
 # Stock ORFS flow of the trim logic. It leaves the gate-level netlist in
 # build/flow, which the logic benches read.
-flow:
+flow: $(BUILD)/flow/trim_search_final.v
+
+# The flow bench calls this target too, so a run that is current is not made twice
+$(BUILD)/flow/trim_search_final.v: rtl/trim_search.sv flow/config.mk flow/trim_search.sdc flow/run.sh flow/corner_sta.tcl
 	flow/run.sh
 
 pending:
