@@ -8,7 +8,7 @@ COSIM   := $(BUILD)/rtl/trim_cosim.so
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all rtl layout test unit signoff pending trim mismatch bench clean
+.PHONY: all rtl layout test unit signoff pending trim mismatch plots bench clean
 
 all: rtl layout
 
@@ -50,6 +50,24 @@ mismatch: rtl layout
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=27 --samples $(MISMATCH_SAMPLES) \
 	    --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.txt; \
 	    status=$$?; cat $(BUILD)/mismatch.txt; exit $$status
+
+# Datasheet plots in doc/, outside CI. The trim bench runs at 27 C over the
+# corners and a few samples. The other benches run each corner at its own
+# supply and temperature, which keeps the range rows from adding crossings.
+# A missed row (the headline error is open) makes signoff sim exit non-zero,
+# so its status is ignored here, and plots.py fails on any missing curve.
+PLOT_SAMPLES ?= 3
+PLOT_JOBS    ?= 2
+plots: rtl layout
+	-signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=27 --samples $(PLOT_SAMPLES) \
+	    -j $(PLOT_JOBS) --out $(BUILD)/plots/trim
+	-signoff sim $(CONFIG) psrr load startup --corner tt --at vdd=1.8 --at temp=27 \
+	    -j $(PLOT_JOBS) --out $(BUILD)/plots/tt
+	-signoff sim $(CONFIG) psrr load startup --corner ss_cold --at vdd=1.62 --at temp=-40 \
+	    -j $(PLOT_JOBS) --out $(BUILD)/plots/ss_cold
+	-signoff sim $(CONFIG) psrr load startup --corner ff_hot --at vdd=1.98 --at temp=125 \
+	    -j $(PLOT_JOBS) --out $(BUILD)/plots/ff_hot
+	$(PYTHON) doc/plots.py $(BUILD)/plots doc
 
 # One bench at one corner: make bench BENCH=psrr CORNER=tt
 BENCH  ?= trim

@@ -23,6 +23,10 @@ if (vref_op > 1.1) & (vref_op < 1.3)
   meas ac gain_1k find vdb(vref) at=1k
   let psrr_db = -gain_1k
   print psrr_db
+  let rejection = -vdb(vref)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.txt rejection
 end
 .endc
 .end

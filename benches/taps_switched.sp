@@ -77,6 +77,8 @@ foreach tap 2 4 8 16 32
   dc iprobe$tap 0 1u 1u
   let rsrc = (v(vref$tap)[0] - v(vref$tap)[1]) / 1u / 1e3
   echo "rsrc{$tap}_kohm = $&rsrc"
+
+* Largest average load that moves the tap by 1 mV
   let iavg_max = 1e-3 / (rsrc * 1e3) * 1e9
   echo "tap{$tap}_max_avg_na = $&iavg_max"
 end

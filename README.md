@@ -169,10 +169,14 @@ netlists, fetching pytest where it is missing), runs `signoff run` whole on `sig
 `signoff/bg_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an
 empty HOME.
 
-Two more targets run outside CI. `make layout` writes the drawn core to `build/layout/bg_core.gds` with Magic in batch.
+Three more targets run outside CI. `make layout` writes the drawn core to `build/layout/bg_core.gds` with Magic in batch.
 `make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027, which took 40 minutes on six
 workers for commit 0bce9d5. Its worst figures are in the range document, section 5: VREF after the search 1.2002 to
 1.2027 V, drift 66.6 ppm/C, and a headline error of up to 9.89 mV, over 4 mV in 81 of the 150 samples.
+
+`make plots` runs the trim bench at 27 C over the three corners and three mismatch samples, and the PSRR, load and
+start-up benches at each corner at its own supply and temperature, into `build/plots/` on two cores. `doc/plots.py` then
+draws the datasheet plots in `doc/` from the curves that those benches write, and fetches matplotlib where it is missing.
 
 ## 5. Tools
 
@@ -214,3 +218,4 @@ reset test and flow, the datasheet and two of the four planted faults are still 
 | doc/design_review.rst | The review cases of the plan and of the range, their fixes and the rows that show them |
 | doc/design_failures.rst | Each design failure met while building, with its cause and fix |
 | doc/bg_core_layout.png | The drawn core |
+| doc/vref_temperature.png, doc/psrr.png, doc/load_step.png, doc/startup.png | Datasheet plots at the three corners, written by `make plots` |
