@@ -52,14 +52,15 @@ mismatch: rtl layout
 	    status=$$?; cat $(BUILD)/mismatch.txt; exit $$status
 
 # Datasheet plots in doc/, outside CI. The trim bench runs at 27 C over the
-# corners and a few samples. The other benches run each corner at its own
+# corners and a few samples, with the tester on the pad in every run, so the
+# floating-pad row adds no runs. The other benches run each corner at its own
 # supply and temperature, which keeps the range rows from adding crossings.
 # A missed row (the headline error is open) makes signoff sim exit non-zero,
 # so its status is ignored here, and plots.py fails on any missing curve.
 PLOT_SAMPLES ?= 3
 PLOT_JOBS    ?= 2
 plots: rtl layout
-	-signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=27 --samples $(PLOT_SAMPLES) \
+	-signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=27 --at tester=1k --samples $(PLOT_SAMPLES) \
 	    -j $(PLOT_JOBS) --out $(BUILD)/plots/trim
 	-signoff sim $(CONFIG) psrr load startup --corner tt --at vdd=1.8 --at temp=27 \
 	    -j $(PLOT_JOBS) --out $(BUILD)/plots/tt

@@ -75,9 +75,6 @@ def plot_drift(runs, out):
     values = []
     for path in sorted((runs / "trim" / "spec" / "trim").glob("*/drift.txt")):
         run = path.parent.name
-        # The run with PAD_TRIM floating (tester_1T) trims nothing
-        if "_tester_" in run:
-            continue
         corner = next((name for name in CORNERS if run.startswith(name + "_")), None)
         if corner is None:
             continue
