@@ -202,7 +202,45 @@ average current that the DAC draws from it moves it. The figures come from
 ``signoff sim`` runs of the bench ``taps_switched`` (README, section 3). The
 largest average load is the current that moves the tap by 1 mV at ss_cold.
 
-TAPS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Tap
+     - Source resistance, tt
+     - Source resistance, ss_cold
+     - Largest average load, ss_cold
+     - Error with a 24.6 fF unit at 1 MS/s, ss_cold
+   * - VREF2
+     - 9.53 kohm
+     - 10.50 kohm
+     - 95 nA
+     - 0.26 mV
+   * - VREF4
+     - 7.09 kohm
+     - 7.83 kohm
+     - 128 nA
+     - 0.20 mV
+   * - VREF8
+     - 4.13 kohm
+     - 4.56 kohm
+     - 219 nA
+     - 0.11 mV
+   * - VREF16
+     - 2.21 kohm
+     - 2.44 kohm
+     - 410 nA
+     - 0.06 mV
+   * - VREF32
+     - 1.14 kohm
+     - 1.26 kohm
+     - 793 nA
+     - 0.03 mV
+
+A unit capacitor that is charged from VSS and switched onto a tap once a
+conversion draws C V f on average, so a 24.6 fF unit at 1 MS/s draws 15 nA
+from VREF2. A DAC that hangs more capacitance on a tap must keep its average
+current below the figure in the table.
 
 8. Start-up and power-up order
 ==============================
@@ -256,7 +294,16 @@ FLOW_TEXT
 11. Area
 ========
 
-AREA_TEXT
+The drawn bandgap core (pnp array, resistors, op-amp, mirror, trim and their
+wiring) is 104,885 um^2, from its sign-off run. The other blocks are not
+drawn yet. Their device area, summed from the netlists, is 3,700 um^2 for the
+buffer, 3,600 um^2 for the divider, 700 um^2 for the comparator with its
+capacitors, 550 um^2 for the start-up circuit, and 12,300 um^2 of MIM
+capacitance for the decoupling. With the ratio of drawn area to device area
+of the core (6.9) for the first four, and the MIM arrays at 1.15 times their
+plate area, the whole macro is estimated at 178,000 um^2 (0.18 mm^2), plus
+the trim logic's 2,600 um^2 of standard cells. The estimate is not a drawn
+figure.
 
 12. Known limits
 ================
