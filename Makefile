@@ -23,14 +23,15 @@ $(COSIM): rtl/trim_cosim.v rtl/trim_search.sv
 	test -f $@
 
 # Whole check: unit tests, the flow, both sign-off runs and the open list
-test: rtl layout unit flow signoff pending
+test: rtl layout unit signoff pending
 
 # pytest is fetched on a machine that lacks it, so the command stands alone
 unit:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout flow
+# The flow is made by the first of the flow, logic and reset benches
+signoff: rtl layout
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run signoff/bg_core.toml -j $(JOBS)
 
@@ -86,10 +87,10 @@ bench: rtl layout
 
 # Trim search in Icarus, on the RTL and on the flow's gate-level netlist
 NETLIST ?= $(BUILD)/flow/trim_search_final.v
-logic:
+logic: flow
 	tests/logic/run.sh logic --netlist $(NETLIST)
 
-reset:
+reset: flow
 	tests/logic/run.sh reset --netlist $(NETLIST)
 
 clean:

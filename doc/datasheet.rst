@@ -148,7 +148,232 @@ temperature ends.
 5. Electrical characteristics
 =============================
 
-FIGURES_FROM_CI
+The figures below come from the CI run of commit CIRUN (``.ci/run`` on a
+clean clone), in which every bench simulated the drawn and extracted bandgap
+core with the other blocks as schematics. Each is the worst over the runs that
+its row covers: the three corners, the supply and temperature ends of each
+corner where the row says so, and the fixed-seed mismatch samples. The
+schematic column comes from ``signoff sim --schematic`` runs of the same
+cells, named in the README, and is left empty where none was made.
+
+5.1 Reference
+-------------
+
+The table gives the reference's figures against the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Schematic, worst
+     - Extracted, worst
+   * - VREF after the search, 27 C
+     - 1.196 to 1.204 V
+     - 1.2011 V
+     - 1.2014 V
+     - 1.2007 V
+     -
+     - 1.2014 V
+   * - VREF after the search, 10 samples a corner
+     - 1.196 to 1.204 V
+     - 1.2007 to 1.2025 V
+     - 1.2004 to 1.2025 V
+     - 1.2003 to 1.2029 V
+     -
+     - 1.2029 V
+   * - Drift, box method, -40 to 125 C
+     - 100 ppm/C
+     - 26.6 ppm/C
+     - 27.7 ppm/C
+     - 26.0 ppm/C
+     -
+     - 27.7 ppm/C
+   * - Drift, 10 samples a corner
+     - 100 ppm/C
+     - 45.1 ppm/C
+     - 42.8 ppm/C
+     - 48.1 ppm/C
+     -
+     - 48.1 ppm/C
+   * - Largest distance of VREF from 1.200 V, -40 to 125 C
+     - 4 mV (headline)
+     - 3.74 mV
+     - 3.63 mV
+     - 4.07 mV
+     -
+     - 4.07 mV, unmet
+   * - The same, 10 samples a corner
+     - 4 mV (headline)
+     - 5.19 mV
+     - 5.02 mV
+     - 5.34 mV
+     -
+     - 5.34 mV, unmet
+   * - Tap error against VREF times its fraction, 30 samples
+     - 1 mV
+     - 0.56 mV
+     - 0.56 mV
+     - 0.55 mV
+     -
+     - 0.56 mV
+   * - PSRR at VREF, 1 kHz
+     - 40 dB
+     - 78.6 dB
+     - 61.2 dB
+     - 64.6 dB
+     - 60.8 dB
+     - 61.2 dB
+   * - The same at 1.62 and 1.98 V, -40 and 125 C
+     - 40 dB
+     - 61.4 dB
+     - 61.2 dB
+     - 55.9 dB
+     - 55.5 dB
+     - 55.9 dB
+   * - Line regulation, 1.62 to 1.98 V, at -40, 27 and 125 C
+     - 0.5 mV
+     - 0.12 mV
+     - 0.16 mV
+     - 0.26 mV
+     - 0.25 mV
+     - 0.26 mV
+   * - Recovery to 1 mV after a discharged 0.5 pF
+     - 70 ns
+     - 28.1 ns
+     - 32.0 ns
+     - 26.3 ns
+     - 32.1 ns
+     - 32.0 ns
+   * - The same at the supply and temperature ends
+     - 70 ns
+     - 35.4 ns
+     - 44.9 ns
+     - 26.5 ns
+     - 45.0 ns
+     - 44.9 ns
+   * - Start-up to 1 % after a 10 us ramp, every end
+     - 20 us
+     - 14.0 us
+     - 14.8 us
+     - 13.0 us
+     - 15.2 us
+     - 14.8 us
+   * - Buffer loop phase margin, every end
+     - 45 deg
+     - 79.2 deg
+     - 80.8 deg
+     - 77.2 deg
+     - 77.2 deg
+     - 77.2 deg
+   * - Core loop phase margin, every end
+     - 45 deg
+     - 63.9 deg
+     - 67.9 deg
+     - 58.5 deg
+     - 60.1 deg
+     - 58.5 deg
+   * - Supply current, comparator off
+     - 520 uA
+     - 408.5 uA
+     -
+     -
+     - 407.9 uA
+     - 408.5 uA
+
+5.2 Trim comparator and taps under load
+---------------------------------------
+
+The comparator and the taps meet the project's rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Parameter
+     - Limit
+     - Worst
+   * - Comparator offset, each swap state
+     - 1 mV
+     - 0.05 mV (ff_hot)
+   * - Comparator offset, sigma of 30 samples at tt
+     - 0.75 mV
+     - 0.63 mV
+   * - Comparator current, on and off
+     - 100 uA, 10 nA
+     - 79.4 uA, 5.5 nA (ff_hot)
+   * - Comparator input noise, estimated from .noise
+     - 200 uV
+     - 140 uV (ff_hot)
+   * - Tap error 70 ns after a discharged 0.5 pF switches on
+     - 1 mV
+     - 0.11 mV (ss_cold)
+   * - Tap error with a unit capacitor switched at 1 MS/s, settled average
+     - 1 mV
+     - 0.26 mV (ss_cold, VREF2)
+
+5.3 Error budget of the headline
+--------------------------------
+
+The headline figure is the largest distance of VREF from 1.200 V over -40 to
+125 C with the code found at 27 C. Its terms are given in the table below
+(range document, section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Term
+     - Size
+     - Source
+   * - Code rounding after the two passes
+     - up to 1.15 mV
+     - half an LSB of 2.29 mV
+   * - Curvature of the typical core
+     - 5.3 mV span
+     - no curvature correction
+   * - Slope spread over mismatch
+     - half-span 2.0 to 4.1 mV
+     - resistors, pnps and mirror
+   * - Supply, 1.62 to 1.98 V
+     - 0.26 mV or less
+     - line regulation
+   * - Comparator residual and settling
+     - 0.3 mV
+     - comparator offset, decision settling
+
+The curvature alone takes 2.65 mV of the 4 mV when it is centred, so the
+headline holds only where the code rounding falls the right way. The
+typical corners read 3.63 to 4.07 mV, and 81 of 150 mismatch samples of the
+longer run read more than 4 mV (range document, section 5). A finer trim or
+a curvature correction would close it.
+
+5.4 Curves
+----------
+
+The figures below come from ``make plots`` (``doc/plots.py``), which runs the
+benches at each corner at its own supply and temperature.
+
+.. image:: vref_temperature.png
+
+VREF against temperature with the code found at 27 C, three corners and
+three mismatch samples each.
+
+.. image:: psrr.png
+
+Supply rejection at VREF against frequency.
+
+.. image:: load_step.png
+
+VREF after a discharged 0.5 pF switches onto it.
+
+.. image:: startup.png
+
+VREF after a 10 us supply ramp.
 
 6. Trim procedure
 =================

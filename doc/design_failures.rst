@@ -390,3 +390,32 @@ drift loop takes 12 points 15 C apart; on the 34 drift files of the CI run of
 41589e0 that reads the box drift at most 0.15 ppm/C and the headline error at
 most 0.02 mV lower than 5 C steps. A trim run now takes 78 s at tt (188 s
 before), core_block 4 s, and the whole CI run of 1c343b2 took 1231 s.
+
+7. Real-number model
+====================
+
+7.1 Trim and buffer taken as ideal
+----------------------------------
+The first fit scaled VBG by one step per code and added a fixed buffer
+offset. Against the transistors at tt it missed VREF by up to 1.2 mV at codes
+10 and 50 and by 1.5 mV at code 0 at 125 C. Cause: the buffer's closed-loop
+gain is 0.987, so VREF - VBG moves by 0.9 mV from code 0 to 63; the step per
+code falls by 0.7 % from -40 to 125 C; and R4 and Rout differ in temperature
+coefficient, which left 0.4 mV of the core's curve unfitted. Fix: the model
+carries buf_gain, lsb_tc and a_tc, all fitted from codes 0, 32 and 63. The
+check at codes 10, 25 and 50 then reads 0.27 mV at tt, 0.30 mV at ss_cold
+and 0.22 mV at ff_hot (``signoff sim`` runs of the bench ``model``).
+
+7.2 Line regulation read as zero
+--------------------------------
+The model bench first read VREF at 1.62 and 1.98 V with ngspice's echo, which
+keeps six digits, so both ends read 1.2173 V and the line term came out 0.
+Fix: the deck writes VREF and VBG in uV from 1.2 V. The term now reads
+8 uV/V at tt.
+
+7.3 Planted model fault broke the layout script
+-----------------------------------------------
+A first version of the fault for the model check wired the bit-1 inverter's
+input to CODE2. CODE1 then had no device, and the layout script stopped at its
+port loop, which signoff counts as no catch. The fault now moves the gates of
+the bit-1 switches to TG2, which leaves every port connected.
