@@ -148,7 +148,7 @@ temperature ends.
 5. Electrical characteristics
 =============================
 
-The figures below come from the CI run of commit CIRUN (``.ci/run`` on a
+The figures below come from the CI run of commit 027bc8b (``.ci/run`` on a
 clean clone), in which every bench simulated the drawn and extracted bandgap
 core with the other blocks as schematics. Each is the worst over the runs that
 its row covers: the three corners, the supply and temperature ends of each
@@ -509,12 +509,89 @@ codes 0, 32 and 63 (``benches/model_fit.py``), and writes them to
 compares the model with the transistors at codes 10, 25 and 50 from -40 to
 125 C in 15 C steps. The typical parameters are the defaults of the file.
 
-MODEL_TABLE
+The table gives the model's agreement and the trim yield taken on it in the
+same CI run. The yield bench fits the model to eight transistor mismatch
+samples at each corner (seeds 7001 to 7008), draws 2,000 instances with the
+samples' mean and covariance (seed 7002), and trims each with the RTL search
+through the model's comparator and a pad at 1.2021 V. An instance passes with
+TRIM_FAIL low, VREF within 1.196 to 1.204 V at 27 C and a drift of 100 ppm/C
+or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model against transistors, codes 10, 25 and 50, -40 to 125 C
+     - 1 mV
+     - 0.27 mV
+     - 0.30 mV
+     - 0.22 mV
+   * - Trim yield of 2,000 instances
+     - 99.7 %
+     - 100 %
+     - 100 %
+     - 100 %
+   * - Instances within 4 mV of 1.200 V from -40 to 125 C
+     -
+     - 54.6 %
+     - 54.8 %
+     - 58.6 %
+   * - Comparator offset sigma of the samples
+     -
+     - 0.54 mV
+     - 0.54 mV
+     - 0.59 mV
+
+The fit's own agreement at codes 0, 32 and 63 is within 0.47 mV. Between the
+fitted codes the model takes the trim as binary-weighted, which the
+transistor trim steps of 0.99 to 1.01 LSB support.
 
 10. Trim logic
 ==============
 
-FLOW_TEXT
+``rtl/trim_search.sv`` is synthesised, placed and routed by the stock
+OpenROAD flow for sky130_fd_sc_hd (``flow/run.sh``, ``make flow``). The
+routed netlist is timed by OpenSTA with the flow's extracted parasitics, one
+corner at a time, with a 5 % early and late derate: the slow corner is the ss
+library at -40 C and 1.60 V, and the fast corner the ff library at -40 C and
+1.95 V. The figures come from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Limit
+     - Result
+   * - Routing violations, antenna nets included
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners
+     - 0 ns
+     - 4892.1 ns
+   * - Worst hold slack, slow and fast corners
+     - 0 ns
+     - 0.231 ns
+   * - Standard cells, tap cells included
+     -
+     - 339
+   * - Standard-cell area
+     -
+     - 2616.3 um^2
+   * - Block outline
+     -
+     - 74.2 um x 74.2 um
+
+The comparator's decision is strobed on the falling edge of CLK and taken on
+the rising edge, so its path has half a period. The self-checking testbench
+of the search (``tests/logic/tb_trim.sv``) made 5973 checks with no failure,
+on the RTL and on the routed netlist with the kit's cell models, and the
+reset test found no unknown output after reset.
 
 11. Area
 ========
@@ -533,4 +610,23 @@ figure.
 12. Known limits
 ================
 
-LIMITS_TEXT
+The items below are open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Headline, typical corners
+     - 4.07 mV at ff_hot against 4 mV (3.74 mV at tt, 3.63 mV at ss_cold).
+       Out of reach with a 6-bit trim and no curvature correction after
+       three recorded attempts (range document, section 4).
+   * - Headline over mismatch
+     - 5.34 mV at worst over the CI's 30 samples, and over 4 mV in 81 of
+       150 samples of the longer run. Same cause.
+
+The stretch row on VREF after the search (1.198 to 1.202 V) is missed by up to
+0.9 mV in 12 of 30 samples. The stretch rows gate nothing. Only the bandgap
+core is drawn; the other blocks are simulated as schematics, and the area of
+section 11 is an estimate for them.

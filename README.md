@@ -60,7 +60,7 @@ The macro has the pins below. Digital pins are 1.8 V CMOS on the same supply.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 1c343b2 on 2026-12-25 (`.ci/run` on a clean clone, empty HOME), in
+The figures below come from the CI run of commit 027bc8b on 2026-12-25 (`.ci/run` on a clean clone, empty HOME), in
 which every macro bench simulated the drawn and extracted bg_core with the other blocks as schematics. Each is the
 worst over the corners, crossings and mismatch samples that the row covers. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high resistor and capacitor corner) and ff_hot (1.98 V, 125 C), a crossing is a corner at 1.62 or 1.98 V
@@ -124,10 +124,10 @@ The other project rows, from the plan review and the comparator budget, are met 
 | Comparator current, on and off | 100 uA, 10 nA | 79.4 uA, 5.5 nA | ff_hot |
 | Comparator input noise, estimated from .noise | 200 uV | 140 uV | ff_hot |
 
-The row on the tap error under DAC switching (dr10_tap_average) was added after that run, and its bench uses no drawn
-block. A `signoff sim` run of the bench `taps_switched` at the three corners meets it with 0.26 mV against 1 mV, worst at
-ss_cold on VREF2. Each tap's source resistance and the largest average load current that moves it by 1 mV come from the
-same run and are given below.
+The row on the tap error under DAC switching (dr10_tap_average) runs the bench `taps_switched`, which uses no drawn
+block: a 24.6 fF unit capacitor is reset and switched onto every tap at 1 MS/s. The same run meets it with 0.26 mV
+against 1 mV, worst at ss_cold on VREF2. Each tap's source resistance and the largest average load current that moves it
+by 1 mV come from `signoff sim` runs of that bench at the three corners (commit 3833a67) and are given below.
 
 | Tap | Source resistance, tt | Source resistance, ss_cold | Largest average load, ss_cold | Error with a 24.6 fF unit at 1 MS/s, ss_cold |
 |---|---|---|---|---|
@@ -140,9 +140,7 @@ same run and are given below.
 The drawn core signs off alone with `signoff run signoff/bg_core.toml`, which `make test` runs after the macro; it ended
 SIGNOFF PASS in the same CI run. DRC and LVS pass, and the planted layout fault `pnp_emitter_vias` (three pnp emitters
 left without vias) is caught by LVS. The drawn core is 104,885 um^2 with 5.2 pF of extracted wiring in that run. Its
-locked row core_drift is given below for the extracted core. In the macro's run the planted fault `trim_bit5_gate` (the
-bit-5 trim switches drawn with their gates on CODE5 instead of its inverter) is caught by `dr3_trim_step_min` on the
-extracted core.
+locked row core_drift is given below for the extracted core. 
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -150,39 +148,40 @@ extracted core.
 
 A picture of the drawn core is in `doc/bg_core_layout.png`.
 
-The trim search was run in Icarus Verilog 13 at commit b8b0393 with `signoff sim signoff/restap.toml logic` and
-`signoff sim signoff/restap.toml reset`, which run `tests/logic/run.sh` on the RTL and then on a gate-level netlist.
-The flow's netlist did not exist yet, so the gate-level figures come from a netlist of 220 sky130_fd_sc_hd cells
-synthesised with Yosys (`synth`, `dfflibmap` and `abc` on the tt liberty) and placed at
-`build/flow/trim_search_final.v` for these runs only. The logic bench made 5973 checks with 0 failures on the RTL and
-0 on the gate-level netlist. The reset test found 0 unknown outputs on either (16 output bits of three copies, with
-the clock running, held low and held high, at 28 sample times). The planted fault `trim_average_round` (the average
-without its +1) was applied to a copy of the project, where the same `signoff sim` run gave 35 failures on the RTL, all
-in cases with a comparator offset, and 0 on the unpatched netlist, so the row logic_bench was missed. The faults check
-of `signoff run` has not been run on it. The model ran with its typical parameters, which are not fitted to the
-transistor runs yet.
+The real-number model (`rtl/restap_model.sv`), the trim logic and its flow gave the figures below in the same CI run.
+The bench `model` fits the model at each corner to transistor runs of the whole macro at codes 0, 32 and 63, and
+compares it with the transistors at codes 10, 25 and 50 from -40 to 125 C in 15 C steps. The bench `yield` fits the
+model to eight transistor mismatch samples of the macro and the comparator at each corner, draws 2,000 instances with
+their mean and covariance, and trims each with the RTL search through the model's comparator and the tester's pad. The
+bench `logic` is the self-checking testbench of the search around the model (`tests/logic/tb_trim.sv`), and `reset`
+the reset test; both run in Icarus on the RTL and on the routed netlist with the kit's cell models. The bench `flow`
+runs the stock OpenROAD flow for sky130hd (`flow/run.sh`) and times the routed netlist with OpenSTA, one corner at a
+time with a 5 % early and late derate: the ss library at -40 C and 1.60 V, and the ff library at -40 C and 1.95 V.
 
-| Row | Limit | RTL | Gate level |
-|---|---|---|---|
-| logic_bench, failed checks | 0 | 0 | 0 |
-| logic_checks, checks made | 100 or more | 5973 | 5973 |
-| logic_reset, outputs unknown after reset | 0 | 0 | 0 |
-
-The trim search (`rtl/trim_search.sv`) is synthesised, placed and routed by the stock OpenROAD flow for sky130hd with
-`flow/run.sh` (`make flow`). The figures below come from `signoff sim signoff/restap.toml flow --out /tmp/flow/sim` at
-commit ee7be60. After the final stage the routed netlist is timed by OpenSTA with the flow's extracted parasitics, one
-corner loaded at a time, with a 5 % early and late derate. The slow corner is the ss library at -40 C and 1.60 V and the
-fast corner the ff library at -40 C and 1.95 V. The block is 74.2 um square. Setup slack is large because the longest
-path starts at the comparator's decision, which is strobed at the falling clock edge, and so has half of the 10 us
-period.
-
-| Row | Limit | slow | fast | Result |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Routing violations after detailed routing, antenna nets included (flow_violations) | 0 | | | 0 |
-| Worst setup slack, 5 % derate (flow_setup_slack) | 0 ns | 4892.15 ns | 4897.79 ns | 4892.15 ns |
-| Worst hold slack, 5 % derate (flow_hold_slack) | 0 ns | 0.875 ns | 0.231 ns | 0.231 ns |
-| Standard cells, tap cells included, fillers excluded | | | | 339 |
-| Standard-cell area | | | | 2616.3 um^2 |
+| Model against transistors, codes 10, 25 and 50 (model_vref) | 1 mV | 0.27 mV | 0.30 mV | 0.22 mV |
+| Trim yield of 2,000 model instances (trim_yield) | 99.7 % | 100 % | 100 % | 100 % |
+| Model instances within 4 mV of 1.200 V from -40 to 125 C | | 54.6 % | 54.8 % | 58.6 % |
+
+| Row | Limit | Result |
+|---|---|---|
+| Logic bench, failed checks (logic_bench) | 0 | 0 on the RTL and on the routed netlist |
+| Logic bench, checks made (logic_checks) | 100 or more | 5973 on each |
+| Outputs unknown after reset (logic_reset) | 0 | 0 on each |
+| Routing violations, antenna nets included (flow_violations) | 0 | 0 |
+| Worst setup slack, slow and fast corners (flow_setup_slack) | 0 ns | 4892.1 ns |
+| Worst hold slack, slow and fast corners (flow_hold_slack) | 0 ns | 0.231 ns |
+| Standard cells, tap cells included | | 339 |
+| Standard-cell area, block outline | | 2616.3 um^2, 74.2 um square |
+
+Setup slack is large because the longest path starts at the comparator's decision, which is strobed at the falling
+clock edge, and so has half of the 10 us period.
+
+The macro's run catches its three planted faults: `trim_bit5_gate` (the bit-5 trim switches drawn with their gates on
+CODE5) by `dr3_trim_step_min`, `trim_bit1_gate` (the bit-1 switches drawn on the bit-2 inverter, which codes 0, 32
+and 63 can't show) by `model_vref`, and `trim_average_round` (the average without its +1) by `logic_bench`. The
+datasheet, `doc/datasheet.rst`, gives the figures per corner, the tester procedure, the model and the area.
 
 ## 4. Use
 
@@ -257,6 +256,7 @@ recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | Datasheet: pins, operating conditions, figures at each corner, tester procedure, taps, start-up, the real-number model, the trim logic and the area |
 | doc/range.rst | The macro over its supply and temperature range, the core loop's phase margin by two methods, the headline error budget and its attempts, and the mismatch run |
 | doc/design_review.rst | The review cases of the plan and of the range, their fixes and the rows that show them |
 | doc/design_failures.rst | Each design failure met while building, with its cause and fix |
