@@ -185,9 +185,10 @@ def top_subcircuit(path):
     return text[start:end + len(".ends restap")] + "\n"
 
 
-def transistor_deck(root, header, netlist, codes):
-    lines = [
-        "model: restap VREF, VBG and VEB against temperature at fixed codes",
+def macro_preamble(root, header, netlist, title):
+    """Deck lines up to the control block: the macro in normal mode at code 32."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
@@ -199,6 +200,12 @@ def transistor_deck(root, header, netlist, codes):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+    ]
+
+
+def transistor_deck(root, header, netlist, codes):
+    title = "model: restap VREF, VBG and VEB against temperature at fixed codes"
+    lines = macro_preamble(root, header, netlist, title) + [
         "save vref vref2 vref4 vref8 vref16 vref32 xmacro.vbg xmacro.na vdd",
     ]
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))

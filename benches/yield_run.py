@@ -90,19 +90,8 @@ def sample_header(header, seed, folder):
 
 def macro_deck(root, header, netlist, supply):
     step = SAMPLE_TEMPERATURES[1] - SAMPLE_TEMPERATURES[0]
-    lines = [
-        "yield: restap VEB, VBG and VREF of one mismatch sample",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        model_fit.top_subcircuit(os.path.join(root, "cells", "restap.spice")),
-        ".param code=32",
-        f".include {os.path.join(root, 'benches', 'normal_mode.inc')}",
-        "vsupply vdd 0 {vdd}",
-        "cdac vref 0 2p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+    title = "yield: restap VEB, VBG and VREF of one mismatch sample"
+    lines = model_fit.macro_preamble(root, header, netlist, title) + [
         "save vref xmacro.vbg xmacro.na",
         f"dc temp {SAMPLE_TEMPERATURES[0]} {SAMPLE_TEMPERATURES[-1]} {step}",
         "wrdata sample.txt v(vref) v(xmacro.vbg) v(xmacro.na)",
