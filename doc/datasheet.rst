@@ -385,7 +385,8 @@ The trim is done once at wafer or final test at 27 C, with VDD anywhere in
 its range. The steps are:
 
 1. Power up and wait 50 us for VREF (section 8).
-2. Force PAD_TRIM to 1.2021 V through the tester's source, 1 kohm or less.
+2. Force PAD_TRIM to 1.2021 V through the tester's source (1 kohm in the
+   characterisation).
 3. Hold RST_N low, raise TRIM_EN, run CLK at 100 kHz, then release RST_N.
 4. Wait 14 CLK periods (140 us). The search resolves one bit a period, six
    in pass A and six in pass B with SWAP high, then sets TRIM_CODE and
