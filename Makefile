@@ -77,6 +77,8 @@ plots: rtl layout
 	    -j $(PLOT_JOBS) --out $(BUILD)/plots/ss_cold
 	-signoff sim $(CONFIG) psrr load startup --corner ff_hot --at vdd=1.98 --at temp=125 \
 	    -j $(PLOT_JOBS) --out $(BUILD)/plots/ff_hot
+	-signoff sim $(CONFIG) core_trim_steps --corner tt,ss_cold,ff_hot --at temp=27 \
+	    -j $(PLOT_JOBS) --out $(BUILD)/plots/steps
 	$(PYTHON) doc/plots.py $(BUILD)/plots doc
 
 # One bench at one corner: make bench BENCH=psrr CORNER=tt

@@ -356,12 +356,18 @@ a curvature correction would close it.
 ----------
 
 The figures below come from ``make plots`` (``doc/plots.py``), which runs the
-benches at each corner at its own supply and temperature.
+benches at each corner at its own supply and temperature. The drawn core is
+shown in ``bg_core_layout.png``.
 
 .. image:: vref_temperature.png
 
 VREF against temperature with the code found at 27 C, three corners and
 three mismatch samples each.
+
+.. image:: trim_transfer.png
+
+VBG against the trim code at 27 C, all 64 codes. One step is 0.99 to 1.01
+LSB at every corner.
 
 .. image:: psrr.png
 

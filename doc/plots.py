@@ -5,7 +5,8 @@
 """Draw the datasheet's PNG plots from the runs of `make plots`.
 
 Usage: plots.py RUNS OUT, where RUNS holds trim/ (the trim bench over corners
-and samples) and one folder per corner with the psrr, load and startup runs.
+and samples), steps/ (the core's 64 codes at each corner at 27 C) and one
+folder per corner with the psrr, load and startup runs.
 """
 
 import subprocess
@@ -161,6 +162,25 @@ def plot_startup(runs, out):
     return len(found)
 
 
+def plot_trim(runs, out):
+    figure, axes = new_axes()
+    found = {}
+    for corner in CORNERS:
+        matches = sorted((runs / "steps" / "spec" / "core_trim_steps").glob(f"{corner}_*/steps.txt"))
+        if matches:
+            found[corner] = matches[0]
+    for corner, path in found.items():
+        table = read_table(path)
+        axes.plot(table["code"], table["vbg"], color=COLOURS[corner], marker=".", markersize=2,
+                  linewidth=0.8, label=f"{SUPPLIES[corner]}, 27 C")
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("VBG (V)")
+    axes.set_title("Trim transfer of the core at 27 C", fontsize=10)
+    axes.legend(fontsize=7, loc="upper left")
+    save(figure, out / "trim_transfer.png")
+    return len(found)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -172,6 +192,7 @@ def main():
         "psrr": plot_psrr(runs, out),
         "load_step": plot_load(runs, out),
         "startup": plot_startup(runs, out),
+        "trim_transfer": plot_trim(runs, out),
     }
     short = [name for name, count in counts.items() if count < len(CORNERS)]
     if short:

@@ -213,7 +213,8 @@ workers for commit 0bce9d5. Its worst figures are in the range document, section
 1.2027 V, drift 66.6 ppm/C, and a headline error of up to 9.89 mV, over 4 mV in 81 of the 150 samples.
 
 `make plots` runs the trim bench at 27 C over the three corners and three mismatch samples, and the PSRR, load and
-start-up benches at each corner at its own supply and temperature, into `build/plots/` on two cores. `doc/plots.py` then
+start-up benches at each corner at its own supply and temperature, and the core's 64 trim codes at each corner at 27 C,
+into `build/plots/` on two cores. `doc/plots.py` then
 draws the datasheet plots in `doc/` from the curves that those benches write, and fetches matplotlib where it is missing.
 
 ## 5. Tools
@@ -261,4 +262,4 @@ recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples.
 | doc/design_review.rst | The review cases of the plan and of the range, their fixes and the rows that show them |
 | doc/design_failures.rst | Each design failure met while building, with its cause and fix |
 | doc/bg_core_layout.png | The drawn core |
-| doc/vref_temperature.png, doc/psrr.png, doc/load_step.png, doc/startup.png | Datasheet plots at the three corners, written by `make plots` |
+| doc/vref_temperature.png, doc/trim_transfer.png, doc/psrr.png, doc/load_step.png, doc/startup.png | Datasheet plots at the three corners, written by `make plots` |
