@@ -235,17 +235,20 @@ def transistor_deck(root, header, netlist, codes):
 
 
 # The sign-off's own decks run with ngbehavior=hsa, under which each point of
-# a DC sweep of this macro is solved afresh through gmin stepping. These
+# a DC sweep of this macro is solved afresh through gmin stepping. The nominal
 # decks run without it: on the extracted macro at tt the six sweeps took 63 s
 # against 175 s, and VREF, VBG and VEB agreed within 1.1 uV at every point.
+# Mismatch samples keep it, because without it one sample's sweep followed a
+# false state from -25 C on (VBG 64 mV low), where each fresh point did not.
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 """
+SPICE_INIT_FRESH_POINTS = SPICE_INIT + "set ngbehavior=hsa\n"
 
 
-def run(command, folder, log):
+def run(command, folder, log, fresh_points=False):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICE_INIT)
+        handle.write(SPICE_INIT_FRESH_POINTS if fresh_points else SPICE_INIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
     with open(os.path.join(folder, log), "w") as handle:
         result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
@@ -278,6 +281,18 @@ def line_slope(folder):
     return (vref_high - vref_low) / (high - low)
 
 
+def check_working_point(name, temperatures, volts, largest_step=0.010):
+    """VBG near 1.2 V at every point, with no jump between neighbours. The
+    core's curve moves a few mV over the whole range, so a step of 10 mV or
+    more is a sweep that has left the working point."""
+    for celsius, volt in zip(temperatures, volts):
+        if not 1.1 < volt < 1.3:
+            raise ModelError(f"{name}, {celsius} C: VBG is {volt:g} V, off the working point")
+    for (t1, v1), (t2, v2) in zip(zip(temperatures, volts), zip(temperatures[1:], volts[1:])):
+        if abs(v2 - v1) >= largest_step:
+            raise ModelError(f"{name}: VBG moves {(v2 - v1) * 1e3:.1f} mV from {t1} to {t2} C, off the working point")
+
+
 def transistor_curves(folder, codes):
     curves = {}
     for code in codes:
@@ -286,9 +301,7 @@ def transistor_curves(folder, codes):
                              + [f"v(vref{k})" for k in TAPS])
         if [round(t) for t in table["temp-sweep"]] != list(TEMPERATURES):
             raise ModelError(f"code{code}.txt: the sweep is not {TEMPERATURES[0]} to {TEMPERATURES[-1]} C")
-        for celsius, volt in zip(TEMPERATURES, table["v(xmacro.vbg)"]):
-            if not 1.1 < volt < 1.3:
-                raise ModelError(f"code {code}, {celsius} C: VBG is {volt:g} V, off the working point")
+        check_working_point(f"code {code}", TEMPERATURES, table["v(xmacro.vbg)"])
         curves[code] = table
     return curves
 

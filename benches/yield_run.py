@@ -147,9 +147,7 @@ def sample_parameters(folder, nominal):
     temperatures = [round(t) for t in table["temp-sweep"]]
     if temperatures != list(SAMPLE_TEMPERATURES):
         raise ModelError(f"{folder}: the sweep is not {SAMPLE_TEMPERATURES}")
-    for volt in table["v(xmacro.vbg)"]:
-        if not 1.1 < volt < 1.3:
-            raise ModelError(f"{folder}: VBG is {volt:g} V, off the working point")
+    model_fit.check_working_point(folder, temperatures, table["v(xmacro.vbg)"])
     # VBG at the three codes, in uV from 1.2 V because echo keeps six digits
     ends = model_fit.read_columns(os.path.join(folder, "ends.txt"), ["code", "vbg_uv"])
     if [round(c) for c in ends["code"]] != [0, 32, 63]:
@@ -225,12 +223,12 @@ def main():
             sampled = sample_header(header, seed, place)
             with open(os.path.join(place, "macro.sp"), "w") as handle:
                 handle.write(macro_deck(root, sampled, netlist, supply))
-            model_fit.run(["ngspice", "-b", "macro.sp"], place, "macro.log")
+            model_fit.run(["ngspice", "-b", "macro.sp"], place, "macro.log", fresh_points=True)
             parameters = sample_parameters(place, nominal)
             parameters["buf_offset"] -= nominal["line"] * (supply - 1.8)
             with open(os.path.join(place, "comparator.sp"), "w") as handle:
                 handle.write(comparator_deck(root, sampled, netlist))
-            model_fit.run(["ngspice", "-b", "comparator.sp"], place, "comparator.log")
+            model_fit.run(["ngspice", "-b", "comparator.sp"], place, "comparator.log", fresh_points=True)
             parameters["cmp_offset"] = -read_offset(place)
             samples.append({n: parameters[n] for n in DRAWN})
 

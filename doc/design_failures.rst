@@ -419,3 +419,17 @@ A first version of the fault for the model check wired the bit-1 inverter's
 input to CODE2. CODE1 then had no device, and the layout script stopped at its
 port loop, which signoff counts as no catch. The fault now moves the gates of
 the bit-1 switches to TG2, which leaves every port connected.
+
+7.4 Yield sample on a false state
+---------------------------------
+With the mismatch samples of the yield bench swept without the sign-off's
+HSPICE compatibility mode, the CI run of fbafb1f stopped at tt: sample 3's
+DC sweep in 33 C steps left the working point from -7 C on (VBG 1.09 to
+1.12 V). In 15 C steps the same sample followed a false state from -25 C on,
+64 mV below the point at -40 C, inside the 1.1 to 1.3 V window, and the yield
+read 30 %. The operating point at 27 C of the same sample was right (VBG
+1.2257 V). Fix: the samples run with ngbehavior=hsa, which solves each point
+afresh, as in the CI run of 027bc8b, and every sweep is also checked for a
+step of 10 mV or more between neighbouring points, which no working core
+makes. The yield at tt is again 100 % with the same sample spreads as in that
+run.

@@ -120,3 +120,23 @@ def test_line_off_working_point_fails(tmp_path):
     (tmp_path / "line.txt").write_text("1.62 -1100000 -1150000\n1.98 200 15000\n")
     with pytest.raises(model_fit.ModelError):
         model_fit.line_slope(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Working point of a sweep
+# ----------------------------------------------------------------------------
+
+def test_smooth_curve_passes():
+    model_fit.check_working_point("tt", [-40, -25, -10], [1.2150, 1.2162, 1.2171])
+
+
+def test_jump_fails_in_both_directions():
+    with pytest.raises(model_fit.ModelError):
+        model_fit.check_working_point("tt", [-40, -25, -10], [1.2423, 1.1780, 1.1772])
+    with pytest.raises(model_fit.ModelError):
+        model_fit.check_working_point("tt", [-40, -25, -10], [1.1772, 1.1780, 1.2423])
+
+
+def test_point_off_the_range_fails():
+    with pytest.raises(model_fit.ModelError):
+        model_fit.check_working_point("tt", [-40, -25], [1.09, 1.0905])
