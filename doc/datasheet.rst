@@ -148,7 +148,7 @@ temperature ends.
 5. Electrical characteristics
 =============================
 
-The figures below come from the CI run of commit 027bc8b (``.ci/run`` on a
+The figures below come from the CI run of commit e8d3420 (``.ci/run`` on a
 clean clone), in which every bench simulated the drawn and extracted bandgap
 core with the other blocks as schematics. Each is the worst over the runs that
 its row covers: the three corners, the supply and temperature ends of each
@@ -537,7 +537,7 @@ or less.
      - 1 mV
      - 0.27 mV
      - 0.30 mV
-     - 0.22 mV
+     - 0.21 mV
    * - Trim yield of 2,000 instances
      - 99.7 %
      - 100 %
@@ -546,7 +546,7 @@ or less.
    * - Instances within 4 mV of 1.200 V from -40 to 125 C
      -
      - 54.6 %
-     - 54.8 %
+     - 54.6 %
      - 58.6 %
    * - Comparator offset sigma of the samples
      -

@@ -60,7 +60,7 @@ The macro has the pins below. Digital pins are 1.8 V CMOS on the same supply.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 027bc8b on 2026-12-25 (`.ci/run` on a clean clone, empty HOME), in
+The figures below come from the CI run of commit e8d3420 on 2026-12-25 (`.ci/run` on a clean clone, empty HOME), in
 which every macro bench simulated the drawn and extracted bg_core with the other blocks as schematics. Each is the
 worst over the corners, crossings and mismatch samples that the row covers. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high resistor and capacitor corner) and ff_hot (1.98 V, 125 C), a crossing is a corner at 1.62 or 1.98 V
@@ -160,9 +160,9 @@ time with a 5 % early and late derate: the ss library at -40 C and 1.60 V, and t
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Model against transistors, codes 10, 25 and 50 (model_vref) | 1 mV | 0.27 mV | 0.30 mV | 0.22 mV |
+| Model against transistors, codes 10, 25 and 50 (model_vref) | 1 mV | 0.27 mV | 0.30 mV | 0.21 mV |
 | Trim yield of 2,000 model instances (trim_yield) | 99.7 % | 100 % | 100 % | 100 % |
-| Model instances within 4 mV of 1.200 V from -40 to 125 C | | 54.6 % | 54.8 % | 58.6 % |
+| Model instances within 4 mV of 1.200 V from -40 to 125 C | | 54.6 % | 54.6 % | 58.6 % |
 
 | Row | Limit | Result |
 |---|---|---|
@@ -241,10 +241,11 @@ trim bench needs the search and then the temperature sweep in one ngspice sessio
 The flow of the trim search takes about two minutes on two cores (124 s in the run of section 3), and writes its
 results under `build/flow`.
 
-The CI run of commit 1c343b2 took 1231 s (20.5 minutes) on 8 cores from a clean clone. In the macro's sign-off run the
-benches took 979 s and the planted fault 109 s; the drawn core's own sign-off run took under a minute. The drift of the
-core at three codes is a bench of its own (`core_tc`, three runs) and the trim bench reads its drift at 12 temperatures
-15 C apart, because each point of a DC sweep and each short transient starts from a new operating point under the
+The CI run of commit e8d3420 took 1482 s (24.7 minutes) on 8 cores from a clean clone, with an empty HOME. In the
+macro's sign-off run the benches took 1281 s and the three planted faults 143 s; the drawn core's own sign-off run took
+under a minute. The model and yield benches come first, because their runs are the longest. The drift of the core at
+three codes is a bench of its own (`core_tc`, three runs) and the trim bench reads its drift at 12 temperatures 15 C
+apart, because each point of a DC sweep and each short transient starts from a new operating point under the
 sign-off's simulator settings (design failures, sections 6.5 and 6.7).
 
 ## 6. Open items
