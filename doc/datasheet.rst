@@ -356,8 +356,9 @@ a curvature correction would close it.
 ----------
 
 The figures below come from ``make plots`` (``doc/plots.py``), which runs the
-benches at each corner at its own supply and temperature. The drawn core is
-shown in ``bg_core_layout.png``.
+benches at each corner at its own supply and temperature. They were made on
+commit 493d9a6, and the trim transfer on fbafb1f, with the same circuits as the
+CI run above. The drawn core is shown in ``bg_core_layout.png``.
 
 .. image:: vref_temperature.png
 
