@@ -82,6 +82,16 @@ def box_drift_ppm(temperatures, volts, low=-40.0, high=125.0, nominal=27.0):
     return (max(inside) - min(inside)) / (reference * (high - low)) * 1e6
 
 
+def end_slope_ppm(temperatures, volts, low=-40.0, high=125.0, nominal=27.0):
+    """Signed slope from one end of the range to the other, against the value at nominal."""
+    sweep_inside(temperatures, volts, low, high)
+    reference = interpolate(temperatures, volts, nominal)
+    if reference <= 0:
+        raise MeasureError(f"the value at {nominal:g} C is {reference:g}, so no relative slope can be taken")
+    rise = interpolate(temperatures, volts, high) - interpolate(temperatures, volts, low)
+    return rise / (reference * (high - low)) * 1e6
+
+
 def worst_error(temperatures, volts, target, low=-40.0, high=125.0):
     """Largest distance from the target over the range, signed as the point that gives it."""
     return max((volt - target for volt in sweep_inside(temperatures, volts, low, high)), key=abs)
@@ -168,6 +178,11 @@ def main(argv=None):
     drift.add_argument("--vector", default="v(vref)")
     drift.add_argument("--name", default="drift_ppm")
 
+    slope = commands.add_parser("slope", help="signed end-to-end slope of a temperature sweep")
+    slope.add_argument("table")
+    slope.add_argument("--vector", default="v(vref)")
+    slope.add_argument("--name", default="slope_ppm")
+
     error = commands.add_parser("error", help="largest distance from a target over a temperature sweep")
     error.add_argument("table")
     error.add_argument("--vector", default="v(vref)")
@@ -241,6 +256,8 @@ def main(argv=None):
             figure = largest_difference(values, column(table, arguments.against)) * arguments.scale
         elif arguments.command == "drift":
             figure = box_drift_ppm(scale, values)
+        elif arguments.command == "slope":
+            figure = end_slope_ppm(scale, values)
         elif arguments.command == "error":
             signed = worst_error(scale, values, arguments.target) * arguments.scale
             print(f"{arguments.name}_signed = {signed:.6g}")

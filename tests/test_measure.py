@@ -76,6 +76,49 @@ def test_drift_from_the_command_line(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# End-to-end slope
+# ----------------------------------------------------------------------------
+
+# The drift bench's own grid: twelve points 15 C apart, so 27 C lies between two
+SLOPE_TEMPERATURES = [-40 + 15 * step for step in range(12)]
+
+
+def test_slope_of_a_straight_line_keeps_its_sign():
+    rising = [1.2 + 3e-6 * (t - 27) for t in SLOPE_TEMPERATURES]
+    falling = [1.2 - 6e-6 * (t - 27) for t in SLOPE_TEMPERATURES]
+    assert measure.end_slope_ppm(SLOPE_TEMPERATURES, rising) == pytest.approx(3e-6 / 1.2 * 1e6, rel=1e-6)
+    assert measure.end_slope_ppm(SLOPE_TEMPERATURES, falling) == pytest.approx(-6e-6 / 1.2 * 1e6, rel=1e-6)
+
+
+def test_slope_of_a_symmetric_bow_is_zero_while_its_drift_is_not():
+    volts = [1.2 - 2e-7 * (t - 42.5) ** 2 for t in SLOPE_TEMPERATURES]
+    assert measure.end_slope_ppm(SLOPE_TEMPERATURES, volts) == pytest.approx(0.0, abs=1e-9)
+    assert measure.box_drift_ppm(SLOPE_TEMPERATURES, volts) > 5
+
+
+def test_slope_needs_the_whole_range():
+    with pytest.raises(measure.MeasureError):
+        measure.end_slope_ppm(SLOPE_TEMPERATURES[1:], [1.2] * 11)
+
+
+def test_slope_from_the_command_line(tmp_path):
+    table = write_table(tmp_path / "drift.txt", ["temperature", "vref"],
+                        [(t, 1.2 - 4e-5 * (t - 27)) for t in SLOPE_TEMPERATURES])
+    code, out, _ = run("slope", table, "--vector", "vref")
+    assert code == 0
+    name, value = out.strip().split(" = ")
+    assert name == "slope_ppm"
+    assert float(value) == pytest.approx(-4e-5 / 1.2 * 1e6, rel=1e-5)
+
+
+def test_slope_of_a_garbled_table_fails(tmp_path):
+    (tmp_path / "drift.txt").write_text("temperature vref\n-40 1.2\n-25 x\n")
+    code, _, err = run("slope", tmp_path / "drift.txt", "--vector", "vref")
+    assert code == 2
+    assert "not a number" in err
+
+
+# ----------------------------------------------------------------------------
 # Error against a target over temperature
 # ----------------------------------------------------------------------------
 
