@@ -30,13 +30,13 @@ DRAWN = re.compile(r"sky130_fd_pr__(res_high_po\w*|pnp_05v5\w*|[np]fet_01v8\w*)$
 # Group name: (cell, instance pattern) pairs; a pattern matches whole names
 GROUPS = {
     "R1":                 [("bg_core", r"XR1_.*")],
-    "R4A, R4B":           [("bg_core", r"XR4[AB]_.*")],
+    "R4A and R4B":        [("bg_core", r"XR4[AB]_.*")],
     "Rout":               [("bg_core", r"XROUT_.*")],
     "trim":               [("bg_trim", r".*")],
     "Q1":                 [("bg_core", r"XQ1(_.*)?")],
     "Q2":                 [("bg_core", r"XQ2_.*")],
-    "M1, M2":             [("bg_core", r"XM[12]")],
-    "M3A, M3B":           [("bg_core", r"XM3[AB]")],
+    "M1 and M2":          [("bg_core", r"XM[12]")],
+    "M3A and M3B":        [("bg_core", r"XM3[AB]")],
     "cascodes and bias":  [("bg_core", r"XM(1C|2C|3AC|3BC|CB)"), ("bg_core", r"XR(T|PB)_.*")],
     "op-amp":             [("bg_opamp", r".*"), ("bg_core", r"XM4|XRS4_.*")],
     "regulation amp":     [("bg_core", r"XMR.*|XRZ_.*")],

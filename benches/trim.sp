@@ -11,12 +11,13 @@ trim: whole macro trimmed by its own search, then held through FUSE over tempera
 .option trtol=1
 
 .param vdd = 1.8
-* The tester's target lies 1.0 mV above 1.2011 V (1.200 V and half an LSB).
-* The typical curve peaks near 50 C and the middle of its span lies 2.3 mV
-* below its 27 C value, so the raised target moves the curvature towards
-* 1.200 V. With 1.5 mV the highest sample read 1.2034 V at 27 C, too near
-* the 1.204 V limit, since the code still rounds by up to half an LSB.
-.param pad = 1.2021
+* The tester's target lies 1.8 mV above 1.2010 V (1.200 V and half an LSB).
+* The curve peaks near 40 C, so its 27 C value lies near the top of its
+* 5 mV span, and the raised target moves the span towards 1.200 V. Centring
+* it took 2.3 mV in the nominal runs, but the search can leave VREF at 27 C
+* as high as the target, and 1.2033 V read 1.2032 V at ss, too near the
+* 1.204 V limit.
+.param pad = 1.2028
 .param tester = 1k
 
 * ============================================================================

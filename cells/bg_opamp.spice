@@ -42,15 +42,14 @@ XM4   FIRST  MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45
 XM5   OUT    FIRST  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28  as=9.28  pd=64.58  ps=64.58
 
 * Miller compensation with nulling resistor
-* 16 units (about 116 kohm) put a left-half-plane zero inside the 160 to
-* 490 kHz crossover. 3.6 pF gave 56.8 degrees or more over 1.62 to 1.98 V and
-* -40 to 125 C on the schematic, but 54.9 degrees on the extracted core at ff,
-* 125 C and 1.62 V, short of the 55 degrees aimed at; 4.0 pF gives 60.1 and
-* 58.5 degrees there, and start-up stays within 14.8 us. Before the start-up
-* kick faded into its 1 pF, 3.7 to 4.2 pF let core and start-up cycle after the
-* forced starts at ss, -40 C and 1.98 V; with the fading kick every forced start
-* holds VBG at 1.205 V or more. 19 units flattened the loop gain about 0 dB at
-* ff and -40 C.
+* 16 units (about 116 kohm) put a left-half-plane zero inside the crossover.
+* The mirror's 6400 um^2 of gate load on PG set a second pole near crossover
+* with 4.0 pF (17 to 32 degrees at ff over the range on the schematic), and
+* a stronger second stage only raised the loop gain's high-frequency shelf
+* through the nulling resistor to a crossing at 1.5 to 2.3 MHz. 8.0 pF halves
+* the crossover and gave 62 degrees or more at ff, with start-up within
+* 18.8 us at ss, 125 C and 1.62 V. 19 units flattened the loop gain about 0 dB
+* at ff and -40 C.
 XRZ1  FIRST  NZ1    VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ2  NZ1    NZ2    VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ3  NZ2    NZ3    VSS        sky130_fd_pr__res_high_po_0p35   l=6
@@ -67,6 +66,6 @@ XRZ13 NZ12   NZ13   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ14 NZ13   NZ14   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ15 NZ14   NZ15   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ16 NZ15   ZERO   VSS        sky130_fd_pr__res_high_po_0p35   l=6
-XCC   ZERO   OUT               sky130_fd_pr__cap_mim_m3_1  w=30   l=67                                         $ 4.0 pF
+XCC   ZERO   OUT               sky130_fd_pr__cap_mim_m3_1  w=30   l=134                                        $ 8.0 pF
 
 .ends bg_opamp

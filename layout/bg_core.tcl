@@ -5,8 +5,8 @@
 # ============================================================================
 # Sizes and counts
 # ============================================================================
-set mirror_w       24      ;# two units a mirror device
-set mirror_l       12
+set mirror_w       40      ;# two units a mirror device
+set mirror_l       20
 set mirror_order   {M1 M2 M3A M3B M3B M3A M2 M1}
 set mirror_drain   {M1 CA M2 CB M3A C3 M3B C3}
 set cascode_w      24      ;# four units a cascode
@@ -33,7 +33,7 @@ set sink_l         4
 set sink_units     2
 set rz_units       16
 set cc_w           30
-set cc_l           67
+set cc_l           134
 
 # Regulation amplifier of C3
 set reg_pair_w     2
@@ -56,18 +56,25 @@ set inv_l          0.15
 
 # Resistors
 set res_l          6
-set r1_units       4
-set r4_units       40
+set core_l         30      ;# R1, R4A and R4B
+set r1_units       13
+set r1_legs        2
+set r4_units       45
 set rs_units       8
 set rt_units       8
 set pb_units       28
-set rout_units     37
+set rout_units     42
 set res_pitch      1.27
+set core_pitch     1.62    ;# poly at its 0.21 um spacing
 set trim_l         6.8
 set trim_bits      6
 set trim_row_units 16
 set trim_pitch     6.13
 set pnp_pitch      6.44
+
+# Bipolar array
+set pnp_size       11
+set q1_sites       {{2 2} {4 4} {6 6}}   ;# row and column inside the dummy ring
 
 # ============================================================================
 # Grid
@@ -157,7 +164,10 @@ proc place {cell x y {orient 0}} {
 # west edge of the cell, or, if it is a riser, to a metal3 line over the rows
 # at the mean of its pins. The risers keep the loop nodes off the long tracks.
 set ::channels [dict create]
-set ::trunks   {}
+# The code and trim-gate lines switch rail to rail during the search, so
+# their trunks come first, at the cell's edge, with VSS and VDD between them
+# and the rest. TG0's trunk beside OPBIAS's put 10 fF on the op-amp bias.
+set ::trunks   {CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TG5 TG4 TG3 TG2 TG1 TG0 VSS VDD}
 
 set ::trunk_top [dict create]
 
@@ -393,28 +403,31 @@ proc chain_nodes {first units last} {
 # ============================================================================
 # Bipolar array
 # ============================================================================
-# The 5 x 5 array at the kit's pitch shares its collector rings. Each base
+# The square array at the kit's pitch shares its collector rings. Each base
 # ring is strapped to the collector ring on local interconnect, and so is each
-# dummy's emitter. Emitters leave upwards on metal2 lines.
+# dummy's emitter. Emitters leave upwards on metal2 lines. The pattern lists
+# its rows from the top.
 proc pnp_array {x0 y0 pattern above} {
     set pitch $::pnp_pitch
-    set top [expr {$y0 + 4 * $pitch + 6.7}]
-    for {set row 0} {$row < 5} {incr row} {
-        for {set column 0} {$column < 5} {incr column} {
+    set size [llength $pattern]
+    set last [expr {$size - 1}]
+    set top [expr {$y0 + $last * $pitch + 6.7}]
+    for {set row 0} {$row < $size} {incr row} {
+        for {set column 0} {$column < $size} {incr column} {
             set x [expr {$x0 + $column * $pitch}]
             set y [expr {$y0 + $row * $pitch}]
             place sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 $x $y
-            set label [lindex $pattern [expr {4 - $row}] $column]
+            set label [lindex $pattern [expr {$last - $row}] $column]
             set reach [expr {$label eq "D" ? 1.75 : 1.2}]
             rect li [expr {$x + 0.2}] [expr {$y + 3.15}] [expr {$x + $reach}] [expr {$y + 3.39}]
         }
     }
-    for {set column 0} {$column < 5} {incr column} {
+    for {set column 0} {$column < $size} {incr column} {
         set shared [expr {"NA" in [lmap line $pattern {lindex $line $column}]}]
         foreach net {E2 NA} shift [list [expr {$shared ? -0.9 : 0.0}] 0.9] {
             set low {}
-            for {set row 0} {$row < 5} {incr row} {
-                if {[lindex $pattern [expr {4 - $row}] $column] ne $net} { continue }
+            for {set row 0} {$row < $size} {incr row} {
+                if {[lindex $pattern [expr {$last - $row}] $column] ne $net} { continue }
                 set x [expr {$x0 + $column * $pitch + 3.35 + $shift}]
                 set y [expr {$y0 + $row * $pitch + 3.35}]
                 cut via1 $x $y
@@ -470,50 +483,94 @@ for {set first 0} {$first < $trim_units} {incr first $trim_row_units} {
 }
 
 # ---- Bipolar array ----
-set pattern {
-    {D D  D  D  D}
-    {D E2 E2 E2 D}
-    {D E2 NA E2 D}
-    {D E2 E2 E2 D}
-    {D D  D  D  D}
+set pattern {}
+set edge [list 0 [expr {$pnp_size - 1}]]
+for {set row 0} {$row < $pnp_size} {incr row} {
+    set line {}
+    for {set column 0} {$column < $pnp_size} {incr column} {
+        if {$row in $edge || $column in $edge} {
+            lappend line D
+        } elseif {[list [expr {$row - 1}] [expr {$column - 1}]] in $q1_sites} {
+            lappend line NA
+        } else {
+            lappend line E2
+        }
+    }
+    lappend pattern $line
 }
 set pnp_top [pnp_array $block_x [expr {$y + 1.0}] $pattern pnp.above]
 channel pnp.above [expr {$pnp_top + 1.4}] 1 3
 set y [channel_end pnp.above]
 
-# ---- Resistor rows: R4 with R1 at its centre, bias and compensation chains, Rout ----
-set res_half [expr {$res_l / 2.0 + 2.3}]
-proc res_block {name slots chains below above} {
-    global y res_half res_l res_pitch block_x track_pitch
+# ---- Resistor rows: R4A and R4B about R1, bias and compensation chains, Rout ----
+proc res_block {name unit slots chains below above} {
+    global y block_x track_pitch
+    lassign $unit type l pitch
+    set half [expr {$l / 2.0 + 2.3}]
     channel $name.below [expr {$y + ($below - 1) * $track_pitch}] -1 $below
-    set yc [expr {$y + $below * $track_pitch + $res_half}]
-    channel $name.above [expr {$yc + $res_half + 0.8}] 1 $above
-    res_row res_high_po_0p35 $res_l $res_pitch $block_x $yc $slots $chains $name.below $name.above
+    set yc [expr {$y + $below * $track_pitch + $half}]
+    channel $name.above [expr {$yc + $half + 0.8}] 1 $above
+    res_row $type $l $pitch $block_x $yc $slots $chains $name.below $name.above
     set y [channel_end $name.above]
 }
 
-set half [expr {$r4_units / 2}]
-res_block r4 [list D {*}[lrepeat $half A B] {*}[lrepeat $r1_units C] {*}[lrepeat $half B A] D] \
+proc centroid {slots label} {
+    set indices [lsearch -all -exact $slots $label]
+    return [expr {[::tcl::mathop::+ {*}$indices] / double([llength $indices])}]
+}
+
+# R4A and R4B alternate in the left half, and the right half is the left half
+# reversed with A and B swapped. With an odd count a plain alternation leaves
+# their centroids 1.6 pitches apart, so the left half turns its phase once,
+# where the centroids come closest.
+proc core_slots {units r1_devices} {
+    set best {}
+    for {set turn 0} {$turn <= $units / 2} {incr turn} {
+        set left {}
+        for {set index 0} {$index < $units} {incr index} {
+            lappend left [expr {($index < 2 * $turn) == ($index % 2 == 0) ? "A" : "B"}]
+        }
+        set right [lmap slot [lreverse $left] {string map {A B B A} $slot}]
+        set slots [list {*}$left {*}[lrepeat $r1_devices C] {*}$right]
+        set gap [expr {abs([centroid $slots A] - [centroid $slots B])}]
+        if {$best eq "" || $gap < $best} {
+            set best $gap
+            set chosen $slots
+        }
+    }
+    puts "core row centroids: R4A [centroid $chosen A], R4B [centroid $chosen B], R1 [centroid $chosen C]"
+    return [list D {*}$chosen D]
+}
+
+set core_unit [list res_high_po_1p41 $core_l $core_pitch]
+set bias_unit [list res_high_po_0p35 $res_l $res_pitch]
+
+res_block core $core_unit [core_slots $r4_units [expr {$r1_units * $r1_legs}]] \
     [dict create A [list 1 [chain_nodes NA $r4_units VSS]] \
                  B [list 1 [chain_nodes NB $r4_units VSS]] \
-                 C [list 1 [chain_nodes NB $r1_units E2]]] 7 4
-res_block bias [list D {*}[lrepeat $rs_units S] {*}[lrepeat $rt_units T] {*}[lrepeat $pb_units P] \
-                      {*}[lrepeat $z_units Z] {*}[lrepeat $rz_units R] D] \
+                 C [list $r1_legs [chain_nodes NB $r1_units E2]]] 6 5
+res_block bias $bias_unit [list D {*}[lrepeat $rs_units S] {*}[lrepeat $rt_units T] {*}[lrepeat $pb_units P] \
+                                 {*}[lrepeat $z_units Z] {*}[lrepeat $rz_units R] D] \
     [dict create S [list 1 [chain_nodes VDD $rs_units S4]] \
                  T [list 1 [chain_nodes VDD $rt_units SC]] \
                  P [list 1 [chain_nodes PC $pb_units VSS]] \
                  Z [list 1 [chain_nodes AO $z_units RZ]] \
                  R [list 1 [chain_nodes FIRST $rz_units ZERO]]] 13 7
-res_block rout [list D {*}[lrepeat [expr {2 * $rout_units}] O] D] \
-    [dict create O [list 2 [chain_nodes VBG $rout_units TRIM]]] 3 3
+# The quarter unit at the TRIM end lifts the level by about 13 mV, which the
+# pairs alone can only step by 27 mV.
+res_block rout $bias_unit [list D {*}[lrepeat [expr {2 * $rout_units}] O] Q Q Q Q D] \
+    [dict create O [list 2 [chain_nodes VBG $rout_units .RQ]] \
+                 Q [list 4 [list .RQ TRIM]]] 4 3
 
 # ---- MOS rows, each in its own ring of taps ----
 # A PMOS row stands in an n-well of its own.
-proc mos_block {name kind units below above {order {}}} {
+proc mos_block {name kind units below above {order {}} {below_order {}}} {
     global y block_x track_pitch
-    channel $name.below [expr {$y + ($below - 1) * $track_pitch}] -1 $below
+    set below_y [expr {$y + ($below - 1) * $track_pitch}]
+    channel $name.below $below_y -1 $below
     set ybase [expr {$y + $below * $track_pitch + 2.0}]
     lassign [mos_row $units [expr {$block_x + 2.0}] $ybase $name.below $name.above] right top taps
+    channel $name.below $below_y -1 $below $below_order
     ring $kind [expr {$block_x + 0.5}] [expr {$ybase - 1.2}] [expr {$right + 0.5}] [expr {$top + 0.8}] $taps
     if {$kind eq "n"} {
         rect nwell [expr {$block_x - 0.1}] [expr {$ybase - 1.8}] [expr {$right + 1.1}] [expr {$top + 1.4}]
@@ -561,7 +618,12 @@ for {set bit 0} {$bit < $trim_bits} {incr bit} {
     lappend nmos [list nfet_01v8 $inv_n_w $inv_l TG$bit CODE$bit VSS] {gap 1}
     set upper $lower
 }
-mos_block nmos p $nmos 23 19
+# A quiet track (VSS or VDD) stands between the code and trim-gate lines,
+# which swing rail to rail at each trim step, and the high-impedance nodes
+# of the op-amp and the regulation amplifier. Beside OPBIAS, AO and PC3 they
+# put 21, 16 and 2 fF on those nodes, and each LSB step kicked VBG by 30 mV
+# with a tail that outlasted the comparator's strobe.
+mos_block nmos p $nmos 23 19 {NA NB C3 CA OPBIAS VSS}
 
 # ---- PMOS: mirror and its cascodes, then the cascode bias ----
 set pmos {}
@@ -604,7 +666,7 @@ lappend pmos [list $lvt $reg_load_w $reg_load_l VDD VDD VDD] {gap 2}
 for {set bit 0} {$bit < $trim_bits} {incr bit} {
     lappend pmos [list pfet_01v8 $inv_p_w $inv_l TG$bit CODE$bit VDD]
 }
-mos_block pmos n $pmos 18 13 {PG}
+mos_block pmos n $pmos 18 13 {PG MIR FIRST RM AO VDD} {S4 OPBIAS IBUF ICMP MIR FIRST OPOUT RM AO PC3 VDD}
 
 # ---- Miller capacitors ----
 # Each top plate leaves upwards on metal4, each bottom plate downwards on
