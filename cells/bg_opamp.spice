@@ -43,13 +43,15 @@ XM5   OUT    FIRST  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28
 
 * Miller compensation with nulling resistor
 * 16 units (about 116 kohm) put a left-half-plane zero inside the crossover.
-* The mirror's 6400 um^2 of gate load on PG set a second pole near crossover
-* with 4.0 pF (17 to 32 degrees at ff over the range on the schematic), and
-* a stronger second stage only raised the loop gain's high-frequency shelf
-* through the nulling resistor to a crossing at 1.5 to 2.3 MHz. 8.0 pF halves
-* the crossover and gave 62 degrees or more at ff, with start-up within
-* 18.8 us at ss, 125 C and 1.62 V. 19 units flattened the loop gain about 0 dB
-* at ff and -40 C.
+* The mirror's 6400 um^2 of gate load on PG sets a second pole near the
+* crossover: 4.0 pF left 17 to 32 degrees at ff over the range on the
+* schematic, and a stronger second stage only raised the loop gain's
+* high-frequency shelf through the nulling resistor to a crossing at 1.5 to
+* 2.3 MHz. 6.0 pF gives 51 degrees or more on the schematic. 8.0 pF gave
+* 61 degrees, but its slower first stage held the mirror off for 60 us after
+* a start from the all-off state at 1.62 V, and a stronger start-up kick to
+* make up for it set core and start-up cycling at 1.98 V. 19 units flattened
+* the loop gain about 0 dB at ff and -40 C.
 XRZ1  FIRST  NZ1    VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ2  NZ1    NZ2    VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ3  NZ2    NZ3    VSS        sky130_fd_pr__res_high_po_0p35   l=6
@@ -66,6 +68,6 @@ XRZ13 NZ12   NZ13   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ14 NZ13   NZ14   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ15 NZ14   NZ15   VSS        sky130_fd_pr__res_high_po_0p35   l=6
 XRZ16 NZ15   ZERO   VSS        sky130_fd_pr__res_high_po_0p35   l=6
-XCC   ZERO   OUT               sky130_fd_pr__cap_mim_m3_1  w=30   l=134                                        $ 8.0 pF
+XCC   ZERO   OUT               sky130_fd_pr__cap_mim_m3_1  w=30   l=100                                        $ 6.0 pF
 
 .ends bg_opamp

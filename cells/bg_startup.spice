@@ -30,7 +30,7 @@ XMIN  KICKB  START  VSS    VSS sky130_fd_pr__nfet_01v8  w=0.42 l=1   ad=0.1218 a
 XMIP  KICKB  START  VDD    VDD sky130_fd_pr__pfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ kick off over a few us into XCK
 XCK   KICKB  VSS               sky130_fd_pr__cap_mim_m3_1  w=22.36 l=22.36                                $ 1 pF
 XMK   PG     START  VSS    VSS sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMI   OPBIAS KICKB  VDD    VDD sky130_fd_pr__pfet_01v8  w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ below 1 uA
+XMI   OPBIAS KICKB  VDD    VDD sky130_fd_pr__pfet_01v8  w=0.42 l=7   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ about 1 uA: with the 6 pF Miller capacitor, l=8 left the all-off start short at ss, -40 C and 1.62 V, and l=6 let core and start-up cycle at tt, -40 C and 1.98 V
 XMA   NA     KICKB  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 uA or more, so node A reaches its pnp at -40 C through R4
 
 .ends bg_startup

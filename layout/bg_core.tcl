@@ -33,7 +33,7 @@ set sink_l         4
 set sink_units     2
 set rz_units       16
 set cc_w           30
-set cc_l           134
+set cc_l           100
 
 # Regulation amplifier of C3
 set reg_pair_w     2
