@@ -8,7 +8,7 @@ COSIM   := $(BUILD)/rtl/trim_cosim.so
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all rtl layout flow test unit signoff pending trim mismatch plots bench logic reset clean
+.PHONY: all rtl layout flow test unit signoff pending trim mismatch decompose plots bench logic reset clean
 
 all: rtl layout
 
@@ -59,6 +59,13 @@ mismatch: rtl layout
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=27 --samples $(MISMATCH_SAMPLES) \
 	    --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.txt; \
 	    status=$$?; cat $(BUILD)/mismatch.txt; exit $$status
+
+# Slope spread of VREF split by device group, outside CI. The slope bench
+# runs on the schematic over 30 samples at tt, once with every draw and once
+# for each group with that group's draw removed; the range document keeps
+# the table that it prints.
+decompose:
+	$(PYTHON) benches/decompose.py --out $(BUILD)/decompose -j $(JOBS)
 
 # Datasheet plots in doc/, outside CI. The trim bench runs at 27 C over the
 # corners and a few samples, with the tester on the pad in every run, so the

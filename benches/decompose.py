@@ -29,7 +29,7 @@ DRAWN = re.compile(r"sky130_fd_pr__(res_high_po\w*|pnp_05v5\w*|[np]fet_01v8\w*)$
 
 # Group name: (cell, instance pattern) pairs; a pattern matches whole names
 GROUPS = {
-    "R1":                 [("bg_core", r"XR1_.*")],
+    "R1":                 [("bg_core", r"XR1[AB]?_.*")],
     "R4A and R4B":        [("bg_core", r"XR4[AB]_.*")],
     "Rout":               [("bg_core", r"XROUT_.*")],
     "trim":               [("bg_trim", r".*")],

@@ -26,7 +26,7 @@ SAMPLE_SEED = 7001
 DRAW_SEED = 7002
 INSTANCES = 2000
 SAMPLE_TEMPERATURES = (-40, -7, 26, 59, 92, 125)
-PAD = 1.2021
+PAD = 1.2028
 DRAWN = ("vg0", "veb_nom", "eta", "a", "a_tc", "b", "lsb", "buf_offset", "cmp_offset")
 
 

@@ -433,3 +433,51 @@ afresh, as in the CI run of 027bc8b, and every sweep is also checked for a
 step of 10 mV or more between neighbouring points, which no working core
 makes. The yield at tt is again 100 % with the same sample spreads as in that
 run.
+
+8. Matching of the core
+=======================
+
+8.1 Code lines beside high-impedance nodes
+------------------------------------------
+On the first drawing of the resized core, each LSB step of the search kicked
+VBG by 30 mV, and VREF at the comparator's strobe was still 0.56 mV (tt) and
+1.04 mV (ss_cold) from its settled value, against 0.23 mV. The schematic moved
+by 4 mV and settled within 0.01 mV. Cause: the extracted core put 11 fF from
+CODE0 onto AO, the regulation amplifier's first-stage output, through
+neighbouring metal2 tracks, and 21 fF from the bit-0 switch gate onto OPBIAS,
+through neighbouring metal3 trunks. Fix: the code and trim-gate trunks come
+first at the cell's edge with VSS and VDD beside them, and VSS or VDD tracks
+stand between these lines and the op-amp and regulation amplifier nets in the
+MOS channels. The same step then settles within 0.01 mV on the extraction.
+
+8.2 Core bench from a stale nodeset
+-----------------------------------
+The core bench took one operating point a temperature, each from a nodeset
+of the former core's working point (VBG 1.218 V). On the resized core the
+points at ss_cold from -40 to 0 C came out 4 to 5 mV off the curve through
+ngspice's transient fallback, and the one at 5 C in the off state, so
+core_drift read 6075 ppm/C. Fix: each temperature is a transient from a
+supply ramp, twelve points 15 C apart, read after the core has settled. The
+drift reads 24.8 to 26.1 ppm/C over the three corners.
+
+8.3 Miller capacitor against the start-up
+-----------------------------------------
+The 80/20 mirror puts about 6400 um^2 of gate on PG, which brought the core
+loop's second pole near its crossover (17 to 32 degrees at ff). A Miller
+capacitor of 8 pF gave 61 degrees, but the op-amp's first stage then needed
+about 60 us to lift FIRST from the all-off state, so the forced start at
+ss_cold, -40 C and 1.62 V read 8 uV at 50 us. A stronger kick into the op-amp
+bias (XMI at l=2 to 5) made core and start-up cycle at 1.98 V, and a clamp
+from VDD onto FIRST gated by PG found a false operating point (VBG 1.035 V)
+at ss_cold, 125 C and 1.98 V. Fix: 6 pF and XMI at l=7. pm_core_range reads
+47.9 degrees and every forced start holds VBG at 1.159 V or more on the
+extracted core.
+
+8.4 Level of the corners apart
+------------------------------
+R1 and R4 moved to 1.41 um units while Rout keeps the 0.35 um unit of the
+trim's pairs. The narrow unit follows the resistor corner further, so the
+untrimmed VBG of ss_cold came 30 mV below tt's and one sample of ss_cold
+read 1.1478 V against the row's 1.145 V. Fix: a quad of units (a quarter
+unit) at the TRIM end of Rout lifts every corner by 13 mV, which a pair
+(27 mV) could not do without pushing ff_hot towards 1.255 V.
