@@ -234,22 +234,21 @@ def transistor_deck(root, header, netlist, codes):
     return "\n".join(lines)
 
 
-# Every deck runs with ngbehavior=hsa, as the sign-off's own decks do, under
-# which each point of a DC sweep of this macro is solved afresh through gmin
-# stepping. Without it a sweep follows the solution of the point before:
-# one mismatch sample followed a false state from -25 C on (VBG 64 mV low),
-# and the check sweep at code 50 with the planted bit-1 fault jumped between
-# 1.10 and 1.23 V from point to point. At tt the six nominal sweeps take about
-# 175 s this way against 63 s.
+# The sign-off's own decks run with ngbehavior=hsa, under which each point of
+# a DC sweep of this macro is solved afresh through gmin stepping. The nominal
+# decks run without it: on the extracted macro at tt the six sweeps took 63 s
+# against 175 s, and VREF, VBG and VEB agreed within 1.1 uV at every point.
+# Mismatch samples keep it, because without it one sample's sweep followed a
+# false state from -25 C on (VBG 64 mV low), where each fresh point did not.
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
-set ngbehavior=hsa
 """
+SPICE_INIT_FRESH_POINTS = SPICE_INIT + "set ngbehavior=hsa\n"
 
 
-def run(command, folder, log):
+def run(command, folder, log, fresh_points=False):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICE_INIT)
+        handle.write(SPICE_INIT_FRESH_POINTS if fresh_points else SPICE_INIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
     with open(os.path.join(folder, log), "w") as handle:
         result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)

@@ -11,7 +11,7 @@ trim: whole macro trimmed by its own search, then held through FUSE over tempera
 .option trtol=1
 
 .param vdd = 1.8
-* The tester's target lies 1.9 mV above 1.2009 V (1.200 V and half an LSB).
+* The tester's target lies 1.8 mV above 1.2010 V (1.200 V and half an LSB).
 * The curve peaks near 40 C, so its 27 C value lies near the top of its
 * 5 mV span, and the raised target moves the span towards 1.200 V. Centring
 * it took 2.3 mV in the nominal runs, but the search can leave VREF at 27 C

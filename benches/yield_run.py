@@ -223,12 +223,12 @@ def main():
             sampled = sample_header(header, seed, place)
             with open(os.path.join(place, "macro.sp"), "w") as handle:
                 handle.write(macro_deck(root, sampled, netlist, supply))
-            model_fit.run(["ngspice", "-b", "macro.sp"], place, "macro.log")
+            model_fit.run(["ngspice", "-b", "macro.sp"], place, "macro.log", fresh_points=True)
             parameters = sample_parameters(place, nominal)
             parameters["buf_offset"] -= nominal["line"] * (supply - 1.8)
             with open(os.path.join(place, "comparator.sp"), "w") as handle:
                 handle.write(comparator_deck(root, sampled, netlist))
-            model_fit.run(["ngspice", "-b", "comparator.sp"], place, "comparator.log")
+            model_fit.run(["ngspice", "-b", "comparator.sp"], place, "comparator.log", fresh_points=True)
             parameters["cmp_offset"] = -read_offset(place)
             samples.append({n: parameters[n] for n in DRAWN})
 
