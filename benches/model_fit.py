@@ -21,7 +21,10 @@ KELVIN = 273.15
 T0 = 300.15
 
 FIT_CODES = (0, 32, 63)
-CHECK_CODES = (10, 25, 50)
+# Codes 10 and 42 set bit 1 with bit 2 clear, so a bit-1 switch on the wrong
+# gate shows there. Code 50 did too, but with the bit-1 switches drawn on TG2
+# its sweep alternated between 1.13 and 1.23 V from point to point.
+CHECK_CODES = (10, 25, 42)
 TEMPERATURES = tuple(range(-40, 126, 15))
 TAPS = (2, 4, 8, 16, 32)
 
