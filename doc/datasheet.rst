@@ -18,8 +18,10 @@ the comparator inputs swapped, so that the comparator's offset cancels. The
 found code is read on TRIM_CODE, blown into the chip's fuses, and applied on
 FUSE in normal mode.
 
-The core is a Banba current-mode bandgap with pnp_05v5 units at 1:8, held by
-a two-stage Miller op-amp, with a 6-bit binary trim of its output resistor.
+The core is a Banba current-mode bandgap with pnp_05v5 units at 3:78, held
+by a two-stage Miller op-amp, with a 6-bit binary trim of its output
+resistor. Its PTAT resistor, its mirror and its pnps are sized for matching,
+because only errors of the PTAT current tilt VREF after the trim.
 A folded-cascode buffer drives VREF, which is decoupled on chip by 20 pF, and
 a divider of 32 equal res_high_po units makes the taps. The trim comparator
 is powered only in trim mode. The bandgap core is drawn in Magic from the
@@ -50,15 +52,16 @@ The blocks are listed in the table below.
    * - Block
      - Circuit
    * - bg_core
-     - Banba core, 3 x 3 common-centroid pnp array with a dummy ring,
-       res_high_po resistors, cascoded PMOS mirror, op-amp bg_opamp and trim
-       bg_trim. Drawn and extracted.
+     - Banba core, 11 x 11 pnp array (3 Q1 and 78 Q2 units in a 9 x 9
+       centroid, 40 dummies), R1 and R4 in one interdigitated row of
+       1.41 x 30 um res_high_po units, cascoded 80/20 PMOS mirror, op-amp
+       bg_opamp and trim bg_trim. Drawn and extracted.
    * - bg_startup
      - Senses VBG and kicks node A and the mirror gates until the core runs.
    * - ref_buffer
      - Folded cascode in unity gain with an NMOS input pair.
    * - ref_decap
-     - 20 pF of cap_mim_m3_1 on VREF and 5 pF on VBG.
+     - 20 pF of cap_mim_m3_1 on VREF and 4 pF on VBG.
    * - tap_divider
      - 32 equal res_high_po units from VREF to VSS.
    * - trim_cmp
@@ -148,13 +151,11 @@ temperature ends.
 5. Electrical characteristics
 =============================
 
-The figures below come from the CI run of commit e8d3420 (``.ci/run`` on a
+The figures below come from the CI run of commit 028fa49 (``.ci/run`` on a
 clean clone), in which every bench simulated the drawn and extracted bandgap
 core with the other blocks as schematics. Each is the worst over the runs that
 its row covers: the three corners, the supply and temperature ends of each
-corner where the row says so, and the fixed-seed mismatch samples. The
-schematic column comes from ``signoff sim --schematic`` runs of the same
-cells, named in the README, and is left empty where none was made.
+corner where the row says so, and the fixed-seed mismatch samples.
 
 5.1 Reference
 -------------
@@ -163,127 +164,118 @@ The table gives the reference's figures against the specification's limits.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 10 10 10 10 12
+   :widths: 34 14 12 12 12 16
 
    * - Parameter
      - Limit
      - tt
      - ss_cold
      - ff_hot
-     - Schematic, worst
-     - Extracted, worst
+     - Worst
    * - VREF after the search, 27 C
      - 1.196 to 1.204 V
-     - 1.2011 V
+     - 1.2027 V
      - 1.2014 V
-     - 1.2007 V
-     -
-     - 1.2014 V
+     - 1.2022 V
+     - 1.2014 to 1.2027 V
    * - VREF after the search, 10 samples a corner
      - 1.196 to 1.204 V
-     - 1.2007 to 1.2025 V
-     - 1.2004 to 1.2025 V
-     - 1.2003 to 1.2029 V
-     -
-     - 1.2029 V
+     - 1.2012 to 1.2028 V
+     - 1.2015 to 1.2034 V
+     - 1.2017 to 1.2035 V
+     - 1.2012 to 1.2035 V
    * - Drift, box method, -40 to 125 C
      - 100 ppm/C
-     - 26.6 ppm/C
-     - 27.7 ppm/C
-     - 26.0 ppm/C
-     -
-     - 27.7 ppm/C
+     - 23.9 ppm/C
+     - 24.6 ppm/C
+     - 25.2 ppm/C
+     - 25.2 ppm/C
    * - Drift, 10 samples a corner
      - 100 ppm/C
-     - 45.1 ppm/C
-     - 42.8 ppm/C
-     - 48.1 ppm/C
-     -
-     - 48.1 ppm/C
+     - 33.8 ppm/C
+     - 34.5 ppm/C
+     - 33.9 ppm/C
+     - 34.5 ppm/C
    * - Largest distance of VREF from 1.200 V, -40 to 125 C
-     - 4 mV (headline)
-     - 3.74 mV
-     - 3.63 mV
-     - 4.07 mV
-     -
-     - 4.07 mV, unmet
+     - 4 mV
+     - 2.80 mV
+     - 3.37 mV
+     - 2.63 mV
+     - 3.37 mV
    * - The same, 10 samples a corner
-     - 4 mV (headline)
-     - 5.19 mV
-     - 5.02 mV
-     - 5.34 mV
+     - 4 mV
+     - 4.79 mV
+     - 4.52 mV
+     - 4.01 mV
+     - 4.79 mV
+   * - Slope of VREF after the search, sigma of 30 samples at tt
+     - 4 ppm/C
+     - 8.08 ppm/C
      -
-     - 5.34 mV, unmet
+     -
+     - 8.08 ppm/C
    * - Tap error against VREF times its fraction, 30 samples
      - 1 mV
-     - 0.56 mV
-     - 0.56 mV
-     - 0.55 mV
-     -
-     - 0.56 mV
+     - 0.62 mV
+     - 0.60 mV
+     - 0.62 mV
+     - 0.62 mV
    * - PSRR at VREF, 1 kHz
      - 40 dB
-     - 78.6 dB
-     - 61.2 dB
+     - 77.6 dB
+     - 64.7 dB
      - 64.6 dB
-     - 60.8 dB
-     - 61.2 dB
+     - 64.6 dB
    * - The same at 1.62 and 1.98 V, -40 and 125 C
      - 40 dB
-     - 61.4 dB
-     - 61.2 dB
-     - 55.9 dB
-     - 55.5 dB
-     - 55.9 dB
+     - 63.8 dB
+     - 64.7 dB
+     - 54.9 dB
+     - 54.9 dB
    * - Line regulation, 1.62 to 1.98 V, at -40, 27 and 125 C
      - 0.5 mV
-     - 0.12 mV
-     - 0.16 mV
-     - 0.26 mV
-     - 0.25 mV
-     - 0.26 mV
+     - 0.14 mV
+     - 0.08 mV
+     - 0.27 mV
+     - 0.27 mV
    * - Recovery to 1 mV after a discharged 0.5 pF
      - 70 ns
-     - 28.1 ns
-     - 32.0 ns
-     - 26.3 ns
-     - 32.1 ns
-     - 32.0 ns
+     - 32.2 ns
+     - 38.0 ns
+     - 29.8 ns
+     - 38.0 ns
    * - The same at the supply and temperature ends
      - 70 ns
-     - 35.4 ns
-     - 44.9 ns
-     - 26.5 ns
-     - 45.0 ns
-     - 44.9 ns
+     - 41.3 ns
+     - 53.8 ns
+     - 29.9 ns
+     - 53.8 ns
    * - Start-up to 1 % after a 10 us ramp, every end
      - 20 us
-     - 14.0 us
      - 14.8 us
-     - 13.0 us
-     - 15.2 us
-     - 14.8 us
+     - 16.8 us
+     - 12.9 us
+     - 16.8 us
    * - Buffer loop phase margin, every end
      - 45 deg
-     - 79.2 deg
-     - 80.8 deg
-     - 77.2 deg
-     - 77.2 deg
-     - 77.2 deg
+     - 79.7 deg
+     - 81.4 deg
+     - 77.6 deg
+     - 77.6 deg
    * - Core loop phase margin, every end
      - 45 deg
-     - 63.9 deg
-     - 67.9 deg
-     - 58.5 deg
-     - 60.1 deg
-     - 58.5 deg
+     - 57.5 deg
+     - 63.3 deg
+     - 47.9 deg
+     - 47.9 deg
    * - Supply current, comparator off
      - 520 uA
-     - 408.5 uA
+     - 356.4 uA
      -
      -
-     - 407.9 uA
-     - 408.5 uA
+     - 356.4 uA
+
+The headline over mismatch and the slope's sigma are not met (section 12).
 
 5.2 Trim comparator and taps under load
 ---------------------------------------
@@ -321,7 +313,7 @@ The comparator and the taps meet the project's rows below.
 
 The headline figure is the largest distance of VREF from 1.200 V over -40 to
 125 C with the code found at 27 C. Its terms are given in the table below
-(range document, section 4).
+(range document, sections 4 and 6).
 
 .. list-table::
    :header-rows: 1
@@ -331,34 +323,38 @@ The headline figure is the largest distance of VREF from 1.200 V over -40 to
      - Size
      - Source
    * - Code rounding after the two passes
-     - up to 1.15 mV
-     - half an LSB of 2.29 mV
-   * - Curvature of the typical core
-     - 5.3 mV span
-     - no curvature correction
+     - up to 0.9 mV
+     - half an LSB of 1.8 mV
+   * - Curvature of the core
+     - 4.7 to 5.0 mV span
+     - no curvature correction, peak near 40 C
    * - Slope spread over mismatch
-     - half-span 2.0 to 4.1 mV
-     - resistors, pnps and mirror
+     - 0.95 mV a sigma at 125 C
+     - 8.1 ppm/C sigma, mostly the core mirror and Q1
    * - Supply, 1.62 to 1.98 V
-     - 0.26 mV or less
+     - 0.27 mV or less
      - line regulation
    * - Comparator residual and settling
-     - 0.3 mV
+     - 0.2 mV
      - comparator offset, decision settling
 
-The curvature alone takes 2.65 mV of the 4 mV when it is centred, so the
-headline holds only where the code rounding falls the right way. The
-typical corners read 3.63 to 4.07 mV, and 81 of 150 mismatch samples of the
-longer run read more than 4 mV (range document, section 5). A finer trim or
-a curvature correction would close it.
+With the curvature centred, its half span and the rounding take 3.4 mV of the
+4 mV, so the corners without mismatch read 2.63 to 3.37 mV, and a sample
+whose slope lies one sigma off in the wrong direction reads over 4 mV: 6 of
+the CI's 30 samples did. The curvature correction and the search's half LSB
+inside the macro are the next changes of the design.
 
 5.4 Curves
 ----------
 
 The figures below come from ``make plots`` (``doc/plots.py``), which runs the
 benches at each corner at its own supply and temperature. They were made on
-commit 493d9a6, and the trim transfer on fbafb1f, with the same circuits as the
-CI run above. The drawn core is shown in ``bg_core_layout.png``.
+commit 493d9a6, and the trim transfer on fbafb1f, with the core before its
+resize for matching (1:8 pnps, 48/12 mirror, 4 pF Miller capacitor), and were
+not made again for the resized core. Its curve against temperature peaks near
+40 C where the former one peaked near 50 C, and its LSB is 1.8 mV where the
+former one was 2.3 mV; the tables above hold its figures. The drawn core is
+shown in ``bg_core_layout.png``, which is the resized one.
 
 .. image:: vref_temperature.png
 
@@ -392,7 +388,7 @@ The trim is done once at wafer or final test at 27 C, with VDD anywhere in
 its range. The steps are:
 
 1. Power up and wait 50 us for VREF (section 8).
-2. Force PAD_TRIM to 1.2021 V through the tester's source (1 kohm in the
+2. Force PAD_TRIM to 1.2028 V through the tester's source (1 kohm in the
    characterisation).
 3. Hold RST_N low, raise TRIM_EN, run CLK at 100 kHz, then release RST_N.
 4. Wait 14 CLK periods (140 us). The search resolves one bit a period, six
@@ -409,13 +405,13 @@ The whole trim takes about 0.2 ms of tester time after power-up.
 6.2 Target
 ----------
 
-The target is 1.2021 V, which is 1.200 V plus half an LSB (1.1 mV) plus
-1.0 mV. A binary search on a sign decision returns the code below the target,
-so the half LSB centres the result. The further 1.0 mV centres the curvature
-of VREF against temperature on 1.200 V: the typical curve peaks near 50 C,
-and the middle of its span lies about 2.3 mV below its 27 C value. A larger
-shift moved some samples too near the 1.204 V limit at 27 C (range document,
-section 4).
+The target is 1.2028 V, which is 1.200 V plus half an LSB (0.9 mV) plus
+1.9 mV. A binary search on a sign decision returns the code below the target,
+so the half LSB centres the result. The further 1.9 mV moves the curve of
+VREF against temperature towards 1.200 V: the curve peaks near 40 C, so its
+27 C value lies near the top of its 5 mV span. Centring the span needed 2.3
+mV at the nominal corners, but the search can leave VREF at 27 C as high as
+the target, which must stay clear of the 1.204 V limit.
 
 6.3 TRIM_FAIL
 -------------
@@ -478,15 +474,15 @@ current below the figure in the table.
 8. Start-up and power-up order
 ==============================
 
-VREF is within 1 % of its final value 15 us or less after the start of a
+VREF is within 1 % of its final value 17 us or less after the start of a
 10 us supply ramp at every corner and supply and temperature end. The
 start-up circuit senses VBG and kicks the core until it runs, and lets go of
 it through a 1 pF capacitor so that the release is smooth. It also pulls the
 core out of the states in which the pnps carry no current. FUSE must be valid
 before VREF is used, because the core takes its code from FUSE whenever no
 search runs. Starts with the op-amp's offset at plus and minus 4 sigma and
-from both forced degenerate states reach VBG of 1.205 V or more at every
-corner (row ``dr14_startup_forced``).
+from both forced degenerate states reach VBG of 1.159 V or more at every
+corner and supply and temperature end (row ``dr14_startup_forced``).
 
 9. Real-number model
 ====================
@@ -514,14 +510,16 @@ task ``load_parameters``, or one by one with ``set_parameter``. The bench
 ``model`` fits them at each corner to transistor runs of the whole macro at
 codes 0, 32 and 63 (``benches/model_fit.py``), and writes them to
 ``parameters.txt`` in its run folder, which can be loaded as it is. It then
-compares the model with the transistors at codes 10, 25 and 50 from -40 to
-125 C in 15 C steps. The typical parameters are the defaults of the file.
+compares the model with the transistors at codes 10, 25 and 42 from -40 to
+125 C in 15 C steps. The defaults of the file are the typical parameters of
+the core before its resize for matching, so a chip-level run of the resized
+core loads the ``parameters.txt`` of the bench at its corner.
 
 The table gives the model's agreement and the trim yield taken on it in the
 same CI run. The yield bench fits the model to eight transistor mismatch
 samples at each corner (seeds 7001 to 7008), draws 2,000 instances with the
 samples' mean and covariance (seed 7002), and trims each with the RTL search
-through the model's comparator and a pad at 1.2021 V. An instance passes with
+through the model's comparator and a pad at 1.2028 V. An instance passes with
 TRIM_FAIL low, VREF within 1.196 to 1.204 V at 27 C and a drift of 100 ppm/C
 or less.
 
@@ -534,28 +532,31 @@ or less.
      - tt
      - ss_cold
      - ff_hot
-   * - Model against transistors, codes 10, 25 and 50, -40 to 125 C
+   * - Model against transistors, codes 10, 25 and 42, -40 to 125 C
      - 1 mV
-     - 0.27 mV
-     - 0.30 mV
-     - 0.21 mV
+     - 0.22 mV
+     - 0.25 mV
+     - 0.18 mV
    * - Trim yield of 2,000 instances
      - 99.7 %
      - 100 %
-     - 100 %
+     - 99.75 %
      - 100 %
    * - Instances within 4 mV of 1.200 V from -40 to 125 C
      -
-     - 54.6 %
-     - 54.6 %
-     - 58.6 %
+     - 91.6 %
+     - 85.0 %
+     - 93.0 %
    * - Comparator offset sigma of the samples
      -
      - 0.54 mV
      - 0.54 mV
      - 0.59 mV
 
-The fit's own agreement at codes 0, 32 and 63 is within 0.47 mV. Between the
+The fit's own agreement at codes 0, 32 and 63 is within 0.46 mV. The yield
+run rests on eight transistor samples a corner, a covariance of rank 7 at
+most, so its share of instances within 4 mV is an estimate for the terms
+that those samples spread. Between the
 fitted codes the model takes the trim as binary-weighted, which the
 transistor trim steps of 0.99 to 1.01 LSB support.
 
@@ -605,15 +606,16 @@ reset test found no unknown output after reset.
 ========
 
 The drawn bandgap core (pnp array, resistors, op-amp, mirror, trim and their
-wiring) is 104,885 um^2, from its sign-off run. The other blocks are not
-drawn yet. Their device area, summed from the netlists, is 3,700 um^2 for the
-buffer, 3,600 um^2 for the divider, 700 um^2 for the comparator with its
-capacitors, 550 um^2 for the start-up circuit, and 12,300 um^2 of MIM
-capacitance for the decoupling. With the ratio of drawn area to device area
-of the core (6.9) for the first four, and the MIM arrays at 1.15 times their
-plate area, the whole macro is estimated at 178,000 um^2 (0.18 mm^2), plus
-the trim logic's 2,600 um^2 of standard cells. The estimate is not a drawn
-figure.
+wiring) is 154,310 um^2, from its sign-off run, and 5.6 times the area of its
+devices (27,600 um^2, with each pnp counted at its 6.44 um pitch). The other
+blocks are not drawn yet. Their device area, summed from the netlists, is
+3,700 um^2 for the buffer, 3,600 um^2 for the divider, 700 um^2 for the
+comparator with its capacitors, 550 um^2 for the start-up circuit, and
+11,800 um^2 of MIM capacitance for the decoupling. With the core's ratio of
+drawn area to device area (5.6) for the first four, and the MIM arrays at
+1.15 times their plate area, the whole macro is estimated at 216,000 um^2
+(0.22 mm^2), plus the trim logic's 2,600 um^2 of standard cells. The estimate
+is not a drawn figure.
 
 12. Known limits
 ================
@@ -626,15 +628,16 @@ The items below are open in ``signoff/pending``.
 
    * - Item
      - State
-   * - Headline, typical corners
-     - 4.07 mV at ff_hot against 4 mV (3.74 mV at tt, 3.63 mV at ss_cold).
-       Out of reach with a 6-bit trim and no curvature correction after
-       three recorded attempts (range document, section 4).
    * - Headline over mismatch
-     - 5.34 mV at worst over the CI's 30 samples, and over 4 mV in 81 of
-       150 samples of the longer run. Same cause.
+     - 4.79 mV at worst over the CI's 30 samples, 6 of them over 4 mV. The
+       corners without mismatch read 3.37 mV at worst.
+   * - Slope of VREF after the search, sigma at tt
+     - 8.08 ppm/C over 30 samples against 4 ppm/C, after three recorded
+       attempts. The core mirror's share is at the limit of its 20 um
+       channel (range document, section 6).
 
-The stretch row on VREF after the search (1.198 to 1.202 V) is missed by up to
-0.9 mV in 12 of 30 samples. The stretch rows gate nothing. Only the bandgap
-core is drawn; the other blocks are simulated as schematics, and the area of
-section 11 is an estimate for them.
+The stretch rows gate nothing. VREF after the search misses the stretch band
+of 1.198 to 1.202 V by up to 1.5 mV in 19 of 30 samples, and the stretch
+headline of 2 mV is missed by every sample. Only the bandgap core is drawn;
+the other blocks are simulated as schematics, and the area of section 11 is
+an estimate for them.

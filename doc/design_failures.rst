@@ -481,3 +481,17 @@ untrimmed VBG of ss_cold came 30 mV below tt's and one sample of ss_cold
 read 1.1478 V against the row's 1.145 V. Fix: a quad of units (a quarter
 unit) at the TRIM end of Rout lifts every corner by 13 mV, which a pair
 (27 mV) could not do without pushing ff_hot towards 1.255 V.
+
+8.5 Planted model fault read as a crash
+---------------------------------------
+On the resized core the fault ``trim_bit1_gate`` was not caught: the model
+bench's check sweep at code 50 on the patched core alternated between about
+1.13 and 1.23 V from one temperature point to the next, so the bench stopped
+on its own working-point check, and signoff counts a crash as no catch.
+Solving every point afresh (ngbehavior=hsa) gave the same pattern at 175 s
+against 63 s a corner. Codes 26, 42 and 54 of the same patched core swept
+smoothly either way, and the clean core's code 50 did too. Fix: the model
+checks at codes 10, 25 and 42, where 10 and 42 set bit 1 with bit 2 clear,
+and keeps its nominal sweeps without hsa. The clean core reads 0.18 to
+0.25 mV against the model (``signoff sim`` of the bench ``model`` on commit
+028fa49).

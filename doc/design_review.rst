@@ -266,3 +266,101 @@ the mends and their figures are in the range document (sections 2 and 4).
      - The ``unit`` target installs pytest where it is missing.
      - ``make unit`` on this machine, which had no pytest.
      - Fixed.
+
+5. Headline review
+==================
+
+The built macro met every binding row, but VREF held 4 mV over -40 to 125 C
+for about half of the mismatch samples. Review runs of resized copies of the
+core found the cause in the spread of VREF's slope, and a reading of the plan
+for the matching and curvature work found the cases below. H-3 to H-6 and
+H-8 belong to the curvature correction and the search's half LSB, which are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run
+     - State
+   * - H-1
+     - R1 of four 0.35 x 6 um units drew about 0.85 %, a PTAT error that the
+       Rout trim can't remove (12.0 ppm/C of slope sigma).
+     - serious
+     - R1 of 26 units of 1.41 x 30 um (13 in series, twice in parallel), in
+       one interdigitated row with R4A and R4B.
+     - ``make decompose`` (range document, section 6), ``slope_sigma``.
+     - R1's share is 1.3 ppm/C. ``slope_sigma`` stays open (H-2).
+   * - H-2
+     - The mirror's M1 to M2 ratio, R4A and R4B and the single Q1 added
+       9.6, 7.7 and 7.9 ppm/C.
+     - serious
+     - Mirror at 80/20, R4 of 45 units of 1.41 x 30 um a side, a pnp ratio
+       of 26 with three Q1 units on a diagonal of the 9 x 9 centroid, inside
+       a ring of 40 dummies.
+     - ``make decompose``, ``slope_sigma``.
+     - 16.9 to 5.9 ppm/C at the slope bench; ``slope_sigma`` reads
+       8.08 ppm/C against 4 ppm/C and stands in ``signoff/pending``
+       after three recorded attempts (range document, section 6).
+   * - H-3
+     - The curve's half span takes 2.65 of the 4 mV, and the tester's offset
+       that centres it is a fudge that a user must know.
+     - serious
+     - Curvature correction in the core.
+     - Project row on core drift, locked headline rows.
+     - Open. The tester target is now 1.2028 V (the curve peaks near 40 C).
+   * - H-4
+     - A half-LSB segment in circuit only during the search stops it early.
+     - serious
+     - Segment shorted during the search, gated from the registered state.
+     - VREF after the search centred on PAD_TRIM within 0.3 mV.
+     - Open.
+   * - H-5
+     - VT ln(T/T0) is mostly a slope, so a curvature trim step tilts VREF
+       and moves its level by many LSB.
+     - serious
+     - Small steps, linear part cancelled, CURV valid during the search.
+     - Rows on drift at CURV 0 against 3 and untrimmed VBG at every code.
+     - Open.
+   * - H-6
+     - The correction's own pnp and resistor pair add their own spread.
+     - serious
+     - As many units as Q1 in the same centroid, pair interdigitated with R4.
+     - ``slope_sigma`` with the correction in.
+     - Open.
+   * - H-7
+     - The larger mirror loads PG and the larger ratio raises the loop's
+       transimpedance, costing phase margin and start-up time.
+     - serious
+     - A Miller capacitor of 6 pF, the start-up's bias kick at l=7, and the
+       code and trim-gate lines drawn away from the op-amp and regulation
+       amplifier nodes (design failures, sections 8.1 and 8.3).
+     - ``pm_core_range``, ``startup_range``, ``dr14_startup_forced`` at the
+       twelve crossings on the extracted core.
+     - Met in the CI run of 028fa49: 47.9 degrees, 16.8 us and
+       1.159 V at worst.
+   * - H-8
+     - Eight transistor samples a corner give a covariance of rank 7 at
+       most, so a 99.7 % headline yield is not shown by the yield run.
+     - serious
+     - Enough samples for the terms drawn, rank checked.
+     - ``headline_yield``, ``make mismatch``.
+     - Open.
+   * - H-9
+     - ``dr6_decision_settle`` was judged at tt only and read 0.31 mV at
+       ss_cold.
+     - minor
+     - The row runs at every corner. The code lines no longer kick the
+       core's high-impedance nodes, and VBG carries 4 pF.
+     - ``dr6_decision_settle`` at the three corners.
+     - Met in the CI run of 028fa49: 0.19 mV at worst.
+   * - H-10
+     - The README opened by claiming the 4 mV headline that the run missed.
+     - minor
+     - The README states the measured headline with its run.
+     - Read at review.
+     - Fixed.

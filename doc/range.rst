@@ -165,9 +165,8 @@ change, before commit 59e2f2b).
 The headline figure is the largest distance of VREF from 1.200 V over -40 to
 125 C with the code that the search found at 27 C (row ``headline`` at each
 corner and ``headline_mismatch`` over ten samples a corner, 4 mV). The trim
-bench measures it from the same temperature sweep as the drift. Its terms,
-from ``signoff sim`` runs of the trim bench at tt on commit 785f957, are
-listed below.
+bench measures it from the same temperature sweep as the drift. Its terms on
+the resized core, from the CI run of 028fa49, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -177,29 +176,28 @@ listed below.
      - Size
      - Source
    * - Code rounding after the two passes
-     - up to 1.15 mV
-     - half an LSB of 2.29 mV
-   * - Curvature of the typical core
-     - 5.3 mV span
-     - typical curve, peak near 50 C, 4.9 mV lower at -40 C
+     - up to 0.9 mV
+     - half an LSB of 1.8 mV
+   * - Curvature of the core
+     - 4.7 to 5.0 mV span
+     - nominal runs at the three corners, peak near 40 C
    * - Slope spread over mismatch
-     - half-span 2.0 to 4.1 mV
-     - ten samples at tt
+     - 0.95 mV a sigma at 125 C
+     - ``slope_sigma``, 8.1 ppm/C
    * - Supply, 1.62 to 1.98 V
-     - 0.26 mV or less
+     - 0.27 mV or less
      - ``line_regulation``
    * - Comparator residual and settling
-     - 0.3 mV
+     - 0.2 mV
      - ``cmp_offset``, ``dr6_decision_settle``
 
-The curvature alone needs 2.65 mV of the 4 mV when it is centred on
-1.200 V, and the code rounding leaves 1.15 mV, so a typical part meets the
-headline only where its rounding falls the right way, and a part whose slope
-is a sigma off does not. Op-amp offset shifts VBG by Rout/R1 times its value
-but leaves the slope alone, and the spread of the slope comes mostly from
-the resistors and pnps with some share from the core mirror (design
-failures, section 2.4). A finer trim and a curvature correction, both named
-as later work by the specification, are what would close it.
+The tester's target of 1.2028 V centres the curve, which peaks near 40 C,
+so its half span and the rounding take 3.4 mV of the 4 mV. The corners
+without mismatch read 2.63 to 3.37 mV, and a sample whose slope lies a sigma
+off reads over 4 mV. Op-amp offset shifts VBG but leaves the slope alone,
+and the spread of the slope comes from the PTAT current (section 6). The
+curvature correction and the search's half LSB inside the macro are the
+next changes of the design.
 
 4.2 Attempts
 ------------
@@ -238,8 +236,11 @@ mismatch samples (``signoff sim signoff/restap.toml trim --corner tt``).
        showed that the op-amp moves the slope by 2.6 ppm/C rms against a
        spread of 20.9 ppm/C, so larger op-amp devices were not drawn.
 
-The ``headline_mismatch`` row stays in ``signoff/pending`` with its best
-figure over ten samples at tt, 5.68 mV. On the extracted core the CI run of
+These attempts were made on the former core. After the resize of section 6
+the row reads 4.79 mV at worst in the CI run of 028fa49, with 6 of 30 samples
+over 4 mV, and stays in ``signoff/pending``. The figures below are the former
+core's: the ``headline_mismatch`` row's best figure over ten samples at tt was
+5.68 mV. On the extracted core the CI run of
 1c343b2 reads 3.74 mV at tt, 3.63 mV at ss_cold and 4.07 mV at ff_hot, and
 5.34 mV at worst over its 30 samples (8 over 4 mV). The extraction's device
 order decides which random draw each device gets, so a change of the drawn
@@ -249,8 +250,20 @@ with 15 of 30 over. The 150 samples of section 5 show the spread better.
 5. Mismatch run
 ===============
 
+5.1 Resized core
+----------------
+
 ``make mismatch`` runs the trim bench at every corner with 50 mismatch
-samples of seed 2027, apart from CI's seeds. The whole run, the nominal and
+samples of seed 2027, apart from CI's seeds. The whole run on the resized,
+extracted core was made on commit 028fa49 in MM_TIME minutes on eight
+workers. Its figures over the 50 samples of each corner are below.
+
+MM_TABLE
+
+5.2 Former core
+---------------
+
+The same run, the nominal and
 50 samples at each of tt, ss_cold and ff_hot on the extracted core, was made
 on commit 0bce9d5 (with the 3.6 pF Miller capacitor; the 4.0 pF of 59e2f2b
 moves no DC figure) in 40 minutes on six workers. Its worst figures over the
@@ -302,3 +315,115 @@ the slope spread, and the stretch band of VREF after the search is missed in
 28. The settling of VREF at the trim decisions, judged at tt only by
 ``dr6_decision_settle`` (0.08 mV there), read 0.31 mV at the ss_cold nominal
 run of this record against the row's 0.23 mV.
+
+6. Slope spread by matching
+===========================
+
+6.1 Decomposition
+-----------------
+
+The trim scales VREF, so an error that is flat in temperature leaves no
+slope after the search, and only errors of the PTAT current (R1 against R4,
+the M1 to M2 ratio, the pnps' saturation currents and the temperature
+exponent that the kit draws with them) tilt it. The ``slope`` bench reads
+VREF from -40 to 125 C at mid code, and its end-to-end slope against VREF's
+own level at 27 C is the slope after the search, less the small drift
+difference between codes (``dr2_drift_codes``). ``make decompose`` runs it
+on the schematic over 30 samples of seed 1 at tt, once with every draw and
+once for each device group with that group's draw removed (mult = 1e6 on its
+kit devices in a copy of the netlists, which the kit's resistor, pnp and MOS
+subcircuits apply to the mismatch terms alone). A group's own part is the
+sigma of the difference between the two runs, sample by sample.
+
+The table gives the groups whose own part was 0.5 ppm/C or more before the
+resize (the core as landed, commit a2d57db) and after it. The "after" run was
+made on the resized netlist before its last changes, which move no DC figure
+of the slope: R4 as 40 units of 1.41 x 33.8 um a side where the committed
+core has 45 of 1.41 x 30 um, Rout without its quad, and the 4 pF Miller
+capacitor. It was not repeated on the committed core. The start-up, the
+trim, the buffer's input pair, its sources and its other devices took under
+0.2 ppm/C in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - Before
+     - After
+   * - Every draw
+     - 16.9 ppm/C
+     - 5.9 ppm/C
+   * - R1
+     - 12.0 ppm/C
+     - 1.3 ppm/C
+   * - M1 and M2
+     - 9.6 ppm/C
+     - 5.3 ppm/C
+   * - Q1
+     - 7.9 ppm/C
+     - 3.2 ppm/C
+   * - R4A and R4B
+     - 7.7 ppm/C
+     - 1.1 ppm/C
+   * - M3A and M3B
+     - 5.1 ppm/C
+     - 3.2 ppm/C
+   * - Op-amp and its bias
+     - 2.9 ppm/C
+     - 1.7 ppm/C
+   * - Q2
+     - 2.3 ppm/C
+     - 0.8 ppm/C
+   * - Rout, regulation amplifier, cascodes and their bias
+     - 0.5 to 0.7 ppm/C each
+     - 0.4 to 0.6 ppm/C each
+
+The resize was made on what the first run showed. R1, R4A and R4B moved to
+one row of 1.41 x 30 um units, each of which draws a fifth of the spread of
+a 0.35 x 6 um unit for its 20 times the area, with R1 as 13 units in series
+twice in parallel. The pnp ratio went from 8 to 26 with three Q1 units, which
+divides the pnps' and the mirror's PTAT errors by ln 26 / ln 8 = 1.57 and Q1's
+own draw by the square root of 3, in an 11 x 11 array whose outer ring is
+dummies. M1 to M3B went from 48/12 to 80/20, the longest channel that the
+kit's lvt pfet model bins.
+
+6.2 Attempts
+------------
+
+The row ``slope_sigma`` takes the end-to-end slope that the trim bench
+prints from its own sweep, after the search, over 30 samples at tt on the
+extracted core, against 4 ppm/C. Three attempts were recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Attempt
+     - Slope sigma
+     - Outcome
+   * - 1. Resize of section 6.1 (commit 418af37, drawn and extracted)
+     - 5.9 ppm/C at the slope bench (seed 1, schematic), 6.5 ppm/C at the
+       slope bench with the CI's seeds on the extracted core, 8.08 ppm/C
+       by the row in the CI run of 028fa49
+     - Adopted. The mirror (5.3 ppm/C for M1 and M2, 3.2 for M3A and M3B)
+       and Q1 (3.2 ppm/C) are left.
+   * - 2. Mirror on the standard-threshold pfet_01v8, whose threshold draws
+       5.9 mV um against 10.9 mV um, same size (schematic, seed 1)
+     - 6.4 ppm/C
+     - Not adopted. The mirror's own parts fell only to 4.3 and 2.0 ppm/C,
+       and the standard pfet needs about 1.3 V of VSG at ss, -40 C, which
+       leaves PG 0.3 V above VSS at 1.62 V.
+   * - 3. Mirror at twice the area with W/L kept at 4 (113/28)
+     - not simulated
+     - The kit's lvt pfet model has no bin for L = 28 um. In strong
+       inversion the mirror's current error falls with L alone, because a
+       wider device raises gm/I as much as it cuts the threshold spread, so
+       80/20 is the limit of a single device. A stack of two 80/20 devices
+       as one of L = 40 would halve the error but put four times the gate
+       load on PG, where 6400 um^2 already needed the Miller capacitor raised
+       from 4 to 6 pF (design failures, section 8.3).
+
+The row stays in ``signoff/pending`` with its figure. Closing it would take a
+mirror whose ratio does not enter the PTAT current, for example a core whose
+branch currents are set by matched resistors, or a chopped mirror.

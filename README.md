@@ -2,9 +2,11 @@
 
 restap is a trimmed bandgap reference macro for SKY130 (sky130A). It delivers a buffered 1.200 V reference, VREF, and
 five taps, VREF/2 to VREF/32, to the capacitor DAC of a 10 to 12-bit SAR converter whose low binary capacitors are replaced
-by scaled references. An on-chip search trims VREF against a voltage that the tester forces on PAD_TRIM, and the macro
-holds VREF within 4 mV of 1.200 V over -40 to 125 C and a supply of 1.62 to 1.98 V. Every block is hand-written SPICE on
-the kit's devices, and the search is synthesisable SystemVerilog that runs inside ngspice during the trim bench.
+by scaled references. An on-chip search trims VREF against a voltage that the tester forces on PAD_TRIM. The
+specification asks for VREF within 4 mV of 1.200 V over -40 to 125 C and a supply of 1.62 to 1.98 V after the search. In
+the CI run of commit 028fa49 the extracted macro held it at the three corners without mismatch (3.37 mV at worst) but
+not over mismatch: 6 of 30 samples read more than 4 mV, 4.79 mV at worst (section 3). Every block is hand-written SPICE
+on the kit's devices, and the search is synthesisable SystemVerilog that runs inside ngspice during the trim bench.
 
 ## 1. Block diagram
 
@@ -16,13 +18,13 @@ the search logic.
        │               │                             │
   bg_startup ──► bg_core ──VBG──► ref_buffer ──VREF──┴──► tap_divider ──► VREF2 VREF4 VREF8 VREF16 VREF32
   (VBG sense,    Banba core,  │   folded cascode,  │
-   kick)         pnp 1:8,     │   NMOS input       │
+   kick)         pnp 3:78,    │   NMOS input       │
                  bg_opamp,    │                    │
-                 bg_trim      ref_decap 5 pF       ref_decap 20 pF (dominant pole)
+                 bg_trim      ref_decap 4 pF       ref_decap 20 pF (dominant pole)
                     ▲ CODE[5:0]                    │
                     │                              ▼
  FUSE[5:0] ──► trim_search ◄── decision ── trim_cmp (swap switches, preamp, latch) ◄── PAD_TRIM
- CLK, RST_N,        │                                                                  (tester 1.2011 V, 1 kohm)
+ CLK, RST_N,        │                                                                  (tester 1.2028 V, 1 kohm)
  TRIM_EN ───────────┴──► TRIM_CODE[5:0], TRIM_DONE, TRIM_FAIL
 ```
 
@@ -30,13 +32,13 @@ The blocks are listed below, one file each in `cells/` and `rtl/`.
 
 | Block | File | Circuit |
 |---|---|---|
-| bg_core | cells/bg_core.spice (written by bg_core.py), drawn by layout/bg_core.tcl | Banba core, pnp_05v5_W3p40L3p40 1:8 in a 3 x 3 centroid with 16 dummies, res_high_po_0p35 units, cascoded lvt PMOS mirror with M3's drain held at M1's |
-| bg_opamp | cells/bg_opamp.spice | Two-stage Miller op-amp, nfet_01v8_lvt pair, PMOS second stage from VDD |
-| bg_trim | cells/bg_trim.spice (written by bg_trim.py) | Six binary res_high_po segments at the VSS end of Rout with scaled NMOS switches |
+| bg_core | cells/bg_core.spice, drawn by layout/bg_core.tcl | Banba core, pnp_05v5_W3p40L3p40 at 3:78 in a 9 x 9 centroid inside 40 dummies, R1 and R4 of res_high_po_1p41 units in one interdigitated row, Rout of res_high_po_0p35 pairs, cascoded 80/20 lvt PMOS mirror with M3's drain held at M1's |
+| bg_opamp | cells/bg_opamp.spice | Two-stage Miller op-amp, nfet_01v8_lvt pair, PMOS second stage from VDD, 6 pF Miller capacitor |
+| bg_trim | cells/bg_trim.spice | Six binary res_high_po segments at the VSS end of Rout with scaled NMOS switches |
 | bg_startup | cells/bg_startup.spice | VBG sense, kick into node A and the mirror gates, release fading into 1 pF |
 | ref_buffer | cells/ref_buffer.spice | Folded cascode in unity gain, NMOS input pair, 240 uA tail, cascoded bias sinks |
-| ref_decap | cells/ref_decap.spice (written by ref_decap.py) | 20 pF on VREF and 5 pF on VBG of cap_mim_m3_1 |
-| tap_divider | cells/tap_divider.spice (written by tap_divider.py) | 32 res_high_po units of 112 um^2, 32 uA |
+| ref_decap | cells/ref_decap.spice | 20 pF on VREF and 4 pF on VBG of cap_mim_m3_1 |
+| tap_divider | cells/tap_divider.spice | 32 res_high_po units of 112 um^2, 32 uA |
 | trim_cmp | cells/trim_cmp.spice | Swap switches, resistor-loaded preamp, regenerative and SR latch |
 | restap | cells/restap.spice | Top level |
 | trim_search | rtl/trim_search.sv | Two-pass binary search with swap, 7-bit average and TRIM_FAIL |
@@ -60,74 +62,75 @@ The macro has the pins below. Digital pins are 1.8 V CMOS on the same supply.
 
 ## 3. Results
 
-The figures below come from the CI run of commit e8d3420 on 2026-12-25 (`.ci/run` on a clean clone, empty HOME), in
+The figures below come from the CI run of commit 028fa49 on 2026-12-25 (`.ci/run` on a clean clone, empty HOME), in
 which every macro bench simulated the drawn and extracted bg_core with the other blocks as schematics. Each is the
 worst over the corners, crossings and mismatch samples that the row covers. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high resistor and capacitor corner) and ff_hot (1.98 V, 125 C), a crossing is a corner at 1.62 or 1.98 V
-and -40 or 125 C, and a sample is one fixed-seed mismatch draw. The schematic column comes from `signoff sim
---schematic` runs of the same cells at the three corners (commit 1c343b2 for the phase margins and start-up, a96f5c4,
-before the 4.0 pF Miller capacitor, for the rest), and is left empty where no such run was made.
+and -40 or 125 C, and a sample is one fixed-seed mismatch draw.
 
-That run ended SIGNOFF OPEN for the macro: every item that failed is listed in `signoff/pending` (the headline error and
-the parts not built yet). The drawn core's own run ended SIGNOFF PASS.
+That run ended SIGNOFF OPEN for the macro: the items that failed, the headline over mismatch and the slope spread,
+are listed in `signoff/pending`. The drawn core's own run ended SIGNOFF PASS.
 
-| Row | Limit | Schematic | Extracted | Worst at |
-|---|---|---|---|---|
-| VREF after the search, typical (function_tt) | 1.196 to 1.204 V | | 1.2011 V | tt |
-| VREF after the search, 10 samples a corner | 1.196 to 1.204 V | | 1.2003 to 1.2029 V | ff_hot |
-| Drift, box method | 100 ppm/C | | 27.7 ppm/C | ss_cold |
-| Drift, 10 samples a corner | 100 ppm/C | | 48.1 ppm/C | ff_hot |
-| Tap error, 30 samples a corner | 1 mV | | 0.56 mV | ss_cold |
-| PSRR at VREF, 1 kHz | 40 dB | 60.8 dB | 61.2 dB | ss_cold |
-| Recovery after a 0.5 pF load | 70 ns | 32.1 ns | 32.0 ns | ss_cold |
-| Start-up within 1 % after a 10 us ramp | 20 us | 15.2 us | 14.7 us | ss_cold |
-| Buffer phase margin | 45 deg | 77.2 deg | 77.2 deg | ff_hot |
-| Core loop phase margin | 45 deg | 60.3 deg | 58.9 deg | ff_hot |
-| Supply current, comparator off | 520 uA | 407.9 uA | 408.5 uA | tt |
-| Drift, stretch | 40 ppm/C | | 26.6 ppm/C | tt |
-| VREF after the search, stretch | 1.198 to 1.202 V | | 1.2029 V, 12 of 30 outside | ff_hot |
+| Row | Limit | Extracted | Worst at |
+|---|---|---|---|
+| VREF after the search, typical (function_tt) | 1.196 to 1.204 V | 1.2027 V | tt |
+| VREF after the search, 10 samples a corner | 1.196 to 1.204 V | 1.2012 to 1.2035 V | ff_hot |
+| Drift, box method | 100 ppm/C | 25.2 ppm/C | ff_hot |
+| Drift, 10 samples a corner | 100 ppm/C | 34.5 ppm/C | ss_cold |
+| Tap error, 30 samples a corner | 1 mV | 0.62 mV | ff_hot |
+| PSRR at VREF, 1 kHz | 40 dB | 64.6 dB | ff_hot |
+| Recovery after a 0.5 pF load | 70 ns | 38.0 ns | ss_cold |
+| Start-up within 1 % after a 10 us ramp | 20 us | 15.8 us | ss_cold |
+| Buffer phase margin | 45 deg | 77.6 deg | ff_hot |
+| Core loop phase margin | 45 deg | 50.4 deg | ff_hot |
+| Supply current, comparator off | 520 uA | 356.4 uA | tt |
+| Drift, stretch | 40 ppm/C | 23.9 ppm/C | tt |
+| VREF after the search, stretch | 1.198 to 1.202 V | 1.2035 V, 19 of 30 outside | ff_hot |
 
-The project's rows over the specification's supply and temperature range, and the headline error, are met as follows in
-the same run. Each range row runs at the twelve crossings.
+The headline of the specification, VREF within 4 mV of 1.200 V from -40 to 125 C after the search, is met at the
+three corners without mismatch and missed by 6 of the 30 mismatch samples, as follows. The rows over the
+specification's supply and temperature range run at the twelve crossings.
 
-| Row | Limit | Schematic | Extracted | Worst at |
-|---|---|---|---|---|
-| PSRR at VREF, 1 kHz (psrr_range) | 40 dB | 55.5 dB | 55.9 dB | ff_hot, 125 C, 1.62 V |
-| Load recovery (load_settle_range) | 70 ns | 45.0 ns | 44.9 ns | ss_cold, 125 C, 1.62 V |
-| Start-up (startup_range) | 20 us | 15.2 us | 14.8 us | ss_cold, -40 C |
-| Buffer phase margin (pm_buffer_range) | 45 deg | 77.2 deg | 77.2 deg | ff_hot, 125 C, 1.98 V |
-| Core loop phase margin (pm_core_range) | 45 deg | 60.1 deg | 58.5 deg | ff_hot, 125 C, 1.62 V |
-| PSRR at VBG (dr4_psrr_vbg_range) | 46 dB | 59.1 dB | 60.0 dB | ff_hot, 125 C, 1.62 V |
-| Forced starts, lowest VBG (dr14_startup_forced) | 1.1 V | | 1.205 V | ff_hot, -40 C, 1.98 V |
-| Line regulation, 1.62 to 1.98 V (line_regulation) | 0.5 mV | 0.25 mV | 0.26 mV | ff_hot, 125 C |
-| Headline error, typical (headline) | 4 mV | | 4.07 mV, unmet (3.74 mV at tt) | ff_hot |
-| Headline error, 10 samples a corner (headline_mismatch) | 4 mV | | 5.34 mV, 8 of 30 over | ff_hot |
+| Row | Limit | Extracted | Worst at |
+|---|---|---|---|
+| Headline error, typical (headline) | 4 mV | 3.37 mV | ss_cold |
+| Headline error, 10 samples a corner (headline_mismatch) | 4 mV | 4.79 mV, unmet, 6 of 30 over | tt |
+| Headline error, stretch (headline_stretch) | 2 mV | 4.79 mV, every sample over | tt |
+| Slope of VREF after the search, sigma of 30 samples (slope_sigma) | 4 ppm/C | 8.08 ppm/C, unmet | tt |
+| Line regulation, 1.62 to 1.98 V (line_regulation) | 0.5 mV | 0.27 mV | ff_hot, 125 C |
+| PSRR at VREF, 1 kHz (psrr_range) | 40 dB | 54.9 dB | ff_hot, 125 C, 1.62 V |
+| Load recovery (load_settle_range) | 70 ns | 53.8 ns | ss_cold, 125 C, 1.62 V |
+| Start-up (startup_range) | 20 us | 16.8 us | ss_cold, 125 C, 1.62 V |
+| Buffer phase margin (pm_buffer_range) | 45 deg | 77.6 deg | ff_hot, 125 C, 1.98 V |
+| Core loop phase margin (pm_core_range) | 45 deg | 47.9 deg | ff_hot, -40 C, 1.98 V |
+| PSRR at VBG (dr4_psrr_vbg_range) | 46 dB | 62.3 dB | ff_hot, 125 C, 1.62 V |
+| Forced starts, lowest VBG (dr14_startup_forced) | 1.1 V | 1.159 V | ss_cold, -40 C, 1.62 V |
 
 The other project rows, from the plan review and the comparator budget, are met as follows in the same run.
 
 | Row | Limit | Extracted | Worst at |
 |---|---|---|---|
-| Untrimmed VBG at mid code, 10 samples a corner | 1.145 to 1.255 V | 1.1960 to 1.2433 V | ss_cold |
+| Untrimmed VBG at mid code, 10 samples a corner | 1.145 to 1.255 V | 1.1567 to 1.2407 V | ss_cold |
 | Core op-amp offset, sigma of 30 samples | 0.7 mV | 0.62 mV | tt |
 | Core op-amp DC gain | 80 dB | 81.4 dB | ss_cold |
-| Drift at code 0 against code 63, every corner | 5 ppm/C | 2.76 ppm/C | ff_hot |
+| Drift at code 0 against code 63, every corner | 5 ppm/C | 2.26 ppm/C | ff_hot |
 | Trim step over all 64 codes, -40 and 125 C | 0.5 to 1.5 LSB | 0.99 to 1.01 LSB | ss_cold |
-| PSRR at VBG, 1 kHz | 46 dB | 67.9 dB | ff_hot |
+| PSRR at VBG, 1 kHz | 46 dB | 71.9 dB | ff_hot |
 | Buffer input-pair gm | 1.2 mS | 1.95 mS | ff_hot |
-| VREF at each trim decision against its settled value | 0.23 mV | 0.13 mV | tt |
+| VREF at each trim decision against its settled value, every corner | 0.23 mV | 0.19 mV | ss_cold |
 | TRIM_FAIL with PAD_TRIM floating | raised | raised | tt |
-| Core drift at mid code | 100 ppm/C | 26.8 ppm/C | ss_cold |
+| Core drift at mid code | 100 ppm/C | 26.3 ppm/C | ff_hot |
 | Tap error 70 ns after a discharged 0.5 pF switches on | 1 mV | 0.11 mV | ss_cold |
+| Tap error with a 24.6 fF unit switched onto every tap at 1 MS/s | 1 mV | 0.26 mV | ss_cold |
 | Comparator offset, each swap state | 1 mV | 0.05 mV | ff_hot |
 | Comparator offset, sigma of 30 samples | 0.75 mV | 0.63 mV | tt |
 | Comparator wrong decisions at 2 mV | 0 | 0 | every corner |
 | Comparator current, on and off | 100 uA, 10 nA | 79.4 uA, 5.5 nA | ff_hot |
 | Comparator input noise, estimated from .noise | 200 uV | 140 uV | ff_hot |
 
-The row on the tap error under DAC switching (dr10_tap_average) runs the bench `taps_switched`, which uses no drawn
-block: a 24.6 fF unit capacitor is reset and switched onto every tap at 1 MS/s. The same run meets it with 0.26 mV
-against 1 mV, worst at ss_cold on VREF2. Each tap's source resistance and the largest average load current that moves it
-by 1 mV come from `signoff sim` runs of that bench at the three corners (commit 3833a67) and are given below.
+Each tap's source resistance and the largest average load current that moves it by 1 mV come from `signoff sim` runs
+of the bench `taps_switched` at the three corners (commit 3833a67, with the same divider and buffer) and are given
+below.
 
 | Tap | Source resistance, tt | Source resistance, ss_cold | Largest average load, ss_cold | Error with a 24.6 fF unit at 1 MS/s, ss_cold |
 |---|---|---|---|---|
@@ -138,19 +141,20 @@ by 1 mV come from `signoff sim` runs of that bench at the three corners (commit 
 | VREF32 | 1.14 kohm | 1.26 kohm | 793 nA | 0.03 mV |
 
 The drawn core signs off alone with `signoff run signoff/bg_core.toml`, which `make test` runs after the macro; it ended
-SIGNOFF PASS in the same CI run. DRC and LVS pass, and the planted layout fault `pnp_emitter_vias` (three pnp emitters
-left without vias) is caught by LVS. The drawn core is 104,885 um^2 with 5.2 pF of extracted wiring in that run. Its
-locked row core_drift is given below for the extracted core. 
+SIGNOFF PASS in the same CI run. DRC and LVS pass, and the planted layout fault `pnp_emitter_vias` (three Q2 emitters
+of the lower inner row left without vias) is caught by LVS. The drawn core is 154,310 um^2, 5.6 times the area of its
+devices, with 6.7 pF of extracted wiring in that run. Its locked row core_drift is given below for the extracted
+core; each temperature is read from a transient after a supply ramp.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_drift, VBG at mid code, core alone | 100 ppm/C | 25.8 ppm/C | 26.7 ppm/C | 25.5 ppm/C |
+| core_drift, VBG at mid code, core alone | 100 ppm/C | 25.4 ppm/C | 24.6 ppm/C | 26.1 ppm/C |
 
 A picture of the drawn core is in `doc/bg_core_layout.png`.
 
 The real-number model (`rtl/restap_model.sv`), the trim logic and its flow gave the figures below in the same CI run.
 The bench `model` fits the model at each corner to transistor runs of the whole macro at codes 0, 32 and 63, and
-compares it with the transistors at codes 10, 25 and 50 from -40 to 125 C in 15 C steps. The bench `yield` fits the
+compares it with the transistors at codes 10, 25 and 42 from -40 to 125 C in 15 C steps. The bench `yield` fits the
 model to eight transistor mismatch samples of the macro and the comparator at each corner, draws 2,000 instances with
 their mean and covariance, and trims each with the RTL search through the model's comparator and the tester's pad. The
 bench `logic` is the self-checking testbench of the search around the model (`tests/logic/tb_trim.sv`), and `reset`
@@ -160,9 +164,12 @@ time with a 5 % early and late derate: the ss library at -40 C and 1.60 V, and t
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Model against transistors, codes 10, 25 and 50 (model_vref) | 1 mV | 0.27 mV | 0.30 mV | 0.21 mV |
-| Trim yield of 2,000 model instances (trim_yield) | 99.7 % | 100 % | 100 % | 100 % |
-| Model instances within 4 mV of 1.200 V from -40 to 125 C | | 54.6 % | 54.6 % | 58.6 % |
+| Model against transistors, codes 10, 25 and 42 (model_vref) | 1 mV | 0.22 mV | 0.25 mV | 0.18 mV |
+| Trim yield of 2,000 model instances (trim_yield) | 99.7 % | 100 % | 99.75 % | 100 % |
+| Model instances within 4 mV of 1.200 V from -40 to 125 C | | 91.6 % | 85.0 % | 93.0 % |
+
+The yield run rests on eight transistor samples a corner, a covariance of rank 7 at most, so its headline share is an
+estimate for the terms that those samples spread, not a 99.7 % figure.
 
 | Row | Limit | Result |
 |---|---|---|
@@ -198,8 +205,8 @@ The whole check runs with
 
     make test
 
-It builds the search and the layout from source, runs the unit tests (the measurement script and the typed-out
-netlists, fetching pytest where it is missing), runs `signoff run` whole on `signoff/restap.toml` and on
+It builds the search and the layout from source, runs the unit tests (the measurement scripts, the model fit, the
+yield and flow reports, fetching pytest where it is missing), runs `signoff run` whole on `signoff/restap.toml` and on
 `signoff/bg_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make test` with an
 empty HOME.
 
@@ -207,10 +214,11 @@ empty HOME.
 `build/flow/trim_search_final.v` (another netlist with `NETLIST=...`), and stop with an error if the netlist is missing.
 `tests/logic/run.sh logic --parameters FILE` runs the bench on the model with a parameter file of "name value" lines.
 
-Three more targets run outside CI. `make layout` writes the drawn core to `build/layout/bg_core.gds` with Magic in batch.
-`make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027, which took 40 minutes on six
-workers for commit 0bce9d5. Its worst figures are in the range document, section 5: VREF after the search 1.2002 to
-1.2027 V, drift 66.6 ppm/C, and a headline error of up to 9.89 mV, over 4 mV in 81 of the 150 samples.
+Four more targets run outside CI. `make layout` writes the drawn core to `build/layout/bg_core.gds` with Magic in batch.
+`make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027. MISMATCH_SENTENCE
+`make decompose` runs the `slope` bench on the schematic over 30 samples at tt, once with every draw and once for each
+device group with that group's draw removed, and prints each group's share of the slope spread (range document,
+section 6).
 
 `make plots` runs the trim bench at 27 C over the three corners and three mismatch samples, and the PSRR, load and
 start-up benches at each corner at its own supply and temperature, and the core's 64 trim codes at each corner at 27 C,
@@ -238,11 +246,11 @@ The sign-off run extracts the drawn core with Magic and matches it with Netgen i
 The search runs in d_cosim with Verilator instead of Icarus. Under d_cosim Icarus runs one analysis a process, and the
 trim bench needs the search and then the temperature sweep in one ngspice session, so that both see the same mismatch draw.
 
-The flow of the trim search takes about two minutes on two cores (124 s in the run of section 3), and writes its
+The flow of the trim search takes about two minutes on two cores (104 s in the run of section 3), and writes its
 results under `build/flow`.
 
-The CI run of commit e8d3420 took 1482 s (24.7 minutes) on 8 cores from a clean clone, with an empty HOME. In the
-macro's sign-off run the benches took 1281 s and the three planted faults 143 s; the drawn core's own sign-off run took
+The CI run of commit 028fa49 took 1563 s (26.0 minutes) on 8 cores from a clean clone, with an empty HOME. In the macro's
+sign-off run the benches took 1397 s and the three planted faults 128 s; the drawn core's own sign-off run took
 under a minute. The model and yield benches come first, because their runs are the longest. The drift of the core at
 three codes is a bench of its own (`core_tc`, three runs) and the trim bench reads its drift at 12 temperatures 15 C
 apart, because each point of a DC sweep and each short transient starts from a new operating point under the
@@ -251,16 +259,18 @@ sign-off's simulator settings (design failures, sections 6.5 and 6.7).
 ## 6. Open items
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in `signoff/pending` with its
-figure or reason, and `make test` prints the list. The headline error (4 mV over -40 to 125 C) stays unmet after three
-recorded attempts: 4.07 mV at ff_hot and 5.34 mV over the CI's mismatch samples.
+figure or reason, and `make test` prints the list. Over mismatch the headline error (4 mV over -40 to 125 C) is unmet,
+4.79 mV at worst over the CI's 30 samples, and so is the sigma of VREF's slope after the search, 8.08 ppm/C against
+4 ppm/C after three recorded attempts (range document, section 6). The curvature correction and the search's half LSB
+inside the macro are the next changes of the design.
 
 ## 7. Documents
 
 | Document | Contents |
 |---|---|
 | doc/datasheet.rst | Datasheet: pins, operating conditions, figures at each corner, tester procedure, taps, start-up, the real-number model, the trim logic and the area |
-| doc/range.rst | The macro over its supply and temperature range, the core loop's phase margin by two methods, the headline error budget and its attempts, and the mismatch run |
-| doc/design_review.rst | The review cases of the plan and of the range, their fixes and the rows that show them |
+| doc/range.rst | The macro over its supply and temperature range, the core loop's phase margin by two methods, the headline error budget and its attempts, the mismatch run, and the slope spread by device group |
+| doc/design_review.rst | The review cases of the plan, of the range and of the headline, their fixes and the rows that show them |
 | doc/design_failures.rst | Each design failure met while building, with its cause and fix |
 | doc/bg_core_layout.png | The drawn core |
-| doc/vref_temperature.png, doc/trim_transfer.png, doc/psrr.png, doc/load_step.png, doc/startup.png | Datasheet plots at the three corners, written by `make plots` |
+| doc/vref_temperature.png, doc/trim_transfer.png, doc/psrr.png, doc/load_step.png, doc/startup.png | Datasheet plots at the three corners, written by `make plots` for the core before its resize for matching |
