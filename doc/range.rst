@@ -255,18 +255,75 @@ with 15 of 30 over. The 150 samples of section 5 show the spread better.
 
 ``make mismatch`` runs the trim bench at every corner with 50 mismatch
 samples of seed 2027, apart from CI's seeds. The whole run on the resized,
-extracted core was made on commit 028fa49 in MM_TIME minutes on eight
+extracted core was made on commit 028fa49 in about 30 minutes on eight
 workers. Its figures over the 50 samples of each corner are below.
 
-MM_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - VREF after the search, 27 C
+     - 1.2012 to 1.2035 V
+     - 1.2013 to 1.2036 V
+     - 1.2012 to 1.2035 V
+     - 1.196 to 1.204 V
+   * - Outside the stretch band of 1.198 to 1.202 V
+     - 35 of 50
+     - 36 of 50
+     - 30 of 50
+     - none (stretch)
+   * - Box-method drift
+     - 32.3 ppm/C
+     - 33.4 ppm/C
+     - 32.5 ppm/C
+     - 100 ppm/C
+   * - Slope after the search, sigma
+     - 6.16 ppm/C
+     - 7.31 ppm/C
+     - 5.43 ppm/C
+     - 4 ppm/C (tt)
+   * - Headline error
+     - 4.64 mV, 2 of 50 over 4 mV
+     - 5.11 mV, 4 of 50 over 4 mV
+     - 3.95 mV, 0 of 50 over 4 mV
+     - 4 mV
+   * - Median headline error
+     - 3.04 mV
+     - 3.12 mV
+     - 3.17 mV
+     -
+   * - Mean plus 3 sigma of the headline error
+     - 4.56 mV
+     - 4.82 mV
+     - 4.45 mV
+     - 4 mV
+   * - TRIM_FAIL
+     - low in every run
+     - low in every run
+     - low in every run
+     -
+
+VREF after the search and the drift hold in all 150 samples, and TRIM_FAIL
+stays low. The headline error is over 4 mV in 6 of 150 samples (81 of 150 on
+the former core), 5.11 mV at worst at ss_cold, and the mean plus 3 sigma of
+each corner lies between 4.45 and 4.82 mV, so the headline is not shown at
+3 sigma. The slope's sigma over 50 samples is 5.4 to 7.3 ppm/C, in line with
+the 8.08 ppm/C of the CI's 30 samples at tt. The yield run of the CI run of
+028fa49 puts 91.6 % (tt), 85.0 % (ss_cold) and 93.0 % (ff_hot) of its 2,000
+model instances within 4 mV, from eight transistor samples a corner.
 
 5.2 Former core
 ---------------
 
-The same run, the nominal and
-50 samples at each of tt, ss_cold and ff_hot on the extracted core, was made
-on commit 0bce9d5 (with the 3.6 pF Miller capacitor; the 4.0 pF of 59e2f2b
-moves no DC figure) in 40 minutes on six workers. Its worst figures over the
+The same run on the former core, the nominal and 50 samples at each of tt,
+ss_cold and ff_hot on the extracted core, was made on commit 0bce9d5 (with
+the 3.6 pF Miller capacitor; the 4.0 pF of 59e2f2b moves no DC figure) in 40
+minutes on six workers. Its worst figures over the
 50 samples of each corner are below.
 
 .. list-table::

@@ -215,7 +215,10 @@ empty HOME.
 `tests/logic/run.sh logic --parameters FILE` runs the bench on the model with a parameter file of "name value" lines.
 
 Four more targets run outside CI. `make layout` writes the drawn core to `build/layout/bg_core.gds` with Magic in batch.
-`make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027. MISMATCH_SENTENCE
+`make mismatch` runs the trim bench at every corner over 50 mismatch samples of seed 2027, which took about 30 minutes on
+eight workers for commit 028fa49. Its figures are in the range document, section 5: VREF after the search 1.2012 to
+1.2036 V, drift 33.4 ppm/C, and a headline error of up to 5.11 mV, over 4 mV in 6 of the 150 samples (81 of 150 on the
+former core), with a mean plus 3 sigma of 4.45 to 4.82 mV at the three corners.
 `make decompose` runs the `slope` bench on the schematic over 30 samples at tt, once with every draw and once for each
 device group with that group's draw removed, and prints each group's share of the slope spread (range document,
 section 6).
