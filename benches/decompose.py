@@ -87,6 +87,15 @@ def quiet_line(line):
     return f"{body} {QUIET}" + (f"   ${comment}" if comment else "")
 
 
+def quiet_instance(line, words, own):
+    """An X line made quiet, and the own subcircuit that it now needs a quiet
+    copy of, if any."""
+    model = model_of(words)
+    if model in own:
+        return re.sub(rf"\b{re.escape(model)}\b", f"{model}_quiet", line, count=1), model
+    return (quiet_line(line) if DRAWN.match(model or "") else line), None
+
+
 def quiet_cell(text, patterns):
     """The netlist with every kit device that a pattern names made quiet.
 
@@ -111,12 +120,10 @@ def quiet_cell(text, patterns):
             out.append(line)
             continue
         matched += 1
-        model = model_of(words)
-        if model in own:
+        quiet, model = quiet_instance(line, words, own)
+        out.append(quiet)
+        if model:
             copies[model] = None
-            out.append(re.sub(rf"\b{re.escape(model)}\b", f"{model}_quiet", line, count=1))
-        else:
-            out.append(quiet_line(line) if DRAWN.match(model or "") else line)
     if not matched:
         raise DecomposeError(f"no instance matches {', '.join(patterns)}")
     made = set()
@@ -125,10 +132,9 @@ def quiet_cell(text, patterns):
     return "\n".join(out) + "\n"
 
 
-def quiet_copy(lines, model, own, made=None):
+def quiet_copy(lines, model, own, made):
     """A copy of subcircuit model, named model_quiet, with every device in it
-    quiet, and quiet copies of the subcircuits that it holds."""
-    made = set() if made is None else made
+    quiet, and quiet copies of the subcircuits that it holds, each made once."""
     if model in made:
         return []
     made.add(model)
@@ -149,12 +155,10 @@ def quiet_copy(lines, model, own, made=None):
                 copy.extend(quiet_copy(lines, inner, own, made))
             return copy
         if words and words[0].upper().startswith("X"):
-            inner = model_of(words)
-            if inner in own:
+            quiet, inner = quiet_instance(line, words, own)
+            copy.append(quiet)
+            if inner:
                 nested.append(inner)
-                copy.append(re.sub(rf"\b{re.escape(inner)}\b", f"{inner}_quiet", line, count=1))
-            else:
-                copy.append(quiet_line(line) if DRAWN.match(inner or "") else line)
         else:
             copy.append(line)
     raise DecomposeError(f"subcircuit {model} has no end")
