@@ -495,3 +495,63 @@ checks at codes 10, 25 and 42, where 10 and 42 set bit 1 with bit 2 clear,
 and keeps its nominal sweeps without hsa. The clean core reads 0.18 to
 0.25 mV against the model (``signoff sim`` of the bench ``model`` on commit
 028fa49).
+
+9. Curvature correction, first cut
+==================================
+
+The failures below were met on the working copy of the core described in the
+range document, section 7, which is not yet in the sources. A fix named here
+stands in that copy only.
+
+9.1 Curvature switches at low supply and cold
+---------------------------------------------
+With transmission gates of 10 um (nfet_01v8_lvt) and 20 um (pfet_01v8_lvt),
+code 3 of the curvature trim bent VREF at ss_cold by 3.4 mV and tilted it by
+-38 ppm/C, against -0.6 mV and -1.6 ppm/C at tt. The gates sit at node A's
+level (0.5 to 0.82 V), so at 1.62 V and -40 C both devices had about 0.1 V of
+overdrive and 1 kohm together, falling to 0.2 kohm at 125 C. That change with
+temperature is a change of the correction's weight. At 1.8 V the same corner
+bent by 0.7 mV. Fix: 200 um and 400 um gates, after which ss_cold steps like
+tt (bow -0.70 mV, slope -6.2 ppm/C at code 3).
+
+9.2 Trim reach after Rout grew
+------------------------------
+The correction lowers the level by about 130 mV, so Rout grew by 20 % and the
+trim's LSB fell from 1.9 to 1.46 mV, a reach of only plus and minus 46 mV.
+Fix: a trim unit of three 2.85 x 7.3 um legs (2.1 mV), which keeps the
+legs' length, and so their contacts' share and temperature coefficient, near
+that of the 0.35 x 6 um Rout units.
+
+9.3 Core and start-up cycling at 1.98 V
+---------------------------------------
+After a forced start at 1.98 V and 125 C the core overshot to 1.6 V, fell
+below the start-up's trip (about 0.97 V at that supply), was kicked again
+and cycled with a period near 4 us. The 10 us ramp at tt, 125 C and 1.98 V
+never settled. The start-up changes tried are below, each on the twelve
+crossings of ``startup`` and ``startup_forced``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Change
+     - Result
+   * - Kick-release capacitor XCK 1 to 2 pF
+     - Cycles only at ss_cold, 125 C, 1.98 V (0.904 V); start-up 20.9 us
+       there at 1.62 V
+   * - 2 pF and sense pull-down XMSN 0.5 to 1 um
+     - ``dr14_startup_forced`` met (1.156 V); ``startup_range`` 20.8 us at
+       ss_cold, 125 C, 1.62 V
+   * - 1 pF and XMSN 1 um
+     - Cycles at ss_cold, 125 C, 1.98 V; start-up 22.0 us at ss_cold, -40 C,
+       1.98 V
+   * - 2 pF, XMSN 1 um and node-A kick XMA l 4 to 3 um
+     - ``dr14_startup_forced`` met (1.170 V); start-up 21.7 us at ff_hot,
+       125 C, 1.62 V
+
+Single runs of the forced start at 125 C and 1.98 V (tt or ss_cold) found no cure in a
+weaker op-amp kick (XMI l = 8), a weaker node-A kick (XMA l = 8), Miller
+capacitors of 4 or 8 pF, or capacitors on NJ (3 and 10 pF), E3 (30 pF) or M7's
+drain (5 pF). A smaller M7 gate (50/10) did not stop it either, so the gate
+load on PG is not the cause. Halving the correction's weight, or an RC of
+300 kohm from PG to M7's gates, let it settle. Not fixed yet.

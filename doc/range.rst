@@ -484,3 +484,188 @@ extracted core, against 4 ppm/C. Three attempts were recorded.
 The row stays in ``signoff/pending`` with its figure. Closing it would take a
 mirror whose ratio does not enter the PTAT current, for example a core whose
 branch currents are set by matched resistors, or a chopped mirror.
+
+7. Curvature correction, first cut
+==================================
+
+7.1 Circuit
+-----------
+
+A first cut of the curvature correction was built in a working copy of the
+core netlist and simulated on the schematic with ``signoff sim --schematic``.
+It is not yet in ``cells/``, because the core and its start-up ring after a
+start at 1.98 V (section 7.4). The correction follows the plan: a third pnp,
+Q3, runs at a temperature-flat current from the mirror, and the difference
+between its VEB and node A's feeds a T ln T current into nodes A and B
+through a matched resistor pair. The devices of the cut are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Device
+     - Size and reason
+   * - Q3
+     - Three pnp units (emitter E3), as many as Q1, in the same centroid. Q2
+       falls from 78 to 75 units, so the inner 9 x 9 array keeps its size.
+   * - M7A, M7B and M7C
+     - Two lvt pfets of 100/20 on PG and a 96/1 cascode on PC. At 2.5 mirror
+       units Q3 runs at the current density at which the slope of VREF does
+       not move with the correction's weight (section 7.2).
+   * - R5A and R5B
+     - Eight 1.41 x 30 um units each, from nodes A and B to a common node NJ.
+   * - Curvature trim
+     - One unit (bit 1) and two units in parallel (bit 0) from NJ to E3, each
+       shorted by a transmission gate (nfet_01v8_lvt 200/0.15 and
+       pfet_01v8_lvt 400/0.35) when its CURV bit is set. A set bit lowers
+       the resistance, so a higher code corrects more.
+   * - R4A and R4B
+     - 49 units each (45 before), which restores the slope that the
+       correction's level takes away.
+   * - Rout and the trim
+     - Rout grows from 42.5 to 51 pairs for the level. A trim unit becomes
+       three 2.85 x 7.3 um legs in parallel, so the LSB stays near 2.1 mV and
+       the reach near plus and minus 65 mV.
+   * - Half-LSB segment
+     - Two trim units in parallel between TOP and bit 0, bypassed by two
+       512 um switches gated from the logic's half bit.
+
+7.2 Weight and current density
+------------------------------
+
+The correction adds VT ln(T/T0) scaled by R4/R5, and over -40 to 125 C that
+term is mostly a slope. Its linear part vanishes only when Q3 runs at about
+e times Q1's current density, and the runs below found that point by the
+width of M7 (one device at L = 20 um, R5 as one resistor of the given length,
+slope bench at tt, schematic). The end-to-end slope of VREF is given for two
+values of R5. Where it does not move with R5, a step of the curvature code
+changes the bow and the level but not the slope.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - M7 width
+     - Slope, R5 l = 240 um
+     - Slope, R5 l = 300 um
+     - Change a 25 % step of R5
+   * - 100 um
+     - +64.8 ppm/C
+     - +42.6 ppm/C
+     - -22 ppm/C
+   * - 160 um
+     - -64.7 ppm/C
+     - -73.2 ppm/C
+     - -8.5 ppm/C
+   * - 200 um
+     - -139.7 ppm/C
+     - -139.9 ppm/C
+     - 0 ppm/C
+   * - 240 um
+     - -191.2 ppm/C
+     - -184.2 ppm/C
+     - +7 ppm/C
+
+At 200 um the slope of -140 ppm/C was taken back by R4 (49 units). The slope
+moves by about 2.6 ppm/C for each percent of M7's current, so M7's own
+mismatch enters the slope spread. At its 4000 um^2 of gate it is estimated
+at 1 ppm/C sigma, and the extra weight on node A's VEB raises Q1's share from
+3.2 to an estimated 5 ppm/C, with Q3 adding about 2 ppm/C. The decomposition
+run has not been repeated with the correction in.
+
+7.3 Curvature codes at the three corners
+----------------------------------------
+
+VREF from -40 to 125 C at code 32 with the cut of section 7.1 (Rout 51
+pairs, trim legs of 6.8 um) is given below for each CURV code, from the
+``slope`` bench at the three corners on the schematic. The span is the
+largest less the smallest VREF, and the bow is the largest distance from the
+chord between -40 and 125 C (positive where the curve lies above it). Without
+the correction the span was 4.7 mV at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 14 16
+
+   * - Corner
+     - CURV
+     - VREF, 27 C
+     - Span
+     - Bow
+     - Slope
+     - Note
+   * - tt
+     - 0 / 1 / 2 / 3
+     - 1.2086 / 1.1948 / 1.1787 / 1.1596 V
+     - 0.90 / 0.47 / 0.39 / 0.70 mV
+     - +0.71 / +0.40 / -0.18 / -0.59 mV
+     - +1.7 / -1.0 / -2.0 / -1.6 ppm/C
+     -
+   * - ss_cold
+     - 0 / 1 / 2 / 3
+     - 1.1839 / 1.1705 / 1.1548 / 1.1363 V
+     - 0.82 / 0.77 / 1.02 / 1.23 mV
+     - +0.77 / +0.44 / -0.21 / -0.70 mV
+     - -0.5 / -3.9 / -5.2 / -6.2 ppm/C
+     - 1.62 V
+   * - ff_hot
+     - 0 / 1 / 2 / 3
+     - 1.2368 / 1.2227 / 1.2061 / 1.1865 V
+     - 1.06 / 0.43 / 0.39 / 0.91 mV
+     - +0.56 / +0.22 / -0.27 / -0.73 mV
+     - +4.2 / +1.7 / +0.8 / +1.4 ppm/C
+     - 1.98 V
+
+Code 1 keeps the span within 0.77 mV at every corner, against 4.7 mV
+uncorrected, and is the candidate production code. Each code step moves the
+bow by 0.3 to 0.6 mV and the level by 14 to 20 mV (7 to 9 LSB), which the
+search absorbs. With the trim legs at 7.3 um the core's reach at -40 C is as
+below (``core_trim_steps`` on the schematic): every corner and code brackets
+1.200 V with at least 9 mV to spare without mismatch, and ss_cold at code 3
+is the tightest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner, CURV
+     - VBG at code 0
+     - VBG at code 63
+     - LSB
+   * - tt, 0 / 1 / 3
+     - 1.1498 / 1.1372 / 1.1047 V
+     - 1.2824 / 1.2684 / 1.2322 V
+     - 2.11 / 2.08 / 2.02 mV
+   * - ss_cold, 0 / 1 / 3
+     - 1.1242 / 1.1122 / 1.0809 V
+     - 1.2576 / 1.2441 / 1.2091 V
+     - 2.12 / 2.09 / 2.04 mV
+   * - ff_hot, 0 / 1 / 3
+     - 1.1788 / 1.1659 / 1.1325 V
+     - 1.3111 / 1.2967 / 1.2595 V
+     - 2.10 / 2.08 / 2.02 mV
+
+7.4 Open points
+---------------
+
+The cut is held back from the product for the reasons below, each found by
+``signoff sim --schematic`` at the twelve crossings.
+
+- With the start-up as built, the forced starts of ``startup_forced`` at
+  1.98 V and 125 C end in a cycle of VBG between about 0.8 and 1.6 V, and the
+  10 us ramp of ``startup`` at tt, 125 C and 1.98 V never settles. The cycle
+  does not start when the correction's weight is halved, and dies out within
+  about 35 us when M7's gate is filtered from PG through 300 kohm, so the
+  fast path from PG through M7 and Q3 into nodes A and B takes part in it. Design failures, section 9.3, lists the start-up
+  changes tried. The best so far (a 2 pF kick-release capacitor and a
+  stronger sense pull-down) met ``dr14_startup_forced`` (1.156 V at worst) but
+  left ``startup_range`` at 20.8 us at ss_cold, 125 C and 1.62 V against
+  20 us.
+- The core loop's phase margin on the schematic fell from 51.4 to 49.8
+  degrees at the worst crossing.
+- The real-number model has no correction term yet. Its core equation
+  follows node A's VEB, whose bow the corrected VBG no longer shows, so
+  ``model_vref`` would read about the old 4.7 mV span.
+- The drawn core, the benches' CURV and HALF pins, the trim bench at a
+  tester voltage of 1.2000 V, and the rows of the curvature trim are not yet
+  built.

@@ -264,8 +264,11 @@ sign-off's simulator settings (design failures, sections 6.5 and 6.7).
 Every row of the specification that is not met yet, and every part not built yet, is listed in `signoff/pending` with its
 figure or reason, and `make test` prints the list. Over mismatch the headline error (4 mV over -40 to 125 C) is unmet,
 4.79 mV at worst over the CI's 30 samples, and so is the sigma of VREF's slope after the search, 8.08 ppm/C against
-4 ppm/C after three recorded attempts (range document, section 6). The curvature correction and the search's half LSB
-inside the macro are the next changes of the design.
+4 ppm/C after three recorded attempts (range document, section 6). The curvature trim, the search's half LSB inside
+the macro and the sub-1 V output range are not built yet and stand in the list too. A first cut of the curvature
+correction, simulated on the schematic but not yet in the sources, is recorded in the range document, section 7: it
+holds VREF's span over -40 to 125 C within 0.77 mV at the three corners, and its core and start-up still cycle after a
+start at 1.98 V (design failures, section 9).
 
 ## 7. Documents
 
