@@ -496,12 +496,12 @@ and keeps its nominal sweeps without hsa. The clean core reads 0.18 to
 0.25 mV against the model (``signoff sim`` of the bench ``model`` on commit
 028fa49).
 
-9. Curvature correction, first cut
-==================================
+9. Curvature correction
+=======================
 
-The failures below were met on the working copy of the core described in the
-range document, section 7, which is not yet in the sources. A fix named here
-stands in that copy only.
+The failures below were met while the curvature correction of the range
+document, section 7, was built in a working copy, on the schematic unless
+said. A fix named here stands in that copy, which is not yet in the sources.
 
 9.1 Curvature switches at low supply and cold
 ---------------------------------------------
@@ -510,48 +510,73 @@ code 3 of the curvature trim bent VREF at ss_cold by 3.4 mV and tilted it by
 -38 ppm/C, against -0.6 mV and -1.6 ppm/C at tt. The gates sit at node A's
 level (0.5 to 0.82 V), so at 1.62 V and -40 C both devices had about 0.1 V of
 overdrive and 1 kohm together, falling to 0.2 kohm at 125 C. That change with
-temperature is a change of the correction's weight. At 1.8 V the same corner
-bent by 0.7 mV. Fix: 200 um and 400 um gates, after which ss_cold steps like
-tt (bow -0.70 mV, slope -6.2 ppm/C at code 3).
+temperature is a change of the correction's weight. Fix: 200 um and 400 um
+gates, after which ss_cold steps like tt.
 
 9.2 Trim reach after Rout grew
 ------------------------------
-The correction lowers the level by about 130 mV, so Rout grew by 20 % and the
-trim's LSB fell from 1.9 to 1.46 mV, a reach of only plus and minus 46 mV.
-Fix: a trim unit of three 2.85 x 7.3 um legs (2.1 mV), which keeps the
-legs' length, and so their contacts' share and temperature coefficient, near
-that of the 0.35 x 6 um Rout units.
+The correction lowers the level by about 130 mV, so Rout first grew by 20 %
+and the LSB fell from 1.9 to 1.46 mV, a reach of only plus and minus 46 mV.
+Fix: larger trim units, and later R1, R4 and R5 15 % lower (section 9.5).
 
 9.3 Core and start-up cycling at 1.98 V
 ---------------------------------------
 After a forced start at 1.98 V and 125 C the core overshot to 1.6 V, fell
 below the start-up's trip (about 0.97 V at that supply), was kicked again
-and cycled with a period near 4 us. The 10 us ramp at tt, 125 C and 1.98 V
-never settled. The start-up changes tried are below, each on the twelve
-crossings of ``startup`` and ``startup_forced``.
+and cycled with a period near 4 us, and the 10 us ramp at tt, 125 C and
+1.98 V never settled. A slower kick release (2 pF) and a stronger node-A kick
+moved the failure to other crossings (20.8 and 21.7 us of start-up), and a
+weaker op-amp or node-A kick, Miller capacitors of 4 or 8 pF, or capacitors
+on NJ, E3 or M7's drain did not stop it. It stopped when M7's gates were
+filtered from PG, so the fast path from PG through M7 and Q3 into nodes A
+and B took part. Fix: M7's gates on PG7 behind 14 units of 0.35 x 6 um (about
+3 us), and the start-up's sense pull-down XMSN at 1 um, which lowers its
+trip. In the CI run of the working copy ``startup_range`` read 18.1 us at
+worst, and ``dr14_startup_forced`` 1.080 V, short of its 1.1 V, on the
+extracted core at ss_cold, -40 C and 1.62 V.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 44 56
+9.4 Supply rejection lost through M7
+------------------------------------
+With a 96 um cascode, M7 ran at 2.5 times M1C's current density, so its VSD
+was about 0.15 V at ss, -40 C and 1.62 V, near its saturation edge, and
+followed the cascode bias, which moves with VDD. PSRR at VBG fell to 42.5 dB
+and the line regulation rose to 1.06 mV. Fix: M7C at 240 um, M1C's current
+density, after which they read 56.4 dB and 0.36 mV.
 
-   * - Change
-     - Result
-   * - Kick-release capacitor XCK 1 to 2 pF
-     - Cycles only at ss_cold, 125 C, 1.98 V (0.904 V); start-up 20.9 us
-       there at 1.62 V
-   * - 2 pF and sense pull-down XMSN 0.5 to 1 um
-     - ``dr14_startup_forced`` met (1.156 V); ``startup_range`` 20.8 us at
-       ss_cold, 125 C, 1.62 V
-   * - 1 pF and XMSN 1 um
-     - Cycles at ss_cold, 125 C, 1.98 V; start-up 22.0 us at ss_cold, -40 C,
-       1.98 V
-   * - 2 pF, XMSN 1 um and node-A kick XMA l 4 to 3 um
-     - ``dr14_startup_forced`` met (1.170 V); start-up 21.7 us at ff_hot,
-       125 C, 1.62 V
+9.5 Bias currents fell with the correction
+------------------------------------------
+The correction takes about 0.5 uA from each branch, and R4 had grown, so the
+mirror current fell by 17 %, and with it the buffer's and the op-amp's bias.
+``load_settle_range`` rose from 53.8 to 67.7 ns and ``dr6_decision_settle``
+to 0.33 mV, because Rout had grown as well. Fix: R1, R4 and R5 15 % lower
+(11, 41 and 7 units), Rout back to 43 pairs. On the schematic the rows then
+read 55.1 ns and 0.19 mV. After the LSB grew to 3.1 mV (section 9.8) the CI
+run of the working copy read 54.6 ns and, at ss_cold, 0.33 mV against
+0.23 mV: the first trial of a search now steps VBG by 100 mV.
 
-Single runs of the forced start at 125 C and 1.98 V (tt or ss_cold) found no cure in a
-weaker op-amp kick (XMI l = 8), a weaker node-A kick (XMA l = 8), Miller
-capacitors of 4 or 8 pF, or capacitors on NJ (3 and 10 pF), E3 (30 pF) or M7's
-drain (5 pF). A smaller M7 gate (50/10) did not stop it either, so the gate
-load on PG is not the cause. Halving the correction's weight, or an RC of
-300 kohm from PG to M7's gates, let it settle. Not fixed yet.
+9.6 Codes 0 and 63 apart at ff
+------------------------------
+With the bow gone, a small tilt between codes shows fully in the box drift:
+``dr2_drift_codes`` read 6.1 ppm/C at ff_hot. Legs of 2.85 x 6 um have a
+temperature coefficient 19 ppm/C below the Rout units, and the half
+segment's 512 um switches leaked into TOP at 125 C. Fix: legs of 13.3 um and
+switches of 128 um. The row reads 2.2 ppm/C.
+
+9.7 Yield samples on a false DC solution
+----------------------------------------
+A mismatch sample of the yield run at ss_cold read VBG 0.944 V at 26 C and
+0.963 V at 92 C in its temperature sweep, whose points are solved afresh,
+while a lone operating point of the same sample read 1.165 V. The core has
+DC solutions there that a start does not reach. Fix: the model and yield
+decks set a nodeset of 1.2 V on VBG. Not enough: in the CI run a sample at
+tt read 1.06 V at -7 C, and ``core_tc`` read 347 ppm/C at ss_cold, so the
+temperature points must come from a start rather than a fresh solve.
+
+9.8 The op-amp offset's weight
+------------------------------
+The yield run's 20 transistor samples a corner showed the untrimmed level
+spread by 20 mV sigma, and 0.95 % of the model instances at ff_hot clipped at
+code 0 with an LSB of 2.3 mV. The correction's pair turns the op-amp's offset
+into a current between the branches seven times larger than R4 alone did
+(range document, sections 7.4 and 7.5). Fix for the yield: an LSB of 3.1 mV.
+The offset's share of the slope spread stays open.

@@ -485,19 +485,22 @@ The row stays in ``signoff/pending`` with its figure. Closing it would take a
 mirror whose ratio does not enter the PTAT current, for example a core whose
 branch currents are set by matched resistors, or a chopped mirror.
 
-7. Curvature correction, first cut
-==================================
+7. Curvature correction, built and held back
+============================================
 
 7.1 Circuit
 -----------
 
-A first cut of the curvature correction was built in a working copy of the
-core netlist and simulated on the schematic with ``signoff sim --schematic``.
-It is not yet in ``cells/``, because the core and its start-up ring after a
-start at 1.98 V (section 7.4). The correction follows the plan: a third pnp,
-Q3, runs at a temperature-flat current from the mirror, and the difference
-between its VEB and node A's feeds a T ln T current into nodes A and B
-through a matched resistor pair. The devices of the cut are listed below.
+The curvature correction, its 2-bit trim and the search's half LSB were
+built in a working copy of the sources: the netlists, the core redrawn in
+Magic (220,146 um^2, DRC and LVS clean), the search with its 7-bit result,
+the real-number model with the correction, and the rows and benches. A
+``.ci/run`` on a clean clone of that copy ended SIGNOFF FAIL (section 7.6),
+so it is not in these sources yet. In that copy the core adds a current of
+the T ln T shape to its branch current: a third
+pnp, Q3, runs at a temperature-flat current from the mirror, and the
+difference between its VEB and node A's drives a current through a matched
+resistor pair into nodes A and B. The devices are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -506,40 +509,46 @@ through a matched resistor pair. The devices of the cut are listed below.
    * - Device
      - Size and reason
    * - Q3
-     - Three pnp units (emitter E3), as many as Q1, in the same centroid. Q2
-       falls from 78 to 75 units, so the inner 9 x 9 array keeps its size.
-   * - M7A, M7B and M7C
-     - Two lvt pfets of 100/20 on PG and a 96/1 cascode on PC. At 2.5 mirror
-       units Q3 runs at the current density at which the slope of VREF does
-       not move with the correction's weight (section 7.2).
-   * - R5A and R5B
-     - Eight 1.41 x 30 um units each, from nodes A and B to a common node NJ.
+     - Three pnp units (emitter E3), as many as Q1, on the other diagonal of
+       the same centroid. Q2 falls from 78 to 75 units, so the inner 9 x 9
+       array keeps its size.
+   * - M7A, M7B, M7C
+     - Two lvt pfets of 100/20, gates on PG7, and a 240/1 cascode on PC. At
+       2.5 mirror units Q3 runs at the current density at which the slope of
+       VREF does not move with the correction's weight (section 7.2). The
+       cascode runs at M1C's current density, so M7 keeps M1's VSD.
+   * - RF7
+     - 14 units of 0.35 x 6 um from PG to PG7, about 3 us with M7's gate.
+   * - R5A, R5B
+     - Seven 1.41 x 30 um units each, from nodes A and B to NJ, in the core's
+       interdigitated row.
    * - Curvature trim
-     - One unit (bit 1) and two units in parallel (bit 0) from NJ to E3, each
+     - Bit 1 (two thirds of a unit) and bit 0 (a third) from NJ to E3, each
        shorted by a transmission gate (nfet_01v8_lvt 200/0.15 and
-       pfet_01v8_lvt 400/0.35) when its CURV bit is set. A set bit lowers
-       the resistance, so a higher code corrects more.
-   * - R4A and R4B
-     - 49 units each (45 before), which restores the slope that the
-       correction's level takes away.
+       pfet_01v8_lvt 400/0.35) when its CURV bit is set.
+   * - R1, R4
+     - 11 units twice in parallel and 41 units a side (13 and 45 before),
+       15 % lower, because the correction takes about 0.5 uA from each branch.
+       R4/R1 also takes back the slope of about -140 ppm/C that the
+       correction's level brings.
    * - Rout and the trim
-     - Rout grows from 42.5 to 51 pairs for the level. A trim unit becomes
-       three 2.85 x 7.3 um legs in parallel, so the LSB stays near 2.1 mV and
-       the reach near plus and minus 65 mV.
+     - Rout is 41 pairs and a quad of 0.35 x 6 um units. A trim unit is four
+       2.85 x 13.3 um legs, so the LSB is about 3.1 mV and the reach near plus
+       and minus 100 mV (section 7.5).
    * - Half-LSB segment
      - Two trim units in parallel between TOP and bit 0, bypassed by two
-       512 um switches gated from the logic's half bit.
+       128 um switches while the search runs.
 
 7.2 Weight and current density
 ------------------------------
 
 The correction adds VT ln(T/T0) scaled by R4/R5, and over -40 to 125 C that
 term is mostly a slope. Its linear part vanishes only when Q3 runs at about
-e times Q1's current density, and the runs below found that point by the
-width of M7 (one device at L = 20 um, R5 as one resistor of the given length,
-slope bench at tt, schematic). The end-to-end slope of VREF is given for two
-values of R5. Where it does not move with R5, a step of the curvature code
-changes the bow and the level but not the slope.
+e times Q1's current density. The runs below found that point by the width
+of M7 (one device at L = 20 um, R5 as one resistor of the given length, R1
+and R4 at 13 and 45 units, ``slope`` bench at tt on the schematic). Where the
+slope does not move with R5, a step of the curvature code changes the bow
+and the level but not the slope.
 
 .. list-table::
    :header-rows: 1
@@ -566,106 +575,151 @@ changes the bow and the level but not the slope.
      - -184.2 ppm/C
      - +7 ppm/C
 
-At 200 um the slope of -140 ppm/C was taken back by R4 (49 units). The slope
-moves by about 2.6 ppm/C for each percent of M7's current, so M7's own
-mismatch enters the slope spread. At its 4000 um^2 of gate it is estimated
-at 1 ppm/C sigma, and the extra weight on node A's VEB raises Q1's share from
-3.2 to an estimated 5 ppm/C, with Q3 adding about 2 ppm/C. The decomposition
-run has not been repeated with the correction in.
-
 7.3 Curvature codes at the three corners
 ----------------------------------------
 
-VREF from -40 to 125 C at code 32 with the cut of section 7.1 (Rout 51
-pairs, trim legs of 6.8 um) is given below for each CURV code, from the
-``slope`` bench at the three corners on the schematic. The span is the
-largest less the smallest VREF, and the bow is the largest distance from the
-chord between -40 and 125 C (positive where the curve lies above it). Without
-the correction the span was 4.7 mV at tt.
+VREF from -40 to 125 C at code 32 is given below for each CURV code, from
+the ``slope`` bench on the schematic of the working copy (``signoff sim ...
+slope --at curv=0,1,2,3 --schematic``). The span is the largest less
+the smallest VREF, and the bow is the largest distance from the chord between
+-40 and 125 C, positive where the curve lies above it. Without the
+correction the span was 4.7 mV at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 14 14 14 14 16
+   :widths: 14 30 28 28
 
    * - Corner
-     - CURV
-     - VREF, 27 C
+     - VREF at 27 C, CURV 0 / 1 / 2 / 3
      - Span
      - Bow
-     - Slope
-     - Note
    * - tt
-     - 0 / 1 / 2 / 3
-     - 1.2086 / 1.1948 / 1.1787 / 1.1596 V
-     - 0.90 / 0.47 / 0.39 / 0.70 mV
-     - +0.71 / +0.40 / -0.18 / -0.59 mV
-     - +1.7 / -1.0 / -2.0 / -1.6 ppm/C
-     -
+     - 1.2119 / 1.2006 / 1.1877 / 1.1731 V
+     - 0.67 / 0.32 / 0.34 / 0.70 mV
+     - +0.51 / +0.28 / -0.25 / -0.57 mV
    * - ss_cold
-     - 0 / 1 / 2 / 3
-     - 1.1839 / 1.1705 / 1.1548 / 1.1363 V
-     - 0.82 / 0.77 / 1.02 / 1.23 mV
-     - +0.77 / +0.44 / -0.21 / -0.70 mV
-     - -0.5 / -3.9 / -5.2 / -6.2 ppm/C
-     - 1.62 V
+     - 1.1876 / 1.1766 / 1.1640 / 1.1497 V
+     - 0.57 / 0.64 / 0.84 / 1.22 mV
+     - +0.54 / +0.28 / -0.34 / -0.77 mV
    * - ff_hot
-     - 0 / 1 / 2 / 3
-     - 1.2368 / 1.2227 / 1.2061 / 1.1865 V
-     - 1.06 / 0.43 / 0.39 / 0.91 mV
-     - +0.56 / +0.22 / -0.27 / -0.73 mV
-     - +4.2 / +1.7 / +0.8 / +1.4 ppm/C
-     - 1.98 V
+     - 1.2393 / 1.2277 / 1.2145 / 1.1994 V
+     - 0.86 / 0.42 / 0.43 / 0.78 mV
+     - +0.40 / +0.13 / -0.31 / -0.66 mV
 
-Code 1 keeps the span within 0.77 mV at every corner, against 4.7 mV
-uncorrected, and is the candidate production code. Each code step moves the
-bow by 0.3 to 0.6 mV and the level by 14 to 20 mV (7 to 9 LSB), which the
-search absorbs. With the trim legs at 7.3 um the core's reach at -40 C is as
-below (``core_trim_steps`` on the schematic): every corner and code brackets
-1.200 V with at least 9 mV to spare without mismatch, and ss_cold at code 3
-is the tightest.
+Code 1 keeps the span within 0.64 mV at every corner and is the production
+code. Each code step moves the bow by 0.2
+to 0.6 mV, the end-to-end slope by at most 2.9 ppm/C and the level by 11 to
+15 mV, which the search absorbs because CURV is static during it.
+
+7.4 Slope spread with the correction
+------------------------------------
+
+``make decompose`` on the schematic of the working copy (30 samples of seed
+1, slope bench at tt) gave the table below, with the trim unit at 9.4 um
+legs, which does not act on the slope.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 40 30 30
 
-   * - Corner, CURV
-     - VBG at code 0
-     - VBG at code 63
-     - LSB
-   * - tt, 0 / 1 / 3
-     - 1.1498 / 1.1372 / 1.1047 V
-     - 1.2824 / 1.2684 / 1.2322 V
-     - 2.11 / 2.08 / 2.02 mV
-   * - ss_cold, 0 / 1 / 3
-     - 1.1242 / 1.1122 / 1.0809 V
-     - 1.2576 / 1.2441 / 1.2091 V
-     - 2.12 / 2.09 / 2.04 mV
-   * - ff_hot, 0 / 1 / 3
-     - 1.1788 / 1.1659 / 1.1325 V
-     - 1.3111 / 1.2967 / 1.2595 V
-     - 2.10 / 2.08 / 2.02 mV
+   * - Group
+     - Sigma without it
+     - Its own part
+   * - every draw
+     - 15.74 ppm/C
+     -
+   * - op-amp
+     - 10.12 ppm/C
+     - 9.53 ppm/C
+   * - Q1
+     - 13.88 ppm/C
+     - 7.46 ppm/C
+   * - M1 and M2
+     - 12.69 ppm/C
+     - 6.88 ppm/C
+   * - M3A and M3B
+     - 16.34 ppm/C
+     - 3.25 ppm/C
+   * - Q3
+     - 15.42 ppm/C
+     - 1.72 ppm/C
+   * - R4A and R4B
+     - 15.82 ppm/C
+     - 1.69 ppm/C
+   * - R1
+     - 15.79 ppm/C
+     - 1.29 ppm/C
+   * - M7
+     - 15.76 ppm/C
+     - 0.09 ppm/C
+   * - R5 and curvature trim
+     - 15.73 ppm/C
+     - 0.08 ppm/C
 
-7.4 Open points
----------------
+The op-amp's offset is now the largest term, against 1.7 ppm/C before. The
+offset Vos between nodes A and B drives Vos/R5 through the correction's pair
+on top of Vos/R4, and R5 is about a sixth of R4, so the currents of Q1 and
+Q2 part by seven times more than before. That ratio error is a constant
+current against a PTAT one, so it tilts VBG, and it moves the untrimmed level
+as well (section 7.5). Q1's share grew from 3.2 to 7.5 ppm/C, as expected
+from its larger weight: node A's VEB now enters the output with R4/R5 as
+well. The correction's own devices (Q3, M7, R5) take 1.7 ppm/C together.
 
-The cut is held back from the product for the reasons below, each found by
-``signoff sim --schematic`` at the twelve crossings.
+7.5 Untrimmed level and the trim's reach
+----------------------------------------
 
-- With the start-up as built, the forced starts of ``startup_forced`` at
-  1.98 V and 125 C end in a cycle of VBG between about 0.8 and 1.6 V, and the
-  10 us ramp of ``startup`` at tt, 125 C and 1.98 V never settles. The cycle
-  does not start when the correction's weight is halved, and dies out within
-  about 35 us when M7's gate is filtered from PG through 300 kohm, so the
-  fast path from PG through M7 and Q3 into nodes A and B takes part in it. Design failures, section 9.3, lists the start-up
-  changes tried. The best so far (a 2 pF kick-release capacitor and a
-  stronger sense pull-down) met ``dr14_startup_forced`` (1.156 V at worst) but
-  left ``startup_range`` at 20.8 us at ss_cold, 125 C and 1.62 V against
-  20 us.
-- The core loop's phase margin on the schematic fell from 51.4 to 49.8
-  degrees at the worst crossing.
-- The real-number model has no correction term yet. Its core equation
-  follows node A's VEB, whose bow the corrected VBG no longer shows, so
-  ``model_vref`` would read about the old 4.7 mV span.
-- The drawn core, the benches' CURV and HALF pins, the trim bench at a
-  tester voltage of 1.2000 V, and the rows of the curvature trim are not yet
-  built.
+For the same reason the untrimmed VBG at code 32 spreads by about 20 mV sigma
+over the yield run's 20 transistor samples at tt and ff_hot, twice the
+budget of the architecture's section 6.3, and the corners sit 25 mV below
+(ss_cold) and 30 mV above (ff_hot) tt. With an LSB of 2.3 mV (reach of plus
+and minus 73 mV) 0.95 % of the 2,000 model instances at ff_hot clipped at
+code 0 (trim yield 99.05 %). The trim unit was therefore lengthened to an
+LSB of about 3.1 mV, which costs up to 0.4 mV more of rounding at the
+headline. The lasting fix is a smaller offset of the op-amp or a correction
+that does not load nodes A and B, which belongs to the slope-spread work.
+
+7.6 CI run of the working copy
+------------------------------
+
+``.ci/run`` on a clean clone of the working copy took 1938 s in the macro's
+sign-off run and ended SIGNOFF FAIL with 49 of 58 spec items and all four
+planted faults passed (``curv_bits_swapped`` among them). The rows of the
+correction and the half LSB were met: ``h4_vref_centre`` (1.20004 V mean of
+30 samples at tt), ``h4_half_step`` (0.493 to 0.495 LSB), ``h5_drift_curv``
+(3.2 ppm/C), ``curv_monotonic`` (10.45 mV), ``curv_reach_low`` (58 mV) and
+``curv_reach_high`` (49 mV). VREF after the search lay within 1.1989 to
+1.2012 V over the 30 samples with the tester at 1.2000 V, so the stretch row
+of 2 mV held, and the headline without mismatch read 1.56 mV at worst
+(3.37 mV before). The items below failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Figure
+     - Cause
+   * - ``trim_yield``, ``headline_yield``
+     - no value at tt
+     - A transistor sample's temperature sweep landed on a false DC
+       solution (VBG 1.06 V at -7 C) although the deck sets a nodeset of
+       1.2 V on VBG (design failures, section 9.7).
+   * - ``dr9_core_drift``, ``curv_core_drift``, ``dr2_drift_codes``
+     - 347 ppm/C at ss_cold
+     - The same in ``core_tc``'s temperature sweep; the other corners read
+       4.1 ppm/C or less.
+   * - ``dr6_decision_settle``
+     - 0.33 mV at ss_cold (limit 0.23 mV)
+     - The LSB grew to 3.1 mV for the trim's reach, so the first trial of a
+       search steps VBG by 100 mV.
+   * - ``dr14_startup_forced``
+     - 1.080 V at ss_cold, -40 C, 1.62 V (limit 1.1 V)
+     - A forced start on the extracted core, 1.119 V on the schematic.
+   * - ``headline_mismatch``, ``slope_sigma``
+     - 4.85 mV, 3 of 30 over 4 mV; 15.4 ppm/C
+     - The slope spread of section 7.4, open before the change too.
+
+The next steps are a solve of each temperature that cannot land on the false
+solutions (each point a transient from a supply ramp, as ``core.sp`` does),
+a smaller op-amp offset so that the LSB can return to about 2.3 mV, and a
+margin for the forced start on the extracted core.
