@@ -313,8 +313,9 @@ not built yet.
      - Curvature correction in the core.
      - Project row on core drift, locked headline rows.
      - Open. The tester target is now 1.2028 V (the curve peaks near 40 C).
-       A first cut of the correction, not yet in the sources, holds the span
-       within 0.77 mV at the three corners (range document, section 7).
+       The correction, built in a working copy and not yet in the sources,
+       holds the span within 0.64 mV at the three corners (range document,
+       section 7).
    * - H-4
      - A half-LSB segment in circuit only during the search stops it early.
      - serious
@@ -327,9 +328,10 @@ not built yet.
      - serious
      - Small steps, linear part cancelled, CURV valid during the search.
      - Rows on drift at CURV 0 against 3 and untrimmed VBG at every code.
-     - Open. In the first cut (range document, section 7) Q3 at 2.5 mirror
-       units of current keeps the slope still while R5 steps by 25 %, and each
-       code moves the level by 7 to 9 LSB, inside the reach at every corner.
+     - Open. In the working copy of the range document, section 7, Q3 at 2.5
+       mirror units of current keeps the slope still while R5 steps by 25 %,
+       and each code moves the level by 11 to 15 mV, inside the reach at
+       every corner.
    * - H-6
      - The correction's own pnp and resistor pair add their own spread.
      - serious
