@@ -711,7 +711,9 @@ of 2 mV held, and the headline without mismatch read 1.56 mV at worst
    * - ``dr6_decision_settle``
      - 0.33 mV at ss_cold (limit 0.23 mV)
      - The LSB grew to 3.1 mV for the trim's reach, so the first trial of a
-       search steps VBG by 100 mV.
+       search steps VBG by 100 mV. With 3 pF on VBG instead of 4 pF a
+       ``signoff sim`` run of the copy's extracted core read 0.09 mV at
+       ss_cold, and the load recovery stayed at 54.8 ns at worst.
    * - ``dr14_startup_forced``
      - 1.080 V at ss_cold, -40 C, 1.62 V (limit 1.1 V)
      - A forced start on the extracted core, 1.119 V on the schematic.
