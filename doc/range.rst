@@ -537,7 +537,8 @@ resistor pair into nodes A and B. The devices are listed below.
        and minus 100 mV (section 7.5).
    * - Half-LSB segment
      - Two trim units in parallel between TOP and bit 0, bypassed by two
-       128 um switches while the search runs.
+       128 um switches while the search runs and whenever the result's half
+       bit is clear.
 
 7.2 Weight and current density
 ------------------------------

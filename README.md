@@ -265,8 +265,8 @@ Every row of the specification that is not met yet, and every part not built yet
 figure or reason, and `make test` prints the list. Over mismatch the headline error (4 mV over -40 to 125 C) is unmet,
 4.79 mV at worst over the CI's 30 samples, and so is the sigma of VREF's slope after the search, 8.08 ppm/C against
 4 ppm/C after three recorded attempts (range document, section 6). The curvature trim, the search's half LSB inside
-the macro and the sub-1 V output range are not built yet and stand in the list too. The curvature correction
-and the search's half LSB were built in full in a working copy (range document, section 7): they hold VREF's span over
+the macro and the sub-1 V output range are not in these sources yet and stand in the list too. The curvature
+correction and the search's half LSB were built in full in a working copy (range document, section 7): they hold VREF's span over
 -40 to 125 C within 0.64 mV at the three corners and centre VREF after the search on a tester at 1.2000 V, but the
 copy's CI run ended SIGNOFF FAIL on false DC solutions in two temperature sweeps, the settling of the first trim
 decision at ss_cold and a forced start on the extracted core, so it is not in these sources yet (design failures,
