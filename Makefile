@@ -8,7 +8,7 @@ COSIM   := $(BUILD)/rtl/trim_cosim.so
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all rtl layout flow test unit signoff pending trim mismatch decompose plots bench logic reset clean
+.PHONY: all rtl layout flow test unit signoff pending trim mismatch decompose model-curv plots bench logic reset clean
 
 all: rtl layout
 
@@ -67,6 +67,20 @@ mismatch: rtl layout
 decompose:
 	$(PYTHON) benches/decompose.py --out $(BUILD)/decompose -j $(JOBS)
 
+# Model check at the three CURV codes other than the production code of
+# benches/curv.inc, outside CI. The fit stays at the production code, and the
+# check codes 10, 25 and 42 run at each other CURV code at every corner.
+# MODEL_CURV_FLAGS=--schematic runs it on the schematic, without the layout.
+PRODUCTION_CURV  := $(shell sed -n 's/^\.param curv *= *\([0-3]\) *$$/\1/p' benches/curv.inc)
+OTHER_CURV       := $(shell echo $(filter-out $(PRODUCTION_CURV),0 1 2 3) | tr ' ' ,)
+MODEL_CURV_FLAGS ?=
+model-curv: $(if $(findstring --schematic,$(MODEL_CURV_FLAGS)),,layout)
+	@test "$(words $(PRODUCTION_CURV))" = 1 || { echo "benches/curv.inc sets no single CURV code"; exit 1; }
+	mkdir -p $(BUILD)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at curv=$(OTHER_CURV) $(MODEL_CURV_FLAGS) \
+	    -j $(JOBS) --out $(BUILD)/model_curv > $(BUILD)/model_curv.txt; \
+	    status=$$?; cat $(BUILD)/model_curv.txt; exit $$status
+
 # Datasheet plots in doc/, outside CI. The trim bench runs at 27 C over the
 # corners and a few samples, with the tester on the pad in every run, so the
 # floating-pad row adds no runs. The other benches run each corner at its own
@@ -86,6 +100,8 @@ plots: rtl layout
 	    -j $(PLOT_JOBS) --out $(BUILD)/plots/ff_hot
 	-signoff sim $(CONFIG) core_trim_steps --corner tt,ss_cold,ff_hot --at temp=27 \
 	    -j $(PLOT_JOBS) --out $(BUILD)/plots/steps
+	-signoff sim $(CONFIG) slope --corner tt,ss_cold,ff_hot --at curv=0,1,2,3 \
+	    -j $(PLOT_JOBS) --out $(BUILD)/plots/curv
 	$(PYTHON) doc/plots.py $(BUILD)/plots doc
 
 # One bench at one corner: make bench BENCH=psrr CORNER=tt

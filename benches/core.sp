@@ -28,6 +28,8 @@ VC2    CODE2  0      0
 VC3    CODE3  0      0
 VC4    CODE4  0      0
 VC5    CODE5  0      {vdd}
+VHALF  HALF   0      0
+.include curv.inc
 
 * ============================================================================
 * Core, with the loads that the macro puts on its pins
@@ -36,7 +38,7 @@ VC5    CODE5  0      {vdd}
 * diode, ICMP sees the comparator's bias switch turned off, and VBG carries
 * its 4 pF of decoupling and the wire to the buffer. With ICMP on no device
 * at all, the dc sweeps fell back to gmin and source stepping at every step.
-XCORE  VDD 0 VBG PG PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 bg_core
+XCORE  VDD 0 VBG PG PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF CURV0 CURV1 bg_core
 XMB0   IBUF   IBUF   0      0   sky130_fd_pr__nfet_01v8      w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBSW  ICMP   0      0      0   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XCVBG  VBG    0      sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6

@@ -3,15 +3,19 @@
 # model_fit.py  Model parameters from transistor runs, and the model check
 # ----------------------------------------------------------------------------
 """Command of the model bench. At the corner that the sign-off sets, it runs
-the whole macro on transistors at codes 0, 32 and 63 from -40 to 125 C, fits
-the parameters of the real-number model (rtl/restap_model.sv) to the core's
-VEB and VBG and the buffer's offset, runs the model in Icarus at codes the fit
-never saw, and prints the worst difference from the transistors' VREF.
-A run that fails, a table that cannot be read or a fit that cannot be made
-ends the program with a message and exit code 2."""
+the whole macro on transistors at codes 0, 32 and 63 from -40 to 125 C at
+the production CURV code (benches/curv.inc), and VBG at code 32 for every
+CURV code at -40, 27 and 125 C. It fits the parameters of the real-number
+model (rtl/restap_model.sv) to the core's VEB and VBG and the buffer's
+offset, runs the model in Icarus at codes the fit never saw, and prints the
+worst difference from the transistors' VREF. The check runs at the
+production CURV code, or at the code in SIGNOFF_CURV (signoff sim --at
+curv=N). A run that fails, a table that cannot be read or a fit that cannot
+be made ends the program with a message and exit code 2."""
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -27,6 +31,12 @@ FIT_CODES = (0, 32, 63)
 CHECK_CODES = (10, 25, 42)
 TEMPERATURES = tuple(range(-40, 126, 15))
 TAPS = (2, 4, 8, 16, 32)
+CURV_CODES = (0, 1, 2, 3)
+STEP_TEMPERATURES = (-40, 27, 125)
+
+# The working-point window of a sweep follows its code by about one LSB a
+# code, because code 63 reaches 1.30 V at ff_hot and -40 C.
+WINDOW_STEP = 0.0021
 
 
 class ModelError(Exception):
@@ -46,16 +56,29 @@ def veb(celsius, vg0, veb_nom, eta):
     return vg0 - (vg0 - veb_nom) * ratio - (eta - 1.0) * thermal_voltage(celsius) * math.log(ratio)
 
 
-def vbg(celsius, code, p):
+def curvature_weight(celsius, curv, step, emitter):
+    """Weight of the correction relative to CURV 0 at 27 C: R5 and the CURV
+    string fall by step a code, and Q3's re grows with T."""
+    return 1.0 / (1.0 - step * curv + emitter * ((celsius + KELVIN) / T0 - 1.0))
+
+
+def curvature(celsius, curv, p):
+    ratio = (celsius + KELVIN) / T0
+    weight = p["curv_weight"] * curvature_weight(celsius, curv, p["curv_step"], p["curv_re"])
+    return weight * thermal_voltage(celsius) * (math.log(ratio) + p["curv_level"])
+
+
+def vbg(celsius, code, p, curv):
     delta = celsius - 27.0
     trim = 1.0 + p["lsb"] * (1.0 + p["lsb_tc"] * delta) * (code - 32)
     ratio = p["a"] * (1.0 + p["a_tc"] * delta)
-    return trim * (ratio * veb(celsius, p["vg0"], p["veb_nom"], p["eta"]) + p["b"] * thermal_voltage(celsius))
+    core = ratio * veb(celsius, p["vg0"], p["veb_nom"], p["eta"]) + p["b"] * thermal_voltage(celsius)
+    return trim * (core + curvature(celsius, curv, p))
 
 
-def vref(celsius, code, p, supply=1.8):
+def vref(celsius, code, p, curv, supply=1.8):
     offset = p["buf_offset"] + p["buf_offset_tc"] * (celsius - 27.0) + p["line"] * (supply - 1.8)
-    return p["buf_gain"] * vbg(celsius, code, p) + offset
+    return p["buf_gain"] * vbg(celsius, code, p, curv) + p["buf_curv"] * curvature(celsius, curv, p) + offset
 
 
 # ----------------------------------------------------------------------------
@@ -93,15 +116,93 @@ def fit_veb(temperatures, volts):
     return {"vg0": vg0, "veb_nom": veb_nom, "eta": eta_less_one + 1.0}
 
 
-def fit_core(temperatures, vbg_volts, veb_parameters):
-    """a, a_tc and b of VBG = a (1 + a_tc (T - 27)) VEB(T) + b VT, on the fitted VEB(T).
-    a_tc carries the unequal temperature coefficients of R4 and Rout."""
+def fit_core(temperatures, vbg_volts, veb_parameters, correction=None):
+    """a, a_tc and b of VBG = a (1 + a_tc (T - 27)) VEB(T) + b VT + correction, on the
+    fitted VEB(T). a_tc carries the unequal temperature coefficients of R4 and Rout."""
+    if correction is None:
+        correction = [0.0] * len(temperatures)
     rows = []
     for t in temperatures:
         emitter = veb(t, veb_parameters["vg0"], veb_parameters["veb_nom"], veb_parameters["eta"])
         rows.append([emitter, (t - 27.0) * emitter, thermal_voltage(t)])
-    a, a_slope, b = least_squares(rows, list(vbg_volts))
+    a, a_slope, b = least_squares(rows, [v - c for v, c in zip(vbg_volts, correction)])
     return {"a": a, "a_tc": a_slope / a, "b": b}
+
+
+def curvature_rows(points, production, step, emitter):
+    rows, targets = [], []
+    for curv, celsius, difference in points:
+        gain = (curvature_weight(celsius, curv, step, emitter)
+                - curvature_weight(celsius, production, step, emitter))
+        thermal = thermal_voltage(celsius)
+        rows.append([gain * thermal * math.log((celsius + KELVIN) / T0), gain * thermal])
+        targets.append(difference)
+    return rows, targets
+
+
+def curvature_residual(points, production, step, emitter):
+    """Sum of squares, weight and weight times level for one step and re, or None
+    where a weight's denominator comes near zero or the fit is singular."""
+    for curv in CURV_CODES:
+        for celsius in (-40.0, 125.0):
+            if 1.0 / curvature_weight(celsius, curv, step, emitter) < 0.05:
+                return None
+    rows, targets = curvature_rows(points, production, step, emitter)
+    try:
+        weight, level = least_squares(rows, targets)
+    except ModelError:
+        return None
+    residual = sum((r[0] * weight + r[1] * level - t) ** 2 for r, t in zip(rows, targets))
+    return residual, weight, level
+
+
+def fit_curvature(steps, production):
+    """curv_weight, curv_step, curv_re and curv_level from VBG at code 32 at each CURV
+    code and temperature, less VBG at the production code and the same temperature.
+    The weight and the level enter linearly, so only step and re are searched: on a
+    grid first, then by halving a pattern around the best point."""
+    temperatures = sorted({celsius for _, celsius in steps})
+    if len(temperatures) < 2:
+        raise ModelError("the CURV steps need two temperatures or more")
+    for curv in CURV_CODES:
+        for celsius in temperatures:
+            if (curv, celsius) not in steps:
+                raise ModelError(f"no VBG at CURV {curv} and {celsius:g} C")
+    points = [(curv, celsius, steps[(curv, celsius)] - steps[(production, celsius)])
+              for curv in CURV_CODES if curv != production for celsius in temperatures]
+
+    best = None
+    for step_index in range(-30, 33):
+        for emitter_index in range(-20, 41):
+            step, emitter = step_index / 100.0, emitter_index / 20.0
+            found = curvature_residual(points, production, step, emitter)
+            if found and (best is None or found[0] < best[0][0]):
+                best = (found, step, emitter)
+    if best is None:
+        raise ModelError("the CURV steps can't be fitted")
+    (residual, _, _), step, emitter = best
+    spans = [0.005, 0.025]
+    while max(spans) > 1e-9:
+        moved = False
+        for move in ((spans[0], 0.0), (-spans[0], 0.0), (0.0, spans[1]), (0.0, -spans[1])):
+            found = curvature_residual(points, production, step + move[0], emitter + move[1])
+            if found and found[0] < residual:
+                residual, step, emitter, moved = found[0], step + move[0], emitter + move[1], True
+                break
+        if not moved:
+            spans = [span / 2.0 for span in spans]
+
+    _, weight, level = curvature_residual(points, production, step, emitter)
+    if abs(weight) < 1e-12:
+        raise ModelError("the CURV steps show no correction")
+    return {"curv_weight": weight, "curv_step": step, "curv_re": emitter, "curv_level": level / weight}
+
+
+def curvature_error(steps, production, parameters):
+    """Largest error of the fitted CURV steps, in V."""
+    return max(abs(curvature(celsius, curv, parameters) - curvature(celsius, production, parameters)
+                   - (volts - steps[(production, celsius)]))
+               for (curv, celsius), volts in steps.items())
 
 
 def fit_lsb(temperatures, low, middle, high):
@@ -116,15 +217,14 @@ def fit_lsb(temperatures, low, middle, high):
     return {"lsb": lsb, "lsb_tc": slope / lsb}
 
 
-def fit_buffer(temperatures, vref_curves, vbg_curves):
-    """Gain, offset at 27 C and offset slope of VREF = g VBG + offset, over every code given."""
-    rows, targets = [], []
-    for vref_volts, vbg_volts in zip(vref_curves, vbg_curves):
-        for t, out, core in zip(temperatures, vref_volts, vbg_volts):
-            rows.append([core, 1.0, t - 27.0])
-            targets.append(out)
-    gain, offset, slope = least_squares(rows, targets)
-    return {"buf_gain": gain, "buf_offset": offset, "buf_offset_tc": slope}
+def fit_buffer(points):
+    """Gain, correction share, offset at 27 C and offset slope of
+    VREF = g VBG + c correction + offset, from (T, VBG, correction, VREF) points.
+    The buffer's tail follows the core's current, which the correction lowers,
+    so c is seen in the CURV steps alone."""
+    rows = [[core, correction, 1.0, t - 27.0] for t, core, correction, _ in points]
+    gain, share, offset, slope = least_squares(rows, [out for *_, out in points])
+    return {"buf_gain": gain, "buf_curv": share, "buf_offset": offset, "buf_offset_tc": slope}
 
 
 def worst_difference(model, transistors):
@@ -167,6 +267,34 @@ def read_columns(path, names):
     return columns
 
 
+def production_curv(root):
+    """The CURV code of benches/curv.inc, which every bench includes."""
+    path = os.path.join(root, "benches", "curv.inc")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    found = re.findall(r"(?im)^\s*\.param\s+curv\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1 or found[0] not in ("0", "1", "2", "3"):
+        raise ModelError(f"{path}: no single .param curv of 0 to 3")
+    return int(found[0])
+
+
+def checked_curv(production):
+    """The CURV code of the check: SIGNOFF_CURV where signoff sim sets it, else production."""
+    text = os.environ.get("SIGNOFF_CURV", "").strip()
+    if not text:
+        return production
+    try:
+        value = float(text)
+    except ValueError:
+        value = -1.0
+    if value not in (0.0, 1.0, 2.0, 3.0):
+        raise ModelError(f"SIGNOFF_CURV is {text!r}, not a code of 0 to 3")
+    return int(value)
+
+
 def write_parameters(path, parameters):
     with open(path, "w") as handle:
         for name, value in parameters.items():
@@ -198,32 +326,63 @@ def macro_preamble(root, header, netlist, title):
         top_subcircuit(os.path.join(root, "cells", "restap.spice")),
         ".param code=32",
         f".include {os.path.join(root, 'benches', 'normal_mode.inc')}",
-        "vsupply vdd 0 {vdd}",
+        # The ramp serves the yield samples' transients; op and dc take the
+        # dc value.
+        "vsupply vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
         "cdac vref 0 2p",
+        # With the curvature correction the core has DC solutions near 0.95 V
+        # that a start never reaches; gmin stepping found them in mismatch
+        # samples at ss_cold. The nominal decks' operating points start here,
+        # and the yield samples take transients from a supply ramp instead.
+        ".nodeset v(xmacro.vbg)=1.2",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
 
 
-def transistor_deck(root, header, netlist, codes):
+def code_lines(code, supply):
+    return [f"alter vfuse{bit} dc={supply * ((code >> bit) & 1):g}" for bit in range(6)]
+
+
+def curv_lines(curv, supply):
+    return [f"alter vcurv{bit} dc={supply * ((curv >> bit) & 1):g}" for bit in range(2)]
+
+
+def transistor_deck(root, header, netlist, production, check_codes=(), check_curv=None):
+    """Sweeps at FIT_CODES at the production CURV code and at check_codes at
+    check_curv, VBG at code 32 for each CURV code at STEP_TEMPERATURES, and the
+    line regulation."""
     title = "model: restap VREF, VBG and VEB against temperature at fixed codes"
     lines = macro_preamble(root, header, netlist, title) + [
         "save vref vref2 vref4 vref8 vref16 vref32 xmacro.vbg xmacro.na vdd",
     ]
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    for code in codes:
-        for bit in range(6):
-            lines.append(f"alter vfuse{bit} dc={supply * ((code >> bit) & 1):g}")
-        lines += [
+    sweeps = [(code, production) for code in FIT_CODES]
+    sweeps += [(code, production if check_curv is None else check_curv) for code in check_codes]
+    for code, curv in sweeps:
+        lines += code_lines(code, supply) + curv_lines(curv, supply) + [
             f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} {TEMPERATURES[1] - TEMPERATURES[0]}",
             f"wrdata code{code}.txt v(vref) v(xmacro.vbg) v(xmacro.na)"
             " v(vref2) v(vref4) v(vref8) v(vref16) v(vref32)",
         ]
-    # Line regulation at 27 C and code 32, each end from its own operating point.
-    # echo keeps six digits, so VREF and VBG are written in uV from 1.2 V.
-    for bit in range(6):
-        lines.append(f"alter vfuse{bit} dc={supply * ((32 >> bit) & 1):g}")
+
+    # CURV steps at code 32, each point from its own operating point.
+    # echo keeps six digits, so VBG and VREF are written in uV from 1.2 V.
+    lines += code_lines(32, supply) + ["echo \"curv temp vbg_uv vref_uv\" > curv.txt"]
+    for curv in CURV_CODES:
+        lines += curv_lines(curv, supply)
+        for celsius in STEP_TEMPERATURES:
+            lines += [
+                f"option temp={celsius}",
+                "op",
+                "let vbg_step = (v(xmacro.vbg) - 1.2) * 1e6",
+                "let vref_step = (v(vref) - 1.2) * 1e6",
+                f"echo \"{curv} {celsius} $&vbg_step $&vref_step\" >> curv.txt",
+            ]
+
+    # Line regulation at 27 C and code 32, each end from its own operating point
+    lines += curv_lines(production, supply)
     lines.append("option temp=27")
     for end in (1.62, 1.98):
         lines += [
@@ -284,19 +443,42 @@ def line_slope(folder):
     return (vref_high - vref_low) / (high - low)
 
 
-def check_working_point(name, temperatures, volts, largest_step=0.010):
+def check_working_point(name, temperatures, volts, largest_step=0.010, shift=0.0):
     """VBG near 1.2 V at every point, with no jump between neighbours. The
     core's curve moves a few mV over the whole range, so a step of 10 mV or
-    more is a sweep that has left the working point."""
+    more is a sweep that has left the working point. At another CURV code the
+    window moves by shift, the change of VBG from the production code."""
     for celsius, volt in zip(temperatures, volts):
-        if not 1.1 < volt < 1.3:
+        if not 1.1 + shift < volt < 1.3 + shift:
             raise ModelError(f"{name}, {celsius} C: VBG is {volt:g} V, off the working point")
     for (t1, v1), (t2, v2) in zip(zip(temperatures, volts), zip(temperatures[1:], volts[1:])):
         if abs(v2 - v1) >= largest_step:
             raise ModelError(f"{name}: VBG moves {(v2 - v1) * 1e3:.1f} mV from {t1} to {t2} C, off the working point")
 
 
-def transistor_curves(folder, codes):
+def curvature_steps(folder):
+    """VBG and VREF at code 32 by CURV code and temperature, from curv.txt."""
+    table = read_columns(os.path.join(folder, "curv.txt"), ["curv", "temp", "vbg_uv", "vref_uv"])
+    keys = [(round(c), round(t)) for c, t in zip(table["curv"], table["temp"])]
+    if sorted(keys) != sorted((c, t) for c in CURV_CODES for t in STEP_TEMPERATURES):
+        raise ModelError(f"curv.txt: not every CURV code at {STEP_TEMPERATURES} C")
+    steps, references = {}, {}
+    for (curv, celsius), core, out in zip(keys, table["vbg_uv"], table["vref_uv"]):
+        volts = 1.2 + core * 1e-6
+        if not 1.1 < volts < 1.3:
+            raise ModelError(f"curv.txt: VBG is {volts:g} V at CURV {curv} and {celsius} C, off the working point")
+        steps[(curv, celsius)] = volts
+        references[(curv, celsius)] = 1.2 + out * 1e-6
+    return steps, references
+
+
+def window_shift(code):
+    return WINDOW_STEP * (code - 32)
+
+
+def transistor_curves(folder, codes, shifts=None):
+    """Sweeps by code. shifts gives a code's window shift at another CURV code."""
+    shifts = shifts or {}
     curves = {}
     for code in codes:
         table = read_columns(os.path.join(folder, f"code{code}.txt"),
@@ -304,7 +486,8 @@ def transistor_curves(folder, codes):
                              + [f"v(vref{k})" for k in TAPS])
         if [round(t) for t in table["temp-sweep"]] != list(TEMPERATURES):
             raise ModelError(f"code{code}.txt: the sweep is not {TEMPERATURES[0]} to {TEMPERATURES[-1]} C")
-        check_working_point(f"code {code}", TEMPERATURES, table["v(xmacro.vbg)"])
+        check_working_point(f"code {code}", TEMPERATURES, table["v(xmacro.vbg)"],
+                            shift=window_shift(code) + shifts.get(code, 0.0))
         curves[code] = table
     return curves
 
@@ -313,7 +496,7 @@ def transistor_curves(folder, codes):
 # Model run
 # ----------------------------------------------------------------------------
 
-def model_curves(root, folder, parameters_path, codes):
+def model_curves(root, folder, parameters_path, codes, curv):
     points = os.path.join(folder, "points.txt")
     with open(points, "w") as handle:
         for code in codes:
@@ -326,7 +509,7 @@ def model_curves(root, folder, parameters_path, codes):
          os.path.join(root, "benches", "model", "tb_model_vref.sv")], folder, "iverilog.log")
     supply = os.environ.get("SIGNOFF_VDD", "1.8")
     run(["vvp", "-n", image, f"+parameters={parameters_path}", f"+points={points}", "+out=model.txt",
-         f"+vdd={supply}"], folder, "vvp.log")
+         f"+vdd={supply}", f"+curv={curv}"], folder, "vvp.log")
     values = {}
     try:
         with open(os.path.join(folder, "model.txt")) as handle:
@@ -344,14 +527,18 @@ def model_curves(root, folder, parameters_path, codes):
 # Command
 # ----------------------------------------------------------------------------
 
-def fit_parameters(curves):
+def fit_parameters(curves, steps, references, production):
     middle = curves[32]
     parameters = fit_veb(TEMPERATURES, middle["v(xmacro.na)"])
-    parameters.update(fit_core(TEMPERATURES, middle["v(xmacro.vbg)"], parameters))
+    parameters.update(fit_curvature(steps, production))
+    correction = [curvature(t, production, parameters) for t in TEMPERATURES]
+    parameters.update(fit_core(TEMPERATURES, middle["v(xmacro.vbg)"], parameters, correction))
     parameters.update(fit_lsb(TEMPERATURES, curves[0]["v(xmacro.vbg)"], middle["v(xmacro.vbg)"],
                               curves[63]["v(xmacro.vbg)"]))
-    parameters.update(fit_buffer(TEMPERATURES, [curves[c]["v(vref)"] for c in FIT_CODES],
-                                 [curves[c]["v(xmacro.vbg)"] for c in FIT_CODES]))
+    points = [(t, curves[c]["v(xmacro.vbg)"][i], correction[i], curves[c]["v(vref)"][i])
+              for c in FIT_CODES for i, t in enumerate(TEMPERATURES)]
+    points += [(t, steps[(c, t)], curvature(t, c, parameters), references[(c, t)]) for c, t in steps]
+    parameters.update(fit_buffer(points))
     at27 = min(range(len(TEMPERATURES)), key=lambda i: abs(TEMPERATURES[i] - 27))
     for k in TAPS:
         parameters[f"tap_err{k}"] = middle[f"v(vref{k})"][at27] * k / middle["v(vref)"][at27] - 1.0
@@ -371,32 +558,39 @@ def main():
         print(f"model_fit.py: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
+        production = production_curv(root)
+        curv = checked_curv(production)
         codes = FIT_CODES + CHECK_CODES
         with open(os.path.join(folder, "model_run.sp"), "w") as handle:
-            handle.write(transistor_deck(root, header, netlist, codes))
+            handle.write(transistor_deck(root, header, netlist, production, CHECK_CODES, curv))
         run(["ngspice", "-b", "model_run.sp"], folder, "ngspice.log")
-        curves = transistor_curves(folder, codes)
-        parameters = fit_parameters(curves)
+        steps, references = curvature_steps(folder)
+        shift = steps[(curv, 27)] - steps[(production, 27)]
+        curves = transistor_curves(folder, codes, {code: shift for code in CHECK_CODES})
+        parameters = fit_parameters(curves, steps, references, production)
         parameters["line"] = line_slope(folder)
         supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         parameters["buf_offset"] -= parameters["line"] * (supply - 1.8)
         parameters_path = os.path.join(folder, "parameters.txt")
         write_parameters(parameters_path, parameters)
 
-        model = model_curves(root, folder, parameters_path, CHECK_CODES)
+        model = model_curves(root, folder, parameters_path, CHECK_CODES, curv)
         transistors = {(code, celsius): curves[code]["v(vref)"][i]
                        for code in CHECK_CODES for i, celsius in enumerate(TEMPERATURES)}
-        fitted = model_curves(root, folder, parameters_path, FIT_CODES)
+        fitted = model_curves(root, folder, parameters_path, FIT_CODES, production)
         fitted_transistors = {(code, celsius): curves[code]["v(vref)"][i]
                               for code in FIT_CODES for i, celsius in enumerate(TEMPERATURES)}
         error, (code, celsius) = worst_difference(model, transistors)
         fit_error, _ = worst_difference(fitted, fitted_transistors)
+        curv_error = curvature_error(steps, production, parameters)
     except ModelError as error:
         print(f"model_fit.py: {error}", file=sys.stderr)
         return 2
     for name, value in parameters.items():
         print(f"param_{name} = {value:.6g}")
     print(f"fit_err_mv = {fit_error * 1e3:.4f}")
+    print(f"curv_fit_err_mv = {curv_error * 1e3:.4f}")
+    print(f"curv_code = {curv}")
     print(f"worst_code = {code}")
     print(f"worst_temp = {celsius}")
     print(f"vref_err_mv = {error * 1e3:.4f}")

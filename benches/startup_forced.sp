@@ -36,11 +36,13 @@ VC2    CODE2  0      0
 VC3    CODE3  0      0
 VC4    CODE4  0      0
 VC5    CODE5  0      {vdd}
+VHALF  HALF   0      0
+.include curv.inc
 
 * ============================================================================
 * Core, start-up and the reference path that loads it
 * ============================================================================
-XCORE  VDD 0 VBG PG PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 bg_core
+XCORE  VDD 0 VBG PG PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF CURV0 CURV1 bg_core
 XSTART VDD 0 VBG PG OPBIAS NA bg_startup
 XBUF   VDD 0 VBG VREF IBUF ref_buffer
 XDECAP VREF VBG 0 ref_decap

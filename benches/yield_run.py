@@ -7,10 +7,12 @@ mismatch samples of the macro (VEB, VBG and VREF against temperature at code
 32, VBG at codes 0 and 63) and of the trim comparator (its offset), fits the
 model's parameters to each sample, draws model instances with the samples'
 means and covariance, and trims each with the RTL search in Icarus through
-the model's comparator and the tester's pad. It prints the share of
-instances within 1.196 to 1.204 V at 27 C with a drift of 100 ppm/C or less
-and TRIM_FAIL low, and the share within 4 mV of 1.200 V from -40 to 125 C.
-Anything that can't be run or read ends the program with exit code 2."""
+the model's comparator and the tester's pad, at the production CURV code of
+benches/curv.inc. It prints the share of instances within 1.196 to 1.204 V
+at 27 C with a drift of 100 ppm/C or less and TRIM_FAIL low, and the share
+within 4 mV of 1.200 V from -40 to 125 C. Anything that can't be run or read,
+and a covariance of lower rank than the terms drawn, ends the program with
+exit code 2."""
 
 import os
 import random
@@ -21,12 +23,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_fit  # noqa: E402
 from model_fit import ModelError  # noqa: E402
 
-SAMPLES = 8
+# Each sample fits the nine drawn terms below, so the covariance needs ten
+# samples for its full rank, and twenty give it nineteen degrees of freedom.
+# The curvature terms stay at the nominal fit, because the samples run at the
+# production CURV code alone, where a, a_tc and b take up their spread.
+SAMPLES = 20
 SAMPLE_SEED = 7001
 DRAW_SEED = 7002
 INSTANCES = 2000
 SAMPLE_TEMPERATURES = (-40, -7, 26, 59, 92, 125)
-PAD = 1.2028
+PAD = 1.2000
 DRAWN = ("vg0", "veb_nom", "eta", "a", "a_tc", "b", "lsb", "buf_offset", "cmp_offset")
 
 
@@ -50,6 +56,37 @@ def draw_instances(samples, count, seed):
         instances.append({n: mean[n] + sum(w * (s[n] - mean[n]) for w, s in zip(weights, samples))
                           for n in names})
     return instances
+
+
+def covariance_rank(samples, names, tolerance=1e-9):
+    """Rank of the samples' covariance over names, each term scaled to unit
+    spread, by Gram-Schmidt on the deviations from the mean."""
+    count = len(samples)
+    columns = []
+    for name in names:
+        values = [s[name] for s in samples]
+        mean = sum(values) / count
+        deviations = [v - mean for v in values]
+        norm = sum(d * d for d in deviations) ** 0.5
+        if norm > 0.0:
+            columns.append([d / norm for d in deviations])
+    basis = []
+    for column in columns:
+        for vector in basis:
+            projection = sum(c * v for c, v in zip(column, vector))
+            column = [c - projection * v for c, v in zip(column, vector)]
+        norm = sum(c * c for c in column) ** 0.5
+        if norm > tolerance:
+            basis.append([c / norm for c in column])
+    return len(basis)
+
+
+def check_rank(samples, names):
+    rank = covariance_rank(samples, names)
+    if rank < len(names):
+        raise ModelError(f"the covariance of {len(samples)} samples has rank {rank}, short of the "
+                         f"{len(names)} terms drawn")
+    return rank
 
 
 def box_drift_ppm(temperatures, volts):
@@ -88,20 +125,36 @@ def sample_header(header, seed, folder):
     return path
 
 
+def settle_lines(names):
+    """A transient from a supply ramp, and each named node's level once the
+    macro has settled, in uV as let vectors NAME_uv. VREF and VBG are taken
+    from 1.2 V, because echo keeps six digits."""
+    lines = ["tran 50n 40u 0 0.5u"]
+    for name, node, origin in names:
+        lines += [f"meas tran {name}_v avg v({node}) from=39u to=40u",
+                  f"let {name}_uv = ({name}_v - {origin}) * 1e6"]
+    return lines
+
+
 def macro_deck(root, header, netlist, supply):
-    step = SAMPLE_TEMPERATURES[1] - SAMPLE_TEMPERATURES[0]
+    """Each temperature and each code end is a transient of its own from a
+    supply ramp. A dc sweep solves each point afresh under the sign-off's
+    HSPICE compatibility mode, and with the curvature correction in, gmin
+    stepping landed mismatch samples on DC solutions that no start reaches."""
     title = "yield: restap VEB, VBG and VREF of one mismatch sample"
+    nodes = (("vref", "vref", 1.2), ("vbg", "xmacro.vbg", 1.2), ("na", "xmacro.na", 0.0))
     lines = model_fit.macro_preamble(root, header, netlist, title) + [
         "save vref xmacro.vbg xmacro.na",
-        f"dc temp {SAMPLE_TEMPERATURES[0]} {SAMPLE_TEMPERATURES[-1]} {step}",
-        "wrdata sample.txt v(vref) v(xmacro.vbg) v(xmacro.na)",
-        "option temp=27",
-        "echo \"code vbg_uv\" > ends.txt",
+        "echo \"temperature vref_uv vbg_uv na_uv\" > sample.txt",
     ]
+    for celsius in SAMPLE_TEMPERATURES:
+        lines += [f"option temp={celsius}"] + settle_lines(nodes) + [
+            f"echo \"{celsius} $&vref_uv $&vbg_uv $&na_uv\" >> sample.txt", "destroy all"]
+    lines += ["option temp=27", "echo \"code vbg_uv\" > ends.txt"]
     for code in (0, 32, 63):
         for bit in range(6):
             lines.append(f"alter vfuse{bit} dc={supply * ((code >> bit) & 1):g}")
-        lines += ["op", "let vbg_end = (v(xmacro.vbg) - 1.2) * 1e6", f"echo \"{code} $&vbg_end\" >> ends.txt"]
+        lines += settle_lines(nodes[1:2]) + [f"echo \"{code} $&vbg_uv\" >> ends.txt", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -141,23 +194,33 @@ def read_offset(folder):
         raise ModelError(f"{path}: no comparator offset") from None
 
 
-def sample_parameters(folder, nominal):
-    table = model_fit.read_columns(os.path.join(folder, "sample.txt"),
-                                   ["temp-sweep", "v(vref)", "v(xmacro.vbg)", "v(xmacro.na)"])
-    temperatures = [round(t) for t in table["temp-sweep"]]
+def read_sample(folder):
+    """Temperatures and VREF, VBG and node A in volts from sample.txt, which
+    holds them in uV (VREF and VBG from 1.2 V)."""
+    read = model_fit.read_columns(os.path.join(folder, "sample.txt"),
+                                  ["temperature", "vref_uv", "vbg_uv", "na_uv"])
+    temperatures = [round(t) for t in read["temperature"]]
     if temperatures != list(SAMPLE_TEMPERATURES):
-        raise ModelError(f"{folder}: the sweep is not {SAMPLE_TEMPERATURES}")
+        raise ModelError(f"{folder}: the temperatures are not {SAMPLE_TEMPERATURES}")
+    return temperatures, {"v(vref)": [1.2 + v * 1e-6 for v in read["vref_uv"]],
+                          "v(xmacro.vbg)": [1.2 + v * 1e-6 for v in read["vbg_uv"]],
+                          "v(xmacro.na)": [v * 1e-6 for v in read["na_uv"]]}
+
+
+def sample_parameters(folder, nominal, production):
+    temperatures, table = read_sample(folder)
     model_fit.check_working_point(folder, temperatures, table["v(xmacro.vbg)"])
     # VBG at the three codes, in uV from 1.2 V because echo keeps six digits
     ends = model_fit.read_columns(os.path.join(folder, "ends.txt"), ["code", "vbg_uv"])
     if [round(c) for c in ends["code"]] != [0, 32, 63]:
         raise ModelError(f"{folder}: ends.txt lacks codes 0, 32 and 63")
     parameters = model_fit.fit_veb(temperatures, table["v(xmacro.na)"])
-    parameters.update(model_fit.fit_core(temperatures, table["v(xmacro.vbg)"], parameters))
+    correction = [model_fit.curvature(t, production, nominal) for t in temperatures]
+    parameters.update(model_fit.fit_core(temperatures, table["v(xmacro.vbg)"], parameters, correction))
     low, middle, high = (1.2 + value * 1e-6 for value in ends["vbg_uv"])
     parameters["lsb"] = ((1.0 - low / middle) / 32.0 + (high / middle - 1.0) / 31.0) / 2.0
-    gain = nominal["buf_gain"]
-    offsets = [r - gain * b for r, b in zip(table["v(vref)"], table["v(xmacro.vbg)"])]
+    gain, share = nominal["buf_gain"], nominal["buf_curv"]
+    offsets = [r - gain * b - share * c for r, b, c in zip(table["v(vref)"], table["v(xmacro.vbg)"], correction)]
     slope = nominal["buf_offset_tc"]
     parameters["buf_offset"] = sum(o - slope * (t - 27.0) for o, t in zip(offsets, temperatures)) / len(offsets)
     return parameters
@@ -207,10 +270,12 @@ def main():
         return 2
     try:
         # Nominal fit, for the parameters that mismatch doesn't draw
+        production = model_fit.production_curv(root)
         with open(os.path.join(folder, "nominal.sp"), "w") as handle:
-            handle.write(model_fit.transistor_deck(root, header, netlist, model_fit.FIT_CODES))
+            handle.write(model_fit.transistor_deck(root, header, netlist, production))
         model_fit.run(["ngspice", "-b", "nominal.sp"], folder, "nominal.log")
-        nominal = model_fit.fit_parameters(model_fit.transistor_curves(folder, model_fit.FIT_CODES))
+        nominal = model_fit.fit_parameters(model_fit.transistor_curves(folder, model_fit.FIT_CODES),
+                                           *model_fit.curvature_steps(folder), production)
         nominal["line"] = model_fit.line_slope(folder)
         nominal["buf_offset"] -= nominal["line"] * (supply - 1.8)
 
@@ -224,7 +289,7 @@ def main():
             with open(os.path.join(place, "macro.sp"), "w") as handle:
                 handle.write(macro_deck(root, sampled, netlist, supply))
             model_fit.run(["ngspice", "-b", "macro.sp"], place, "macro.log", fresh_points=True)
-            parameters = sample_parameters(place, nominal)
+            parameters = sample_parameters(place, nominal, production)
             parameters["buf_offset"] -= nominal["line"] * (supply - 1.8)
             with open(os.path.join(place, "comparator.sp"), "w") as handle:
                 handle.write(comparator_deck(root, sampled, netlist))
@@ -233,6 +298,7 @@ def main():
             samples.append({n: parameters[n] for n in DRAWN})
 
         # Instances, trimmed by the RTL through the model
+        rank = check_rank(samples, DRAWN)
         instances = draw_instances(samples, INSTANCES, DRAW_SEED)
         write_instances(os.path.join(folder, "instances.txt"), instances, nominal)
         image = os.path.join(folder, "yield.vvp")
@@ -241,7 +307,7 @@ def main():
                        os.path.join(root, "rtl", "trim_search.sv"),
                        os.path.join(root, "benches", "model", "tb_yield.sv")], folder, "iverilog.log")
         model_fit.run(["vvp", "-n", image, "+instances=instances.txt", "+out=trims.txt",
-                       f"+vdd={supply}", f"+pad={PAD}"], folder, "vvp.log")
+                       f"+vdd={supply}", f"+pad={PAD}", f"+curv={production}"], folder, "vvp.log")
         results = read_trims(os.path.join(folder, "trims.txt"), INSTANCES, model_fit.TEMPERATURES)
         yield_pct, headline_pct = judge(results, model_fit.TEMPERATURES)
     except ModelError as error:
@@ -252,8 +318,10 @@ def main():
         mean = sum(values) / len(values)
         sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
         print(f"sigma_{name} = {sigma:.4g}")
+    print(f"samples = {len(samples)}")
+    print(f"covariance_rank = {rank}")
     print(f"failed_pct = {100.0 * sum(r[0] for r in results) / len(results):.2f}")
-    print(f"headline_pct = {headline_pct:.2f}")
+    print(f"headline_yield_pct = {headline_pct:.2f}")
     print(f"yield_pct = {yield_pct:.2f}")
     return 0
 

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
-* bg_core.spice  Banba bandgap core with Rout trim
+* bg_core.spice  Banba bandgap core with curvature correction and Rout trim
 * ----------------------------------------------------------------------------
 * Junction areas are W x 0.29 um per side with 2 (W + 0.29) um of perimeter.
 
-.subckt bg_core VDD VSS VBG OPOUT PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+.subckt bg_core VDD VSS VBG OPOUT PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF CURV0 CURV1
 
 * ============================================================================
 * PMOS mirror, about 4 uA a branch
@@ -80,28 +80,31 @@ XCRC   RZ     PC3         sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF: the l
 XAMP   VDD    VSS    NB     NA     OPOUT  OPBIAS bg_opamp
 
 * ============================================================================
-* Bipolar array, 9 x 9 centroid of 3 Q1 and 78 Q2 units in a ring of 40 dummies
+* Bipolar array, 9 x 9 centroid in a ring of 40 dummies
 * ============================================================================
 * Q1 is three units, because the kit draws each emitter's XTI with its IS and
-* a single Q1 bent VBG by 7.9 ppm/C sigma. A ratio of 26 (ln 26 against ln 8)
-* divides the mirror's and the pnps' PTAT errors by 1.57. The three Q1 units
-* lie on a diagonal through the centre, so their centroid is the array's.
+* a single Q1 bent VBG by 7.9 ppm/C sigma. Q2 is 75 units, and a ratio of 25
+* (ln 25 against ln 8) divides the mirror's and the pnps' PTAT errors by
+* 1.55. The three Q1 units lie on a diagonal through the centre and the three
+* Q3 units on the other, so both centroids are the array's.
 XQ1_1  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40   $ centre
 XQ1_2  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1_3  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_1  E2     VSS    pnp_bank6
-XQ2_2  E2     VSS    pnp_bank6
-XQ2_3  E2     VSS    pnp_bank6
-XQ2_4  E2     VSS    pnp_bank6
-XQ2_5  E2     VSS    pnp_bank6
-XQ2_6  E2     VSS    pnp_bank6
-XQ2_7  E2     VSS    pnp_bank6
-XQ2_8  E2     VSS    pnp_bank6
-XQ2_9  E2     VSS    pnp_bank6
-XQ2_10 E2     VSS    pnp_bank6
-XQ2_11 E2     VSS    pnp_bank6
-XQ2_12 E2     VSS    pnp_bank6
-XQ2_13 E2     VSS    pnp_bank6
+XQ2_1  E2     VSS    pnp_bank5
+XQ2_2  E2     VSS    pnp_bank5
+XQ2_3  E2     VSS    pnp_bank5
+XQ2_4  E2     VSS    pnp_bank5
+XQ2_5  E2     VSS    pnp_bank5
+XQ2_6  E2     VSS    pnp_bank5
+XQ2_7  E2     VSS    pnp_bank5
+XQ2_8  E2     VSS    pnp_bank5
+XQ2_9  E2     VSS    pnp_bank5
+XQ2_10 E2     VSS    pnp_bank5
+XQ2_11 E2     VSS    pnp_bank5
+XQ2_12 E2     VSS    pnp_bank5
+XQ2_13 E2     VSS    pnp_bank5
+XQ2_14 E2     VSS    pnp_bank5
+XQ2_15 E2     VSS    pnp_bank5
 XQD_1  VSS    pnp_dummy8
 XQD_2  VSS    pnp_dummy8
 XQD_3  VSS    pnp_dummy8
@@ -109,57 +112,103 @@ XQD_4  VSS    pnp_dummy8
 XQD_5  VSS    pnp_dummy8
 
 * ============================================================================
+* Curvature correction
+* ============================================================================
+* Q3 runs at a temperature-flat current from M7, and the difference between
+* its VEB and node A's drives a VT ln(T/T0) current through R5A and R5B into
+* nodes A and B. At 2.5 mirror units M7 puts Q3 near e times Q1's current
+* density, where a step of the curvature code moves the bow and the level
+* but not the slope. The slope moves by about 2.6 ppm/C for each percent of
+* M7's current, so M7's 4000 um^2 of gate holds its share of the slope
+* spread near an estimated 1 ppm/C sigma.
+* M7 takes its gate from PG through RF7 (14 units, about 97 kohm), which
+* with M7's gate filters PG7 by about 3 us. Without it the fast path from PG
+* through M7 and Q3 into nodes A and B made the core and the start-up cycle
+* after a start at 1.98 V.
+XM7A   C7     PG7    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=100   l=20    ad=29      as=29      pd=200.58  ps=200.58
+XM7B   C7     PG7    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=100   l=20    ad=29      as=29      pd=200.58  ps=200.58
+XRF7_8 PG     NF71   VSS  poly_string8
+XRF7_4 NF71   NF72   VSS  poly_string4
+XRF7_2 NF72   PG7    VSS  poly_string2
+XM7C   E3     PC     C7     VDD  sky130_fd_pr__pfet_01v8_lvt w=240   l=1     ad=69.6    as=69.6    pd=480.58  ps=480.58  $ M1C's current density, so M7 keeps M1's VSD
+XQ3_1  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40   $ as many units as Q1
+XQ3_2  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3_3  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XR5A_4 NA     N5A1   VSS  core_string4
+XR5A_2 N5A1   N5A2   VSS  core_string2
+XR5A_1 N5A2   NJ     VSS  core_string1                  $ 7 units: R4/R5 sets the weight
+XR5B_4 NB     N5B1   VSS  core_string4
+XR5B_2 N5B1   N5B2   VSS  core_string2
+XR5B_1 N5B2   NJ     VSS  core_string1
+
+* Curvature trim
+* A set CURV bit shorts its segment (XRC1A and XRC1B for bit 1, XRC0 for
+* bit 0, each a third of a unit), so NJ to E3 steps 1, 2/3, 1/3 and 0 units
+* over codes 0 to 3 and a higher code corrects more. A step moves the bow by
+* 0.2 to 0.6 mV and the level by 10 to 15 mV, which the search absorbs. The switches sit near node A's level, where
+* narrow gates had little overdrive at 1.62 V and -40 C and changed the
+* correction's weight with temperature.
+XRC1A  NJ     NC2    VSS  core_third
+XRC1B  NC2    NC1    VSS  core_third
+XRC0   NC1    E3     VSS  core_third
+XSC1N  NJ     CURV1  NC1    VSS  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15  ad=58    as=58    pd=400.58 ps=400.58
+XSC1P  NJ     CB1    NC1    VDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35  ad=116   as=116   pd=800.58 ps=800.58
+XSC0N  NC1    CURV0  E3     VSS  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15  ad=58    as=58    pd=400.58 ps=400.58
+XSC0P  NC1    CB0    E3     VDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35  ad=116   as=116   pd=800.58 ps=800.58
+XIC1N  CB1    CURV1  VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIC1P  CB1    CURV1  VDD    VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XIC0N  CB0    CURV0  VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XIC0P  CB0    CURV0  VDD    VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+
+* ============================================================================
 * Resistors
 * ============================================================================
-* R1, R4A and R4B are one row of 1.41 x 30 um units (about 7.2 kohm), whose
-* 42 um^2 draw a fifth of the spread of the 0.35 x 6 um unit. R1's error is
-* a PTAT error that the trim scales but can't remove, and it took 12 ppm/C of
-* slope sigma as four small units.
-* R1 is 13 units in series, twice in parallel (6.5 units), for VT ln 26 near
-* 2 uA. R4 (45 units a side) against R1 sets the zero temperature coefficient.
+* R1, R4, R5 and the curvature trim are one row of 1.41 x 30 um units (about
+* 7.2 kohm), whose 42 um^2 draw a fifth of the spread of the 0.35 x 6 um
+* unit. R1's error is a PTAT error that the trim scales but can't remove, and
+* it took 12 ppm/C of slope sigma as four small units.
+* R1 is 11 units in series, twice in parallel (5.5 units), for VT ln 25 near
+* 2.1 uA. R4 (41 units a side) against R1 sets the zero temperature
+* coefficient, and takes back the slope of about -140 ppm/C that the
+* correction adds. R1, R4 and R5 stand 15 % below their values without the
+* correction, which takes about 0.5 uA from each branch, so the mirror and
+* the bias outputs M4 to M6 keep their current.
 XR1A_8 NB     N1A1   VSS  core_string8
-XR1A_4 N1A1   N1A2   VSS  core_string4
+XR1A_2 N1A1   N1A2   VSS  core_string2
 XR1A_1 N1A2   E2     VSS  core_string1
 XR1B_8 NB     N1B1   VSS  core_string8
-XR1B_4 N1B1   N1B2   VSS  core_string4
+XR1B_2 N1B1   N1B2   VSS  core_string2
 XR1B_1 N1B2   E2     VSS  core_string1
 XR4A_32 NA    N4A1   VSS  core_string32
 XR4A_8 N4A1   N4A2   VSS  core_string8
-XR4A_4 N4A2   N4A3   VSS  core_string4
-XR4A_1 N4A3   VSS    VSS  core_string1
+XR4A_1 N4A2   VSS    VSS  core_string1
 XR4B_32 NB    N4B1   VSS  core_string32
 XR4B_8 N4B1   N4B2   VSS  core_string8
-XR4B_4 N4B2   N4B3   VSS  core_string4
-XR4B_1 N4B3   VSS    VSS  core_string1
+XR4B_1 N4B2   VSS    VSS  core_string1
 
-* Rout, 42 pairs and a quad of 0.35 x 6 um units and the trim, sets the
-* level near code 32. The quad lifts VBG by 13 mV, which a pair (27 mV)
-* can't, so the untrimmed VBG of the slow corner, 30 mV below the typical
-* one, keeps 13 mV more from the trim's lower reach with mismatch. Rout
-* keeps the 0.35 um unit of the trim's pairs, which matches its
-* temperature coefficient. Two units a step and two mirror outputs halve
-* VBG's source resistance, so a trim step settles with 0.7 us on the 5 pF at
-* VBG. With single units a 16-LSB step was 0.75 mV short of its final value
-* at the next trim decision.
+* Rout, 41 pairs and a quad of 0.35 x 6 um units and the trim, sets the level
+* near code 32 at the production curvature code. Two units a step and two mirror outputs
+* halve VBG's source resistance, so a trim step settles with 0.7 us on the
+* 5 pF at VBG. With single units a 16-LSB step was 0.75 mV short of its
+* final value at the next trim decision.
 XROUT_32 VBG  NOUT1  VSS  rout_string32
 XROUT_8 NOUT1 NOUT2  VSS  rout_string8
-XROUT_2 NOUT2 NOUT3  VSS  rout_string2
+XROUT_1 NOUT2 NOUT3  VSS  rout_string1
 XROUT_Q NOUT3 TRIM   VSS  rout_quad
-XTRIM  VDD    VSS    TRIM   CODE0  CODE1  CODE2  CODE3  CODE4  CODE5  bg_trim
+XTRIM  VDD    VSS    TRIM   CODE0  CODE1  CODE2  CODE3  CODE4  CODE5  HALF   bg_trim
 
 .ends bg_core
 
 * ============================================================================
 * Bipolar banks
 * ============================================================================
-.subckt pnp_bank6 E VSS
+.subckt pnp_bank5 E VSS
 XQ1    VSS    VSS    E      sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2    VSS    VSS    E      sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3    VSS    VSS    E      sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ4    VSS    VSS    E      sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ5    VSS    VSS    E      sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ6    VSS    VSS    E      sky130_fd_pr__pnp_05v5_W3p40L3p40
-.ends pnp_bank6
+.ends pnp_bank5
 
 .subckt pnp_dummy8 VSS
 XQ1    VSS    VSS    VSS    sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -178,6 +227,13 @@ XQ8    VSS    VSS    VSS    sky130_fd_pr__pnp_05v5_W3p40L3p40
 .subckt core_string1 TOP BOTTOM VSS
 XR     TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_1p41 l=30
 .ends core_string1
+
+* A third of a unit, for the curvature trim's segments
+.subckt core_third TOP BOTTOM VSS
+XRA    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_1p41 l=30
+XRB    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_1p41 l=30
+XRC    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_1p41 l=30
+.ends core_third
 
 .subckt core_string2 TOP BOTTOM VSS
 XUPPER TOP    MID    VSS  core_string1

@@ -1,15 +1,21 @@
 * ----------------------------------------------------------------------------
-* bg_trim.spice  Six-bit trim segments at the VSS end of Rout
+* bg_trim.spice  Six-bit and half-LSB trim segments below Rout
 * ----------------------------------------------------------------------------
 * Junction areas are W x 0.29 um per side with 2 (W + 0.29) um of perimeter.
 
-.subckt bg_trim VDD VSS TOP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+.subckt bg_trim VDD VSS TOP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF
 
 * Segments
-* Bit k holds 2^k units of about 228 ohm in series, and a unit is one LSB
-* (about 2 mV of VBG). Bit 0 hangs from TOP and bit 5 ends at VSS, and TOP
-* stays below 0.15 V at every code.
-XR0    TOP    S1     VSS  trim_string1
+* Bit k holds 2^k units of about 440 ohm in series, and a unit is one LSB
+* (about 3.1 mV of VBG, for a reach near plus and minus 100 mV). The
+* correction raises the op-amp offset's share of the untrimmed level to
+* about 20 mV sigma, so the reach must hold 3 sigma beyond the corners'
+* 30 mV. The half
+* segment, two units in parallel, hangs from TOP, bit 0 starts at S0 and
+* bit 5 ends at VSS, and TOP stays below 0.15 V at every code.
+XRHA   TOP    S0     VSS  trim_string1
+XRHB   TOP    S0     VSS  trim_string1
+XR0    S0     S1     VSS  trim_string1
 XR1    S1     S2     VSS  trim_string2
 XR2    S2     S3     VSS  trim_string4
 XR3    S3     S4     VSS  trim_string8
@@ -19,11 +25,16 @@ XR5    S5     VSS    VSS  trim_string32
 * Bypass switches
 * A set bit turns its switch off and puts its segment in, so code 63 gives the
 * highest VBG. Switch k is 512/2^k um wide, which makes its on-resistance
-* about 0.7 % of its segment at every bit and keeps the code monotonic for any
+* about 0.5 % of its segment at every bit and keeps the code monotonic for any
 * such share. The share is kept small because it does not follow the
-* temperature coefficient of the resistors. At 256/2^k um (1.4 %) codes 0 and
+* temperature coefficient of the resistors. At half these widths codes 0 and
 * 63 drifted 5.0 ppm/C apart at ff, against 2.8 ppm/C at this width.
-XMS0   TOP    G0     S1     VSS  sky130_fd_pr__nfet_01v8  w=512   l=0.15  ad=148.48  as=148.48  pd=1024.58 ps=1024.58
+* The half segment's switches are 128 um each, 2 % of the segment: at 512 um
+* their drain junctions leaked into TOP at 125 C and set codes 0 and 63
+* 0.7 ppm/C further apart at ff.
+XMSHA  TOP    GH     S0     VSS  sky130_fd_pr__nfet_01v8  w=128   l=0.15  ad=37.12   as=37.12   pd=256.58  ps=256.58
+XMSHB  TOP    GH     S0     VSS  sky130_fd_pr__nfet_01v8  w=128   l=0.15  ad=37.12   as=37.12   pd=256.58  ps=256.58
+XMS0   S0     G0     S1     VSS  sky130_fd_pr__nfet_01v8  w=512   l=0.15  ad=148.48  as=148.48  pd=1024.58 ps=1024.58
 XMS1   S1     G1     S2     VSS  sky130_fd_pr__nfet_01v8  w=256   l=0.15  ad=74.24   as=74.24   pd=512.58  ps=512.58
 XMS2   S2     G2     S3     VSS  sky130_fd_pr__nfet_01v8  w=128   l=0.15  ad=37.12   as=37.12   pd=256.58  ps=256.58
 XMS3   S3     G3     S4     VSS  sky130_fd_pr__nfet_01v8  w=64    l=0.15  ad=18.56   as=18.56   pd=128.58  ps=128.58
@@ -31,6 +42,8 @@ XMS4   S4     G4     S5     VSS  sky130_fd_pr__nfet_01v8  w=32    l=0.15  ad=9.2
 XMS5   S5     G5     VSS    VSS  sky130_fd_pr__nfet_01v8  w=16    l=0.15  ad=4.64    as=4.64    pd=32.58   ps=32.58
 
 * Gate inverters
+XMNH   GH     HALF   VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMPH   GH     HALF   VDD    VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 XMN0   G0     CODE0  VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMP0   G0     CODE0  VDD    VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 XMN1   G1     CODE1  VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
@@ -49,14 +62,16 @@ XMP5   G5     CODE5  VDD    VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2
 * ============================================================================
 * Trim strings
 * ============================================================================
-* A unit is two 5.73 um legs in parallel, 11.46 um wide in all. Its contacts
-* then take the same share of it as in the paired Rout units, and the two
-* follow one temperature coefficient. A narrower unit let the drift at code 63
-* differ from that at code 0 by 7 ppm/C. The legs are kept as separate
-* instances, because each needs its own mismatch draw.
+* A unit is four 2.85 x 13.3 um legs in parallel. Legs of 9.4 um or more
+* follow the temperature coefficient of the 0.35 x 6 um Rout units within
+* about 5 ppm/C at ff (2.85 x 6 um legs read 19 ppm/C lower), so codes 0 and
+* 63 drift alike. The legs are kept as
+* separate instances, because each needs its own mismatch draw.
 .subckt trim_string1 TOP BOTTOM VSS
-XRA    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_5p73 l=6.8
-XRB    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_5p73 l=6.8
+XRA    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_2p85 l=13.3
+XRB    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_2p85 l=13.3
+XRC    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_2p85 l=13.3
+XRD    TOP    BOTTOM VSS  sky130_fd_pr__res_high_po_2p85 l=13.3
 .ends trim_string1
 
 .subckt trim_string2 TOP BOTTOM VSS

@@ -29,13 +29,13 @@ XCVREF18  VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCVREF19  VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCVREF20  VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* VBG, 4 x 1 pF
-* 4 pF holds the coupling of the buffer's gate capacitance to 2.5 %. With
-* 5 pF and the larger Rout, VREF at the slow corner's trim decisions was
-* 0.48 mV short of its settled value, against 0.23 mV.
+* VBG, 3 x 1 pF
+* 3 pF holds the coupling of the buffer's gate capacitance to about 3 %. With
+* 4 pF and the trim's 3.1 mV LSB, the first trial's 100 mV step left VREF
+* 0.33 mV short of its settled value at the slow corner's first decision,
+* against 0.23 mV; 3 pF reads 0.09 mV, and the load recovery stays 54.8 ns.
 XCVBG1    VBG  VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCVBG2    VBG  VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCVBG3    VBG  VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCVBG4    VBG  VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .ends ref_decap

@@ -15,10 +15,10 @@
 .include trim_cmp.spice
 
 .subckt restap VDD VSS VREF VREF2 VREF4 VREF8 VREF16 VREF32 PAD_TRIM CLK CMP_EN SWAP
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CMP_OUT
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF CURV0 CURV1 CMP_OUT
 
 * Reference path
-xcore   VDD VSS VBG PG PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 bg_core
+xcore   VDD VSS VBG PG PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF CURV0 CURV1 bg_core
 xstart  VDD VSS VBG PG OPBIAS NA                                      bg_startup
 xbuffer VDD VSS VBG VREF IBUF                                         ref_buffer
 xdecap  VREF VBG VSS                                                  ref_decap

@@ -500,8 +500,7 @@ and keeps its nominal sweeps without hsa. The clean core reads 0.18 to
 =======================
 
 The failures below were met while the curvature correction of the range
-document, section 7, was built in a working copy, on the schematic unless
-said. A fix named here stands in that copy, which is not yet in the sources.
+document, section 7, was built, on the schematic unless said.
 
 9.1 Curvature switches at low supply and cold
 ---------------------------------------------
@@ -533,7 +532,7 @@ and B took part. Fix: M7's gates on PG7 behind 14 units of 0.35 x 6 um (about
 3 us), and the start-up's sense pull-down XMSN at 1 um, which lowers its
 trip. In the CI run of the working copy ``startup_range`` read 18.1 us at
 worst, and ``dr14_startup_forced`` 1.080 V, short of its 1.1 V, on the
-extracted core at ss_cold, -40 C and 1.62 V.
+extracted core at ss_cold, -40 C and 1.62 V (section 9.9).
 
 9.4 Supply rejection lost through M7
 ------------------------------------
@@ -568,9 +567,17 @@ A mismatch sample of the yield run at ss_cold read VBG 0.944 V at 26 C and
 0.963 V at 92 C in its temperature sweep, whose points are solved afresh,
 while a lone operating point of the same sample read 1.165 V. The core has
 DC solutions there that a start does not reach. Fix: the model and yield
-decks set a nodeset of 1.2 V on VBG. Not enough: in the CI run a sample at
-tt read 1.06 V at -7 C, and ``core_tc`` read 347 ppm/C at ss_cold, so the
-temperature points must come from a start rather than a fresh solve.
+decks set a nodeset of 1.2 V on VBG. Not enough: in the CI run of the
+working copy a sample at tt read 1.06 V at -7 C, and ``core_tc`` read
+347 ppm/C at ss_cold, where its sweeps at code 0 read 1.59 V, on a state
+with the mirror gates near VSS, and its sweep at code 32 jumped between
+1.10 and 1.18 V. Each point fell back on gmin stepping, which lands where
+it may. Fix: every temperature point of ``core_tc`` and of the yield run's
+samples, and each of the samples' code ends, is a transient from a supply
+ramp, read after 39 us, as ``core.sp`` did already. ``core_tc`` at ss_cold
+then read 2.36 ppm/C in 98 s, against 549 ppm/C in 360 s from the fresh
+solves (``signoff sim`` on the extracted core), and the yield run at tt
+kept every sample on its working point.
 
 9.8 The op-amp offset's weight
 ------------------------------
@@ -579,4 +586,20 @@ spread by 20 mV sigma, and 0.95 % of the model instances at ff_hot clipped at
 code 0 with an LSB of 2.3 mV. The correction's pair turns the op-amp's offset
 into a current between the branches seven times larger than R4 alone did
 (range document, sections 7.4 and 7.5). Fix for the yield: an LSB of 3.1 mV.
-The offset's share of the slope spread stays open.
+The offset's share of the slope spread stays open. Part of that spread came
+from the false solutions of section 9.7: with each point from a start, the
+same 20 samples at tt spread by 10.6 mV sigma (-25.3 to +21.7 mV).
+
+9.9 All-off start short at the slow corner
+------------------------------------------
+``dr14_startup_forced`` read 1.080 V on the extracted core at ss_cold, -40 C
+and 1.62 V (1.098 V in a later ``signoff sim`` run), against 1.1 V: from the
+all-off state VBG was still rising at 50 us. The op-amp's output slews on
+the 6 pF Miller capacitor with the tail current that the start-up's XMI
+feeds into the op-amp bias: PG left VDD only after 20 us and reached the
+working point near 48 us. A quarter of M7's gate area moved nothing, so the
+slew, not the mirror gates' load, sets the time. Fix: XMI at l = 6 um
+instead of 7 um. The same start then settled by 50 us (1.1733 V at worst
+over the four crossings of ss_cold), and ``startup_range`` read 15.6, 17.8
+and 15.0 us at tt, ss_cold and ff_hot with no cycling; l = 6 um had cycled
+at tt, -40 C and 1.98 V before M7's gate filter and the 1 um XMSN.

@@ -5,8 +5,9 @@
 """Draw the datasheet's PNG plots from the runs of `make plots`.
 
 Usage: plots.py RUNS OUT, where RUNS holds trim/ (the trim bench over corners
-and samples), steps/ (the core's 64 codes at each corner at 27 C) and one
-folder per corner with the psrr, load and startup runs.
+and samples), steps/ (the core's 64 codes at each corner at 27 C), curv/ (the
+slope bench at every curvature code and corner) and one folder per corner
+with the psrr, load and startup runs.
 """
 
 import subprocess
@@ -181,6 +182,31 @@ def plot_trim(runs, out):
     return len(found)
 
 
+def plot_curvature(runs, out):
+    """VREF at code 32 against temperature, each curvature code, three corners."""
+    figure, axes = plt.subplots(1, 3, figsize=(SIZE[0] * 2, SIZE[1]), dpi=DPI, sharey=True)
+    styles = ["-", "--", "-.", ":"]
+    count = 0
+    for axis, corner in zip(axes, CORNERS):
+        paths = sorted((runs / "curv" / "spec" / "slope").glob(f"{corner}_curv_*/slope.txt"))
+        for path in paths:
+            code = int(float(path.parent.name.rsplit("_", 1)[1]))
+            table = read_table(path)
+            millivolts = [value * 1e3 for value in table["v(vref)"]]
+            middle = millivolts[len(millivolts) // 2]
+            axis.plot(table["temp-sweep"], [value - middle for value in millivolts],
+                      color=COLOURS[corner], linestyle=styles[code], label=f"CURV {code}")
+        if len(paths) == 4:
+            count += 1
+        axis.grid(True, linewidth=0.4, alpha=0.6)
+        axis.set_title(SUPPLIES[corner], fontsize=9)
+        axis.set_xlabel("Temperature (C)")
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("VREF less its 50 C value (mV)")
+    save(figure, out / "vref_curvature.png")
+    return count
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -193,6 +219,7 @@ def main():
         "load_step": plot_load(runs, out),
         "startup": plot_startup(runs, out),
         "trim_transfer": plot_trim(runs, out),
+        "vref_curvature": plot_curvature(runs, out),
     }
     short = [name for name, count in counts.items() if count < len(CORNERS)]
     if short:

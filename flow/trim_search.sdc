@@ -12,7 +12,7 @@ set_clock_uncertainty -hold  0.05 [get_clocks CLK]
 set_clock_transition 0.5 [get_clocks CLK]
 
 # ---- Port budgets ----
-set inputs  [get_ports {rst_n trim_en fuse[*]}]
+set inputs  [get_ports {rst_n trim_en fuse[*] fuse_half}]
 set outputs [all_outputs]
 
 set_input_delay  -clock CLK -max [expr {0.2 * $period}] $inputs

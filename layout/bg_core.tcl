@@ -5,14 +5,15 @@
 # ============================================================================
 # Sizes and counts
 # ============================================================================
-set mirror_w       40      ;# two units a mirror device
+set mirror_w       40      ;# two units a mirror device, five for M7A and M7B
 set mirror_l       20
-set mirror_order   {M1 M2 M3A M3B M3B M3A M2 M1}
-set mirror_drain   {M1 CA M2 CB M3A C3 M3B C3}
-set cascode_w      24      ;# four units a cascode
+set mirror_order   {M7 M1 M2 M7 M3A M3B M7 M3B M3A M7 M2 M1 M7}
+set mirror_pins    {M1 {CA PG} M2 {CB PG} M3A {C3 PG} M3B {C3 PG} M7 {.C7 PG7}}
+set cascode_w      24      ;# four units a cascode, ten for M7C
 set cascode_l      1
-set cascode_order  {M1C M2C M3AC M3BC M3BC M3AC M2C M1C M1C M2C M3AC M3BC M3BC M3AC M2C M1C}
-set cascode_pins   {M1C {NA PC CA} M2C {NB PC CB} M3AC {VBG PC3 C3} M3BC {VBG PC3 C3}}
+set cascode_order  {M7C M1C M2C M7C M3AC M3BC M7C M3BC M3AC M7C M2C M1C M7C
+                    M7C M1C M2C M7C M3AC M3BC M7C M3BC M3AC M7C M2C M1C M7C}
+set cascode_pins   {M1C {NA PC CA} M2C {NB PC CB} M3AC {VBG PC3 C3} M3BC {VBG PC3 C3} M7C {E3 PC .C7}}
 set pc_diode_units 4      ;# XMCB
 set bias_w         24
 set bias_l         6
@@ -48,33 +49,51 @@ set crc_side       30
 
 # Trim switches and inverters
 set switch_unit_w  32      ;# bit 5 takes one unit of its own width
+set switch_wh      256     ;# XMSHA and XMSHB
 set switch_w0      512
 set switch_l       0.15
 set inv_n_w        0.42
 set inv_p_w        0.84
 set inv_l          0.15
 
+# Curvature switches
+set curv_unit_w    25
+set curv_n_w       200     ;# XSC1N, XSC0N
+set curv_n_l       0.15
+set curv_p_w       400     ;# XSC1P, XSC0P
+set curv_p_l       0.35
+
 # Resistors
 set res_l          6
-set core_l         30      ;# R1, R4A and R4B
-set r1_units       13
+set core_l         30      ;# R1, R4, R5 and the curvature trim
+set r1_units       11
 set r1_legs        2
-set r4_units       45
+set r4_units       41
+set r5_units       7
+set curv_legs      3       ;# core_third
+set rc1_units      2       ;# XRC1A, XRC1B
+set rc0_units      1       ;# XRC0
 set rs_units       8
 set rt_units       8
 set pb_units       28
-set rout_units     42
+set rf_units       14      ;# PG7 filter, XRF7_8 to XRF7_2
+set rout_units     41      ;# pairs, then the quad XROUT_Q
+set rout_quad_legs 4
 set res_pitch      1.27
 set core_pitch     1.62    ;# poly at its 0.21 um spacing
-set trim_l         6.8
+set trim_res       res_high_po_2p85
+set trim_l         13.3
+set trim_legs      4
 set trim_bits      6
-set trim_row_units 16
-set trim_pitch     6.13
+set half_units     2       ;# XRHA, XRHB
+set trim_row_units 33
+set trim_pitch     3.25
 set pnp_pitch      6.44
 
 # Bipolar array
 set pnp_size       11
 set q1_sites       {{2 2} {4 4} {6 6}}   ;# row and column inside the dummy ring
+set q3_sites       {{1 7} {3 5} {8 0}}   ;# other diagonal, off the Q1 columns
 
 # ============================================================================
 # Grid
@@ -83,7 +102,8 @@ set track_pitch    0.7
 set trunk_pitch    0.8
 set trunk_room     50
 set block_x        [expr {1.0 + $trunk_room * $trunk_pitch + 3.0}]
-set risers         {OPOUT PG C3 PC3 NA NB CA CB VBG PC}
+set risers         {OPOUT PG PG7 C3 PC3 NA NB CA CB VBG PC NJ NC1 E3}
+set riser_anchor   {PG7 bias.below}
 
 # ============================================================================
 # Paint
@@ -163,11 +183,16 @@ proc place {cell x y {orient 0}} {
 # dot stays in its channel. Every other net runs on to its metal3 trunk at the
 # west edge of the cell, or, if it is a riser, to a metal3 line over the rows
 # at the mean of its pins. The risers keep the loop nodes off the long tracks.
+# An anchored riser stands over its pins in one channel instead. PG7 rises
+# from the end of its filter string, so the filtered gate line runs no
+# metal2 along the bias row.
 set ::channels [dict create]
 # The code and trim-gate lines switch rail to rail during the search, so
 # their trunks come first, at the cell's edge, with VSS and VDD between them
-# and the rest. TG0's trunk beside OPBIAS's put 10 fF on the op-amp bias.
-set ::trunks   {CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TG5 TG4 TG3 TG2 TG1 TG0 VSS VDD}
+# and the rest. TG0's trunk beside OPBIAS's put 10 fF on the op-amp bias. The
+# curvature lines are static and share that side.
+set ::trunks   {CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF TG5 TG4 TG3 TG2 TG1 TG0 TGH
+                CURV1 CURV0 CB1 CB0 VSS VDD}
 
 set ::trunk_top [dict create]
 
@@ -209,9 +234,10 @@ proc trunk_x {net} {
     return [expr {1.0 + [lsearch -exact $::trunks $net] * $::trunk_pitch}]
 }
 
-proc pin_mean {net} {
+proc pin_mean {net {only ""}} {
     set xs {}
     dict for {name channel} $::channels {
+        if {$only ne "" && $name ne $only} { continue }
         foreach pin [dict get $channel pins] {
             if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 2] }
         }
@@ -220,19 +246,25 @@ proc pin_mean {net} {
 }
 
 # A riser keeps 1 um clear of other risers and of the plate stubs of other nets.
+# It also keeps 0.6 um from its own metal1 pins, whose via pads would
+# otherwise leave a notch beside its own via on the track.
 set ::riser_x [dict create]
 proc place_risers {} {
     set taken {}
+    set stubs {}
     dict for {name channel} $::channels {
         foreach pin [dict get $channel pins] {
             lassign $pin net track x ypin layer
             if {$layer eq "m3"} { lappend taken [list $x $net] }
+            if {$layer eq "m1"} { lappend stubs [list $x $net] }
         }
     }
     foreach net $::risers {
-        set x [pin_mean $net]
+        set x [pin_mean $net [expr {[dict exists $::riser_anchor $net] ? [dict get $::riser_anchor $net] : ""}]]
         while {[llength [lmap other $taken {
             expr {abs([lindex $other 0] - $x) < 1.0 && [lindex $other 1] ne $net ? 1 : [continue]}
+        }]] || [llength [lmap stub $stubs {
+            expr {abs([lindex $stub 0] - $x) < 0.6 && [lindex $stub 1] eq $net ? 1 : [continue]}
         }]]} {
             set x [expr {$x + 1.0}]
         }
@@ -358,9 +390,11 @@ proc mos_row {units x ybase below above} {
 # Resistor rows
 # ============================================================================
 # slots lists a chain label or D (dummy) for every column. A chain is
-# {legs nodes}: nodes names the net at each end of each unit, "" for a strap.
-# Unit j of a chain enters at the bottom when j is even, so straps alternate
-# from top to bottom along the chain.
+# {legs nodes ?first?}: nodes names the net at each end of each unit, "" for
+# a strap. Unit j of a chain enters at the bottom when first + j is even, so
+# straps alternate from top to bottom along the chain. A chain that goes on
+# from another one in the same row takes that chain's unit count as first,
+# so the net between them lands in one channel.
 proc res_row {type l pitch x yc slots chains below above} {
     set inner [expr {$l / 2.0 + 0.2}]
     set outer [expr {$l / 2.0 + 1.9}]
@@ -373,11 +407,12 @@ proc res_row {type l pitch x yc slots chains below above} {
             hook $below VSS $x [expr {$yc - $outer}]
             hook $above VSS $x [expr {$yc + $outer}]
         } else {
-            lassign [dict get $chains $slot] legs nodes
+            lassign [dict get $chains $slot] legs nodes first
+            if {$first eq ""} { set first 0 }
             dict incr count $slot
             set unit [expr {([dict get $count $slot] - 1) / $legs}]
             foreach node [list $unit [expr {$unit + 1}]] end {entry exit} {
-                set bottom [expr {($unit % 2 == 0) == ($end eq "entry")}]
+                set bottom [expr {(($first + $unit) % 2 == 0) == ($end eq "entry")}]
                 set net [lindex $nodes $node]
                 set track $net
                 if {$net eq ""} {
@@ -405,8 +440,8 @@ proc chain_nodes {first units last} {
 # ============================================================================
 # The square array at the kit's pitch shares its collector rings. Each base
 # ring is strapped to the collector ring on local interconnect, and so is each
-# dummy's emitter. Emitters leave upwards on metal2 lines. The pattern lists
-# its rows from the top.
+# dummy's emitter. Emitters leave upwards on metal2 lines, two in a column
+# that holds a Q1 or Q3 unit. The pattern lists its rows from the top.
 proc pnp_array {x0 y0 pattern above} {
     set pitch $::pnp_pitch
     set size [llength $pattern]
@@ -423,8 +458,10 @@ proc pnp_array {x0 y0 pattern above} {
         }
     }
     for {set column 0} {$column < $size} {incr column} {
-        set shared [expr {"NA" in [lmap line $pattern {lindex $line $column}]}]
-        foreach net {E2 NA} shift [list [expr {$shared ? -0.9 : 0.0}] 0.9] {
+        set nets [lmap line $pattern {lindex $line $column}]
+        set shared [expr {"NA" in $nets || "E3" in $nets}]
+        if {"NA" in $nets && "E3" in $nets} { error "column $column holds Q1 and Q3" }
+        foreach net {E2 NA E3} shift [list [expr {$shared ? -0.9 : 0.0}] 0.9 0.9] {
             set low {}
             for {set row 0} {$row < $size} {incr row} {
                 if {[lindex $pattern [expr {$last - $row}] $column] ne $net} { continue }
@@ -452,7 +489,9 @@ set ::rows 0
 set y 2.0
 
 # ---- Trim segments, one chain from TRIM down to VSS ----
-set trim_nodes [list TRIM]
+# The half segment's two units fill the head of the first row, in parallel
+# from TRIM to TS0. The binary chain runs on from TS0.
+set trim_nodes [list TS0]
 set taps [dict create]
 set node 0
 for {set bit 0} {$bit < $trim_bits} {incr bit} {
@@ -460,26 +499,36 @@ for {set bit 0} {$bit < $trim_bits} {incr bit} {
     dict set taps $node [expr {$bit == $trim_bits - 1 ? "VSS" : "TS[expr {$bit + 1}]"}]
 }
 set trim_units $node
+set row_ends {}
+for {set end [expr {$trim_row_units - $half_units}]} {$end < $trim_units} {incr end $trim_row_units} {
+    lappend row_ends $end
+}
 for {set index 1} {$index <= $trim_units} {incr index} {
     if {[dict exists $taps $index]} {
         lappend trim_nodes [dict get $taps $index]
-    } elseif {$index % $trim_row_units == 0} {
+    } elseif {$index in $row_ends} {
         lappend trim_nodes TX$index
     } else {
         lappend trim_nodes ""
     }
 }
 set trim_half [expr {$trim_l / 2.0 + 2.3}]
-for {set first 0} {$first < $trim_units} {incr first $trim_row_units} {
-    set units [expr {min($trim_row_units, $trim_units - $first)}]
+set first 0
+foreach last [list {*}$row_ends $trim_units] {
     channel trim$first.below [expr {$y + 4 * $track_pitch}] -1 5
     set yc [expr {$y + 5 * $track_pitch + $trim_half}]
-    channel trim$first.above [expr {$yc + $trim_half + 0.8}] 1 6
-    set slots [list D {*}[lrepeat [expr {2 * $units}] T] D]
-    res_row res_high_po_5p73 $trim_l $trim_pitch $block_x $yc $slots \
-        [dict create T [list 2 [lrange $trim_nodes $first [expr {$first + $units}]]]] \
+    channel trim$first.above [expr {$yc + $trim_half + 0.8}] 1 8
+    set slots [lrepeat [expr {$trim_legs * ($last - $first)}] T]
+    set chains [dict create T [list $trim_legs [lrange $trim_nodes $first $last]]]
+    if {$first == 0} {
+        set legs [expr {$half_units * $trim_legs}]
+        set slots [list {*}[lrepeat $legs H] {*}$slots]
+        dict set chains H [list $legs {TRIM TS0}]
+    }
+    res_row $trim_res $trim_l $trim_pitch $block_x $yc [list D {*}$slots D] $chains \
         trim$first.below trim$first.above
     set y [channel_end trim$first.above]
+    set first $last
 }
 
 # ---- Bipolar array ----
@@ -492,6 +541,8 @@ for {set row 0} {$row < $pnp_size} {incr row} {
             lappend line D
         } elseif {[list [expr {$row - 1}] [expr {$column - 1}]] in $q1_sites} {
             lappend line NA
+        } elseif {[list [expr {$row - 1}] [expr {$column - 1}]] in $q3_sites} {
+            lappend line E3
         } else {
             lappend line E2
         }
@@ -499,10 +550,10 @@ for {set row 0} {$row < $pnp_size} {incr row} {
     lappend pattern $line
 }
 set pnp_top [pnp_array $block_x [expr {$y + 1.0}] $pattern pnp.above]
-channel pnp.above [expr {$pnp_top + 1.4}] 1 3
+channel pnp.above [expr {$pnp_top + 1.4}] 1 4
 set y [channel_end pnp.above]
 
-# ---- Resistor rows: R4A and R4B about R1, bias and compensation chains, Rout ----
+# ---- Resistor rows: R4 and R5 about R1 and the curvature trim, bias, filter and compensation chains, Rout ----
 proc res_block {name unit slots chains below above} {
     global y block_x track_pitch
     lassign $unit type l pitch
@@ -521,46 +572,103 @@ proc centroid {slots label} {
 
 # R4A and R4B alternate in the left half, and the right half is the left half
 # reversed with A and B swapped. With an odd count a plain alternation leaves
-# their centroids 1.6 pitches apart, so the left half turns its phase once,
-# where the centroids come closest.
-proc core_slots {units r1_devices} {
-    set best {}
-    for {set turn 0} {$turn <= $units / 2} {incr turn} {
-        set left {}
-        for {set index 0} {$index < $units} {incr index} {
-            lappend left [expr {($index < 2 * $turn) == ($index % 2 == 0) ? "A" : "B"}]
+# their centroids nearly two pitches apart, so the left half turns its phase
+# once, where the centroids come closest. R5A and R5B (E and F) stand at an
+# even step among them. Each of their sites pairs with its mirror across the
+# row, so both centroids lie at the row's centre when the offsets of the E
+# sites from the centre cancel those of the F sites. At seven units no
+# repeating order such as E F F E does this, so the left half takes the order
+# with the fewest like neighbours among those that do. Whether any order
+# does depends on the length of the middle, so the sites may move off the
+# centre of the half by as few slots as that takes (three at a middle of 31
+# units). R1 and the curvature trim fill the middle.
+proc core_slots {r4 r5 middle} {
+    set size [expr {$r4 + $r5}]
+    set step [expr {$size / $r5}]
+    set centred [expr {($size - ($r5 - 1) * $step) / 2}]
+    set mirror [expr {2 * $size + [llength $middle] - 1}]
+
+    # Start and order of R5A and R5B
+    set candidates {}
+    for {set start 0} {$start + ($r5 - 1) * $step < $size} {incr start} {
+        for {set mask 0} {$mask < (1 << $r5)} {incr mask} {
+            set order {}
+            set offset 0
+            set repeats 0
+            for {set site 0} {$site < $r5} {incr site} {
+                set label [expr {($mask >> ($r5 - 1 - $site)) & 1 ? "F" : "E"}]
+                set position [expr {$start + $site * $step}]
+                incr offset [expr {($label eq "E" ? 1 : -1) * (2 * $position - $mirror)}]
+                if {$site > 0 && $label eq [lindex $order end]} { incr repeats }
+                lappend order $label
+            }
+            lappend candidates [list [expr {abs($offset)}] [expr {abs($start - $centred)}] $repeats $start $order]
         }
-        set right [lmap slot [lreverse $left] {string map {A B B A} $slot}]
-        set slots [list {*}$left {*}[lrepeat $r1_devices C] {*}$right]
+    }
+
+    # lsort is stable, so the last key sorted is the first that counts.
+    foreach key {2 1 0} { set candidates [lsort -integer -index $key $candidates] }
+    lassign [lindex $candidates 0] - - - start r5_order
+
+    # Phase turn of R4A and R4B
+    set best {}
+    for {set turn 0} {$turn <= $r4 / 2} {incr turn} {
+        set left {}
+        set count 0
+        for {set index 0} {$index < $size} {incr index} {
+            set offset [expr {$index - $start}]
+            if {$offset >= 0 && $offset % $step == 0 && $offset / $step < $r5} {
+                lappend left [lindex $r5_order [expr {$offset / $step}]]
+                continue
+            }
+            lappend left [expr {($count < 2 * $turn) == ($count % 2 == 0) ? "A" : "B"}]
+            incr count
+        }
+        set right [lmap slot [lreverse $left] {string map {A B B A E F F E} $slot}]
+        set slots [list {*}$left {*}$middle {*}$right]
         set gap [expr {abs([centroid $slots A] - [centroid $slots B])}]
         if {$best eq "" || $gap < $best} {
             set best $gap
             set chosen $slots
         }
     }
-    puts "core row centroids: R4A [centroid $chosen A], R4B [centroid $chosen B], R1 [centroid $chosen C]"
+    puts "core row centroids: R4A [centroid $chosen A], R4B [centroid $chosen B], R5A [centroid $chosen E],\
+          R5B [centroid $chosen F], R1 [centroid $chosen C]"
     return [list D {*}$chosen D]
 }
 
 set core_unit [list res_high_po_1p41 $core_l $core_pitch]
 set bias_unit [list res_high_po_0p35 $res_l $res_pitch]
 
-res_block core $core_unit [core_slots $r4_units [expr {$r1_units * $r1_legs}]] \
+set r1_half [lrepeat [expr {$r1_units * $r1_legs / 2}] C]
+
+# The legs of RC0 (K) stand before, between and after the two RC1 units (L),
+# so both share the row's centre.
+if {$rc0_units * $curv_legs != $rc1_units + 1} { error "RC0 legs do not frame the RC1 units" }
+set curv_middle [list K]
+for {set unit 0} {$unit < $rc1_units} {incr unit} {
+    lappend curv_middle {*}[lrepeat $curv_legs L] K
+}
+set core_middle [list {*}$r1_half {*}$curv_middle {*}$r1_half]
+res_block core $core_unit [core_slots $r4_units $r5_units $core_middle] \
     [dict create A [list 1 [chain_nodes NA $r4_units VSS]] \
                  B [list 1 [chain_nodes NB $r4_units VSS]] \
-                 C [list $r1_legs [chain_nodes NB $r1_units E2]]] 6 5
+                 E [list 1 [chain_nodes NA $r5_units NJ]] \
+                 F [list 1 [chain_nodes NB $r5_units NJ]] \
+                 C [list $r1_legs [chain_nodes NB $r1_units E2]] \
+                 L [list $curv_legs [chain_nodes NJ $rc1_units NC1]] \
+                 K [list $curv_legs [chain_nodes NC1 $rc0_units E3]]] 10 10
 res_block bias $bias_unit [list D {*}[lrepeat $rs_units S] {*}[lrepeat $rt_units T] {*}[lrepeat $pb_units P] \
-                                 {*}[lrepeat $z_units Z] {*}[lrepeat $rz_units R] D] \
+                                 {*}[lrepeat $z_units Z] {*}[lrepeat $rz_units R] {*}[lrepeat $rf_units F] D] \
     [dict create S [list 1 [chain_nodes VDD $rs_units S4]] \
                  T [list 1 [chain_nodes VDD $rt_units SC]] \
                  P [list 1 [chain_nodes PC $pb_units VSS]] \
                  Z [list 1 [chain_nodes AO $z_units RZ]] \
-                 R [list 1 [chain_nodes FIRST $rz_units ZERO]]] 13 7
-# The quarter unit at the TRIM end lifts the level by about 13 mV, which the
-# pairs alone can only step by 27 mV.
-res_block rout $bias_unit [list D {*}[lrepeat [expr {2 * $rout_units}] O] Q Q Q Q D] \
-    [dict create O [list 2 [chain_nodes VBG $rout_units .RQ]] \
-                 Q [list 4 [list .RQ TRIM]]] 4 3
+                 R [list 1 [chain_nodes FIRST $rz_units ZERO]] \
+                 F [list 1 [chain_nodes PG $rf_units PG7]]] 16 8
+res_block rout $bias_unit [list D {*}[lrepeat [expr {2 * $rout_units}] O] {*}[lrepeat $rout_quad_legs Q] D] \
+    [dict create O [list 2 [chain_nodes VBG $rout_units .NOUT3]] \
+                 Q [list $rout_quad_legs {.NOUT3 TRIM} $rout_units]] 4 3
 
 # ---- MOS rows, each in its own ring of taps ----
 # A PMOS row stands in an n-well of its own.
@@ -581,7 +689,7 @@ proc mos_block {name kind units below above {order {}} {below_order {}}} {
     set y [channel_end $name.above]
 }
 
-# ---- NMOS: op-amp, regulation amplifier, trim switches and inverters ----
+# ---- NMOS: op-amp, regulation amplifier, curvature and trim switches, inverters ----
 set nmos {}
 set lvt nfet_01v8_lvt
 lappend nmos [list $lvt $pair_w $pair_l VSS VSS VSS]
@@ -607,15 +715,29 @@ for {set unit 0} {$unit < $sink_units} {incr unit} {
     lappend nmos [list nfet_01v8 $sink_w $sink_l OPOUT OPBIAS VSS]
 }
 lappend nmos {gap 2}
-set upper TRIM
+foreach bit {1 0} upper {NJ NC1} lower {NC1 E3} {
+    for {set unit 0} {$unit < round($curv_n_w / $curv_unit_w)} {incr unit} {
+        lappend nmos [list $lvt $curv_unit_w $curv_n_l $upper CURV$bit $lower]
+    }
+}
+lappend nmos [list nfet_01v8 $inv_n_w $inv_l CB1 CURV1 VSS] \
+             [list nfet_01v8 $inv_n_w $inv_l CB0 CURV0 VSS] {gap 2}
+
+# Half segment first, then bits 0 to 5
+set trim_inputs [list H HALF]
+set segments [list H TS0 $switch_wh]
 for {set bit 0} {$bit < $trim_bits} {incr bit} {
-    set lower [expr {$bit == $trim_bits - 1 ? "VSS" : "TS[expr {$bit + 1}]"}]
-    set width [expr {$switch_w0 / double(1 << $bit)}]
+    lappend trim_inputs $bit CODE$bit
+    lappend segments $bit [expr {$bit == $trim_bits - 1 ? "VSS" : "TS[expr {$bit + 1}]"}] \
+        [expr {$switch_w0 / double(1 << $bit)}]
+}
+set upper TRIM
+foreach {bit lower width} $segments {
     set unit_w [expr {min($width, $switch_unit_w)}]
     for {set unit 0} {$unit < round($width / $unit_w)} {incr unit} {
         lappend nmos [list nfet_01v8 $unit_w $switch_l $upper TG$bit $lower]
     }
-    lappend nmos [list nfet_01v8 $inv_n_w $inv_l TG$bit CODE$bit VSS] {gap 1}
+    lappend nmos [list nfet_01v8 $inv_n_w $inv_l TG$bit [dict get $trim_inputs $bit] VSS] {gap 1}
     set upper $lower
 }
 # A quiet track (VSS or VDD) stands between the code and trim-gate lines,
@@ -623,14 +745,14 @@ for {set bit 0} {$bit < $trim_bits} {incr bit} {
 # of the op-amp and the regulation amplifier. Beside OPBIAS, AO and PC3 they
 # put 21, 16 and 2 fF on those nodes, and each LSB step kicked VBG by 30 mV
 # with a tail that outlasted the comparator's strobe.
-mos_block nmos p $nmos 23 19 {NA NB C3 CA OPBIAS VSS}
+mos_block nmos p $nmos 30 23 {NA NB C3 CA OPBIAS VSS}
 
 # ---- PMOS: mirror and its cascodes, then the cascode bias ----
 set pmos {}
 set lvt pfet_01v8_lvt
 lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD]
 foreach device $mirror_order {
-    lappend pmos [list $lvt $mirror_w $mirror_l [dict get $mirror_drain $device] PG VDD]
+    lappend pmos [list $lvt $mirror_w $mirror_l {*}[dict get $mirror_pins $device] VDD]
 }
 lappend pmos [list $lvt $mirror_w $mirror_l VDD VDD VDD] {gap 2}
 lappend pmos [list $lvt $cascode_w $cascode_l VDD VDD VDD]
@@ -642,9 +764,9 @@ for {set unit 0} {$unit < $pc_diode_units} {incr unit} {
     lappend pmos [list $lvt $cascode_w $cascode_l PC PC SC]
 }
 lappend pmos [list $lvt $cascode_w $cascode_l VDD VDD VDD]
-mos_block mirror n $pmos 10 4 {PG PC3 PC}
+mos_block mirror n $pmos 12 5 {PG PG7 PC3 PC}
 
-# ---- PMOS: bias outputs, op-amp and regulation loads, trim inverters ----
+# ---- PMOS: bias outputs, op-amp and regulation loads, curvature switches, inverters ----
 set pmos {}
 lappend pmos [list $lvt $bias_w $bias_l VDD VDD VDD] \
              [list $lvt $bias_w $bias_l OPBIAS PG S4] \
@@ -663,10 +785,18 @@ for {set unit 0} {$unit < $reg_out_units} {incr unit} {
     lappend pmos [list $lvt $reg_load_w $reg_load_l PC3 AO VDD]
 }
 lappend pmos [list $lvt $reg_load_w $reg_load_l VDD VDD VDD] {gap 2}
-for {set bit 0} {$bit < $trim_bits} {incr bit} {
-    lappend pmos [list pfet_01v8 $inv_p_w $inv_l TG$bit CODE$bit VDD]
+foreach bit {1 0} upper {NJ NC1} lower {NC1 E3} {
+    for {set unit 0} {$unit < round($curv_p_w / $curv_unit_w)} {incr unit} {
+        lappend pmos [list $lvt $curv_unit_w $curv_p_l $upper CB$bit $lower]
+    }
 }
-mos_block pmos n $pmos 18 13 {PG MIR FIRST RM AO VDD} {S4 OPBIAS IBUF ICMP MIR FIRST OPOUT RM AO PC3 VDD}
+lappend pmos {gap 2} [list pfet_01v8 $inv_p_w $inv_l CB1 CURV1 VDD] \
+                     [list pfet_01v8 $inv_p_w $inv_l CB0 CURV0 VDD]
+foreach {bit input} $trim_inputs {
+    lappend pmos [list pfet_01v8 $inv_p_w $inv_l TG$bit $input VDD]
+}
+# The curvature nodes keep VDD between them and the gate lines.
+mos_block pmos n $pmos 24 18 {PG MIR FIRST RM AO VDD} {S4 OPBIAS IBUF ICMP MIR FIRST OPOUT RM AO PC3 NJ NC1 E3 VDD}
 
 # ---- Miller capacitors ----
 # Each top plate leaves upwards on metal4, each bottom plate downwards on
@@ -701,7 +831,7 @@ place_risers
 draw_channels
 paint_cuts
 
-set ports {VDD VSS VBG OPOUT PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5}
+set ports {VDD VSS VBG OPOUT PG NA OPBIAS IBUF ICMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF CURV0 CURV1}
 set order 0
 foreach port $ports {
     set x [trunk_x $port]

@@ -13,6 +13,8 @@ module restap_analog (
     input  real        temp,
     input  real        pad_trim,
     input  logic [5:0] code,
+    input  logic       half,
+    input  logic [1:0] curv,
     input  logic       swap,
     input  logic       cmp_en,
     input  logic       strobe,
@@ -30,18 +32,27 @@ module restap_analog (
   localparam real T0          = 300.15;
   localparam real VDD_MIN     = 1.5;
 
-  // Core: a and b put VBG(27 C, code 32) at 1.2150 V with zero slope at 40 C.
+  // Core: a and b put VBG(27 C, code 32, CURV 1) at 1.2150 V with zero slope
+  // at 40 C, and curv_weight holds it within 0.3 mV from -40 to 125 C.
   real vg0           = 1.17;
   real veb_nom       = 0.70;
   real eta           = 4.0;
-  real a             = 0.97131;
+  real a             = 1.04768;
   real a_tc          = 0.0;
-  real b             = 20.6875;
+  real b             = 23.3401;
   real lsb           = 0.0019;
   real lsb_tc        = 0.0;
 
+  // Curvature correction: weight at CURV 0 and 27 C, relative step of the
+  // resistance per code, Q3's emitter resistance, and the level in VT
+  real curv_weight   = 2.5;
+  real curv_step     = 0.073;
+  real curv_re       = 0.17;
+  real curv_level    = -1.75;
+
   // Buffer, divider and comparator
   real buf_gain      = 1.0;
+  real buf_curv      = 0.0;
   real buf_offset    = 0.0;
   real buf_offset_tc = 0.0;
   real line          = 0.0;
@@ -56,15 +67,24 @@ module restap_analog (
   // --------------------------------------------------------------------------
   // Equations
   // --------------------------------------------------------------------------
-  real  kelvin, vt, veb, vbg, vref_on;
+  real  kelvin, vt, veb, weight, vcurv, vbg, vref_on;
   logic started;
 
   assign kelvin  = temp + 273.15;
   assign vt      = K_BOLTZMANN * kelvin / Q_ELECTRON;
   assign veb     = vg0 - (vg0 - veb_nom) * kelvin / T0 - (eta - 1.0) * vt * $ln(kelvin / T0);
-  assign vbg     = (1.0 + lsb * (1.0 + lsb_tc * (temp - 27.0)) * (real'(code) - 32.0))
-                   * (a * (1.0 + a_tc * (temp - 27.0)) * veb + b * vt);
-  assign vref_on = buf_gain * vbg + buf_offset + buf_offset_tc * (temp - 27.0) + line * (vdd - 1.8);
+
+  // Correction current, VEB3 - VEB1 over R5, the CURV string and Q3's re
+  assign weight  = curv_weight / (1.0 - curv_step * real'(curv) + curv_re * (kelvin / T0 - 1.0));
+  assign vcurv   = weight * vt * ($ln(kelvin / T0) + curv_level);
+
+  // Core output, scaled by the trim of Rout
+  assign vbg     = (1.0 + lsb * (1.0 + lsb_tc * (temp - 27.0)) * (real'(code) + 0.5 * real'(half) - 32.0))
+                   * (a * (1.0 + a_tc * (temp - 27.0)) * veb + b * vt + vcurv);
+
+  // Buffer, whose tail follows the core's current less the correction's
+  assign vref_on = buf_gain * vbg + buf_curv * vcurv + buf_offset + buf_offset_tc * (temp - 27.0)
+                   + line * (vdd - 1.8);
 
   assign vref    = started ? vref_on : 0.0;
   assign vref2   = vref / 2.0  * (1.0 + tap_err2);
@@ -116,7 +136,12 @@ module restap_analog (
     else if (name == "b")             b             = value;
     else if (name == "lsb")           lsb           = value;
     else if (name == "lsb_tc")        lsb_tc        = value;
+    else if (name == "curv_weight")   curv_weight   = value;
+    else if (name == "curv_step")     curv_step     = value;
+    else if (name == "curv_re")       curv_re       = value;
+    else if (name == "curv_level")    curv_level    = value;
     else if (name == "buf_gain")      buf_gain      = value;
+    else if (name == "buf_curv")      buf_curv      = value;
     else if (name == "buf_offset")    buf_offset    = value;
     else if (name == "buf_offset_tc") buf_offset_tc = value;
     else if (name == "line")          line          = value;
@@ -176,6 +201,8 @@ module restap_model (
     input  logic       rst_n,
     input  logic       trim_en,
     input  logic [5:0] fuse,
+    input  logic       fuse_half,
+    input  logic [1:0] curv,
     output real        vref,
     output real        vref2,
     output real        vref4,
@@ -183,6 +210,7 @@ module restap_model (
     output real        vref16,
     output real        vref32,
     output logic [5:0] trim_code,
+    output logic       trim_half,
     output logic       trim_done,
     output logic       trim_fail,
     output logic       swap,
@@ -190,6 +218,7 @@ module restap_model (
 );
 
   logic [5:0] code;
+  logic       half;
   logic       cmp_en;
 
   restap_analog analog (
@@ -197,6 +226,8 @@ module restap_model (
       .temp    (temp),
       .pad_trim(pad_trim),
       .code    (code),
+      .half    (half),
+      .curv    (curv),
       .swap    (swap),
       .cmp_en  (cmp_en),
       .strobe  (clk),
@@ -214,11 +245,14 @@ module restap_model (
       .rst_n    (rst_n),
       .trim_en  (trim_en),
       .fuse     (fuse),
+      .fuse_half(fuse_half),
       .cmp      (cmp),
       .code     (code),
+      .half     (half),
       .swap     (swap),
       .cmp_en   (cmp_en),
       .trim_code(trim_code),
+      .trim_half(trim_half),
       .trim_done(trim_done),
       .trim_fail(trim_fail)
   );

@@ -9,11 +9,14 @@ module trim_search (
     input  logic       rst_n,
     input  logic       trim_en,
     input  logic [5:0] fuse,
+    input  logic       fuse_half,
     input  logic       cmp,
     output logic [5:0] code,
+    output logic       half,
     output logic       swap,
     output logic       cmp_en,
     output logic [5:0] trim_code,
+    output logic       trim_half,
     output logic       trim_done,
     output logic       trim_fail
 );
@@ -48,7 +51,10 @@ module trim_search (
                    (result == 6'd0) || (result == 6'd63) || (spread > 6'd4);
 
   // The core takes FUSE whenever no search is running, with or without a clock.
+  // The half segment stays shorted through both passes because trim_half is
+  // cleared at the start of pass A, and it goes in with the fused code in DONE.
   assign code = (state == IDLE) ? fuse : trial;
+  assign half = (state == IDLE) ? fuse_half : trim_half;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -61,6 +67,7 @@ module trim_search (
       swap      <= 1'b0;
       cmp_en    <= 1'b0;
       trim_code <= 6'd0;
+      trim_half <= 1'b0;
       trim_done <= 1'b0;
       trim_fail <= 1'b0;
     end else if (!trim_en) begin
@@ -82,6 +89,7 @@ module trim_search (
           swap      <= 1'b0;
           cmp_en    <= 1'b1;
           trim_code <= 6'd0;
+          trim_half <= 1'b0;
           trim_done <= 1'b0;
           trim_fail <= 1'b0;
         end
@@ -107,6 +115,7 @@ module trim_search (
             swap      <= 1'b0;
             cmp_en    <= 1'b0;
             trim_code <= average;
+            trim_half <= sum[0];
             trim_done <= 1'b1;
             trim_fail <= fail;
           end

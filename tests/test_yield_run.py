@@ -107,3 +107,81 @@ def test_missing_offset_fails(tmp_path):
         yield_run.read_offset(tmp_path)
     (tmp_path / "offset.txt").write_text("offset_v = -0.0004\n")
     assert yield_run.read_offset(tmp_path) == pytest.approx(-0.0004)
+
+
+# ----------------------------------------------------------------------------
+# Rank of the samples' covariance
+# ----------------------------------------------------------------------------
+
+def test_rank_of_independent_terms():
+    samples = [{"x": x, "y": y, "z": x * y} for x, y in ((0, 1), (1, 0), (2, 3), (-1, 2), (3, -2))]
+    assert yield_run.covariance_rank(samples, ["x", "y", "z"]) == 3
+    assert yield_run.check_rank(samples, ["x", "y", "z"]) == 3
+
+
+def test_rank_short_of_the_terms_fails():
+    combined = [{"x": x, "y": y, "z": 2 * x - 1e3 * y} for x, y in ((0, 1), (1, 0), (2, 3), (-1, 2), (3, -2))]
+    assert yield_run.covariance_rank(combined, ["x", "y", "z"]) == 2
+    with pytest.raises(ModelError, match="rank 2"):
+        yield_run.check_rank(combined, ["x", "y", "z"])
+
+
+def test_rank_of_few_samples_is_one_less():
+    samples = [{"a": float(k), "b": float(k * k), "c": float(k ** 3)} for k in (1, 2, 5)]
+    assert yield_run.covariance_rank(samples, ["a", "b", "c"]) == 2
+    with pytest.raises(ModelError):
+        yield_run.check_rank(samples, ["a", "b", "c"])
+
+
+def test_term_without_spread_counts_nothing():
+    samples = [{"x": x, "y": 0.5} for x in (1.0, 2.0, 4.0)]
+    assert yield_run.covariance_rank(samples, ["x", "y"]) == 1
+    with pytest.raises(ModelError):
+        yield_run.check_rank(samples, ["x", "y"])
+
+
+def test_drawn_terms_fit_the_samples():
+    assert yield_run.SAMPLES > len(yield_run.DRAWN)
+
+
+# ----------------------------------------------------------------------------
+# Reading a sample's settled levels
+# ----------------------------------------------------------------------------
+
+def write_sample(folder, rows, names="temperature vref_uv vbg_uv na_uv"):
+    lines = [names] + [" ".join(str(v) for v in row) for row in rows]
+    (folder / "sample.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_sample_levels_in_volts(tmp_path):
+    rows = [(t, -1500, 2500, 650000 - 2000 * i) for i, t in enumerate(yield_run.SAMPLE_TEMPERATURES)]
+    write_sample(tmp_path, rows)
+    temperatures, table = yield_run.read_sample(str(tmp_path))
+    assert temperatures == list(yield_run.SAMPLE_TEMPERATURES)
+    assert table["v(vref)"][0] == pytest.approx(1.1985, abs=1e-9)
+    assert table["v(xmacro.vbg)"][0] == pytest.approx(1.2025, abs=1e-9)
+    assert table["v(xmacro.na)"][0] == pytest.approx(0.650, abs=1e-9)
+    assert table["v(xmacro.na)"][-1] == pytest.approx(0.640, abs=1e-9)
+
+
+def test_sample_missing_column_fails(tmp_path):
+    rows = [(t, 0, 0) for t in yield_run.SAMPLE_TEMPERATURES]
+    write_sample(tmp_path, rows, "temperature vref_uv vbg_uv")
+    with pytest.raises(ModelError):
+        yield_run.read_sample(str(tmp_path))
+
+
+def test_sample_short_or_garbled_fails(tmp_path):
+    rows = [(t, 0, 0, 650000) for t in yield_run.SAMPLE_TEMPERATURES[:-1]]
+    write_sample(tmp_path, rows)
+    with pytest.raises(ModelError):
+        yield_run.read_sample(str(tmp_path))
+    rows = [(t, "nan", 0, 650000) for t in yield_run.SAMPLE_TEMPERATURES]
+    write_sample(tmp_path, rows)
+    with pytest.raises(ModelError):
+        yield_run.read_sample(str(tmp_path))
+
+
+def test_sample_missing_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        yield_run.read_sample(str(tmp_path))

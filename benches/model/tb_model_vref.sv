@@ -10,6 +10,7 @@ module tb_model_vref;
   real        temp;
   real        pad_trim;
   logic [5:0] code;
+  logic [1:0] curv;
   real        vref, vref2, vref4, vref8, vref16, vref32;
   logic       cmp;
 
@@ -18,6 +19,8 @@ module tb_model_vref;
       .temp    (temp),
       .pad_trim(pad_trim),
       .code    (code),
+      .half    (1'b0),
+      .curv    (curv),
       .swap    (1'b0),
       .cmp_en  (1'b0),
       .strobe  (1'b0),
@@ -31,13 +34,16 @@ module tb_model_vref;
   );
 
   string parameters, points, out;
-  int    input_file, output_file, fields, point_code;
+  int    input_file, output_file, fields, point_code, curv_code;
   real   point_temp;
 
   initial begin
     if (!$value$plusargs("parameters=%s", parameters) || !$value$plusargs("points=%s", points)
-        || !$value$plusargs("out=%s", out) || !$value$plusargs("vdd=%f", vdd))
-      $fatal(1, "tb_model_vref: +parameters, +points, +out and +vdd are needed");
+        || !$value$plusargs("out=%s", out) || !$value$plusargs("vdd=%f", vdd)
+        || !$value$plusargs("curv=%d", curv_code))
+      $fatal(1, "tb_model_vref: +parameters, +points, +out, +vdd and +curv are needed");
+    if (curv_code < 0 || curv_code > 3) $fatal(1, "tb_model_vref: +curv=%0d is not a code of 0 to 3", curv_code);
+    curv = curv_code[1:0];
     analog.load_parameters(parameters);
 
     // Supply up and the start-up delay over before the first point

@@ -12,9 +12,10 @@ module tb_yield;
   real        vdd, temp, pad, pad_trim;
   logic       clk, rst_n, trim_en;
   logic [5:0] fuse;
+  logic [1:0] curv;
   real        vref, vref2, vref4, vref8, vref16, vref32;
   logic [5:0] trim_code;
-  logic       trim_done, trim_fail, swap, cmp;
+  logic       trim_half, trim_done, trim_fail, swap, cmp;
 
   restap_model dut (
       .vdd      (vdd),
@@ -24,6 +25,8 @@ module tb_yield;
       .rst_n    (rst_n),
       .trim_en  (trim_en),
       .fuse     (fuse),
+      .fuse_half(1'b0),
+      .curv     (curv),
       .vref     (vref),
       .vref2    (vref2),
       .vref4    (vref4),
@@ -31,6 +34,7 @@ module tb_yield;
       .vref16   (vref16),
       .vref32   (vref32),
       .trim_code(trim_code),
+      .trim_half(trim_half),
       .trim_done(trim_done),
       .trim_fail(trim_fail),
       .swap     (swap),
@@ -42,13 +46,16 @@ module tb_yield;
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
   string instances, out, names[$], name;
-  int    input_file, output_file, count, parameters, fields, index, cycles;
+  int    input_file, output_file, count, parameters, fields, index, cycles, curv_code;
   real   value, at27;
 
   initial begin
     if (!$value$plusargs("instances=%s", instances) || !$value$plusargs("out=%s", out)
-        || !$value$plusargs("vdd=%f", vdd) || !$value$plusargs("pad=%f", pad))
-      $fatal(1, "tb_yield: +instances, +out, +vdd and +pad are needed");
+        || !$value$plusargs("vdd=%f", vdd) || !$value$plusargs("pad=%f", pad)
+        || !$value$plusargs("curv=%d", curv_code))
+      $fatal(1, "tb_yield: +instances, +out, +vdd, +pad and +curv are needed");
+    if (curv_code < 0 || curv_code > 3) $fatal(1, "tb_yield: +curv=%0d is not a code of 0 to 3", curv_code);
+    curv = curv_code[1:0];
     input_file = $fopen(instances, "r");
     if (input_file == 0) $fatal(1, "tb_yield: cannot open %s", instances);
     output_file = $fopen(out, "w");
@@ -88,6 +95,8 @@ module tb_yield;
       end
       if (!trim_done) $fatal(1, "tb_yield: instance %0d: TRIM_DONE never rose", index);
       @(negedge clk);
+      if (dut.code !== trim_code || dut.half !== trim_half)
+        $fatal(1, "tb_yield: instance %0d: the core does not run at the fused code and half bit", index);
       at27 = vref;
 
       // Found code held, -40 to 125 C

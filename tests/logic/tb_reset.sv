@@ -11,28 +11,32 @@ module tb_reset;
   // --------------------------------------------------------------------------
   // Three copies: clock running, stopped low, stopped high
   // --------------------------------------------------------------------------
-  logic       clk     = 1'b0;
-  logic       rst_n   = 1'b1;
-  logic       trim_en = 1'b1;
-  logic [5:0] fuse    = 6'b101101;
-  logic       cmp     = 1'b1;
+  logic       clk       = 1'b0;
+  logic       rst_n     = 1'b1;
+  logic       trim_en   = 1'b1;
+  logic [5:0] fuse      = 6'b101101;
+  logic       fuse_half = 1'b1;
+  logic       cmp       = 1'b1;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  logic [15:0] running, stopped_low, stopped_high;
+  logic [17:0] running, stopped_low, stopped_high;
 
   trim_search search_running (
       .clk      (clk),
       .rst_n    (rst_n),
       .trim_en  (trim_en),
       .fuse     (fuse),
+      .fuse_half(fuse_half),
       .cmp      (cmp),
       .code     (running[5:0]),
-      .swap     (running[6]),
-      .cmp_en   (running[7]),
-      .trim_code(running[13:8]),
-      .trim_done(running[14]),
-      .trim_fail(running[15])
+      .half     (running[6]),
+      .swap     (running[7]),
+      .cmp_en   (running[8]),
+      .trim_code(running[14:9]),
+      .trim_half(running[15]),
+      .trim_done(running[16]),
+      .trim_fail(running[17])
   );
 
   trim_search search_stopped_low (
@@ -40,13 +44,16 @@ module tb_reset;
       .rst_n    (rst_n),
       .trim_en  (trim_en),
       .fuse     (fuse),
+      .fuse_half(fuse_half),
       .cmp      (cmp),
       .code     (stopped_low[5:0]),
-      .swap     (stopped_low[6]),
-      .cmp_en   (stopped_low[7]),
-      .trim_code(stopped_low[13:8]),
-      .trim_done(stopped_low[14]),
-      .trim_fail(stopped_low[15])
+      .half     (stopped_low[6]),
+      .swap     (stopped_low[7]),
+      .cmp_en   (stopped_low[8]),
+      .trim_code(stopped_low[14:9]),
+      .trim_half(stopped_low[15]),
+      .trim_done(stopped_low[16]),
+      .trim_fail(stopped_low[17])
   );
 
   trim_search search_stopped_high (
@@ -54,13 +61,16 @@ module tb_reset;
       .rst_n    (rst_n),
       .trim_en  (trim_en),
       .fuse     (fuse),
+      .fuse_half(fuse_half),
       .cmp      (cmp),
       .code     (stopped_high[5:0]),
-      .swap     (stopped_high[6]),
-      .cmp_en   (stopped_high[7]),
-      .trim_code(stopped_high[13:8]),
-      .trim_done(stopped_high[14]),
-      .trim_fail(stopped_high[15])
+      .half     (stopped_high[6]),
+      .swap     (stopped_high[7]),
+      .cmp_en   (stopped_high[8]),
+      .trim_code(stopped_high[14:9]),
+      .trim_half(stopped_high[15]),
+      .trim_done(stopped_high[16]),
+      .trim_fail(stopped_high[17])
   );
 
   // --------------------------------------------------------------------------
@@ -69,7 +79,7 @@ module tb_reset;
   int unknown = 0;
   int samples = 0;
 
-  function automatic int unknown_bits(input logic [15:0] outputs);
+  function automatic int unknown_bits(input logic [17:0] outputs);
     unknown_bits = 0;
     foreach (outputs[bit_index])
       if ($isunknown(outputs[bit_index]))
@@ -111,9 +121,10 @@ module tb_reset;
       sample("search after release, TRIM_EN high");
     end
 
-    trim_en = 1'b0;
-    fuse    = 6'b010010;
-    rst_n   = 1'b0;
+    trim_en   = 1'b0;
+    fuse      = 6'b010010;
+    fuse_half = 1'b0;
+    rst_n     = 1'b0;
     #1us;
     sample("1 us into reset, TRIM_EN low");
     #(3 * PERIOD);
@@ -127,7 +138,7 @@ module tb_reset;
     end
 
     $display("unknown_outputs = %0d", unknown);
-    $display("samples of 3 x 16 output bits: %0d", samples);
+    $display("samples of 3 x 18 output bits: %0d", samples);
     $finish;
   end
 

@@ -8,25 +8,26 @@ module tb_trim;
 
   localparam realtime PERIOD   = 10us;
   localparam int      LATENCY  = 13;
-  localparam real     TESTER   = 1.2011;
+  localparam real     TESTER   = 1.2000;
   localparam real     MARGIN   = 0.01;
   localparam real     TOLERANCE = 1e-9;
 
   // --------------------------------------------------------------------------
   // Macro and its drive
   // --------------------------------------------------------------------------
-  real        vdd      = 0.0;
-  real        temp     = 27.0;
-  real        pad_trim = 0.0;
-  logic       clk      = 1'b0;
-  logic       rst_n    = 1'b1;
-  logic       trim_en  = 1'b0;
-  logic [5:0] fuse     = 6'd0;
-  logic       clock_on = 1'b0;
+  real        vdd       = 0.0;
+  real        temp      = 27.0;
+  real        pad_trim  = 0.0;
+  logic       clk       = 1'b0;
+  logic       rst_n     = 1'b1;
+  logic       trim_en   = 1'b0;
+  logic [5:0] fuse      = 6'd0;
+  logic       fuse_half = 1'b0;
+  logic       clock_on  = 1'b0;
 
   real        vref, vref2, vref4, vref8, vref16, vref32;
   logic [5:0] trim_code;
-  logic       trim_done, trim_fail, swap, cmp;
+  logic       trim_half, trim_done, trim_fail, swap, cmp;
 
   restap_model dut (
       .vdd      (vdd),
@@ -36,6 +37,8 @@ module tb_trim;
       .rst_n    (rst_n),
       .trim_en  (trim_en),
       .fuse     (fuse),
+      .fuse_half(fuse_half),
+      .curv     (2'd1),
       .vref     (vref),
       .vref2    (vref2),
       .vref4    (vref4),
@@ -43,6 +46,7 @@ module tb_trim;
       .vref16   (vref16),
       .vref32   (vref32),
       .trim_code(trim_code),
+      .trim_half(trim_half),
       .trim_done(trim_done),
       .trim_fail(trim_fail),
       .swap     (swap),
@@ -76,9 +80,10 @@ module tb_trim;
   endtask
 
   // --------------------------------------------------------------------------
-  // VREF of every code, read from the model through FUSE
+  // VREF of every code, read from the model through FUSE and FUSE_HALF
   // --------------------------------------------------------------------------
   real vref_of[64];
+  real vref_half_of[64];
   real step;
 
   // FUSE reaches the core at once, so the clock is held still here.
@@ -88,19 +93,44 @@ module tb_trim;
     clock_on = 1'b0;
     trim_en  = 1'b0;
     for (int code = 0; code < 64; code++) begin
-      fuse = code;
+      fuse      = code;
+      fuse_half = 1'b0;
       #100;
-      check(dut.code === fuse, $sformatf("%s: core code %0d with FUSE %0d and no clock", condition, dut.code, code));
+      check(dut.code === fuse && dut.half === 1'b0,
+            $sformatf("%s: core code %0d half %b with FUSE %0d, FUSE_HALF 0 and no clock", condition, dut.code,
+                      dut.half, code));
       vref_of[code] = vref;
+
+      fuse_half = 1'b1;
+      #100;
+      check(dut.code === fuse && dut.half === 1'b1,
+            $sformatf("%s: core code %0d half %b with FUSE %0d, FUSE_HALF 1 and no clock", condition, dut.code,
+                      dut.half, code));
+      vref_half_of[code] = vref;
+
+      check(vref_half_of[code] > vref_of[code],
+            $sformatf("%s: VREF %.6f V at code %0d with the half segment is not above %.6f V without it", condition,
+                      vref_half_of[code], code, vref_of[code]));
       if (code > 0)
-        check(vref_of[code] > vref_of[code - 1],
-              $sformatf("%s: VREF %.6f V at code %0d is not above %.6f V at code %0d", condition,
-                        vref_of[code], code, vref_of[code - 1], code - 1));
+        check(vref_of[code] > vref_half_of[code - 1],
+              $sformatf("%s: VREF %.6f V at code %0d is not above %.6f V at code %0d with the half segment",
+                        condition, vref_of[code], code, vref_half_of[code - 1], code - 1));
     end
-    step     = (vref_of[63] - vref_of[0]) / 63.0;
-    fuse     = 6'd0;
-    clock_on = held;
+    step = (vref_of[63] - vref_of[0]) / 63.0;
+    for (int code = 0; code < 64; code++)
+      check(vref_half_of[code] - vref_of[code] - 0.5 * step < TOLERANCE &&
+            0.5 * step - vref_half_of[code] + vref_of[code] < TOLERANCE,
+            $sformatf("%s: half segment adds %.6f mV at code %0d, half of the %.6f mV step", condition,
+                      (vref_half_of[code] - vref_of[code]) * 1e3, code, step * 1e3));
+    fuse      = 6'd0;
+    fuse_half = 1'b0;
+    clock_on  = held;
   endtask
+
+  // VREF at a code, with or without the half segment
+  function automatic real vref_at(input int code, input bit half);
+    vref_at = half ? vref_half_of[code] : vref_of[code];
+  endfunction
 
   // Largest code whose VREF, moved by shift, is below the target
   function automatic int last_below(input real target, input real shift);
@@ -124,12 +154,15 @@ module tb_trim;
   // --------------------------------------------------------------------------
   // One search as the tester runs it
   // --------------------------------------------------------------------------
-  // PAD_TRIM forced, TRIM_EN raised, RST_N released between clock edges
+  // PAD_TRIM forced, TRIM_EN raised, RST_N released between clock edges.
+  // FUSE_HALF is held high, so only the logic can short the half segment
+  // during the search.
   task automatic start(input real target);
-    pad_trim = target;
-    clock_on = 1'b1;
-    rst_n    = 1'b0;
-    trim_en  = 1'b1;
+    pad_trim  = target;
+    fuse_half = 1'b1;
+    clock_on  = 1'b1;
+    rst_n     = 1'b0;
+    trim_en   = 1'b1;
     @(negedge clk);
     #1us;
     rst_n = 1'b1;
@@ -149,21 +182,28 @@ module tb_trim;
     end
   endtask
 
-  // A search whose answer follows from the model's VREF and the offset
+  // A search whose answer follows from the model's VREF and the offset.
+  // VREF after the search, less the target, is left in trimmed_error.
+  real trimmed_error;
+
   task automatic expect_search(input real target, input string label);
-    int   cycles;
-    int   pass_a, pass_b, expected;
-    bit   expected_fail;
-    real  offset;
-    int   swapped;
+    int       cycles;
+    int       pass_a, pass_b;
+    bit [6:0] expected;
+    bit       expected_fail;
+    real      offset;
+    int       swapped;
 
     offset        = dut.analog.cmp_offset;
     pass_a        = last_below(target, offset);
     pass_b        = last_below(target, -offset);
-    expected      = (pass_a + pass_b + 1) >> 1;
+    expected      = pass_a + pass_b + 1;
     expected_fail = fails(pass_a, pass_b);
 
     start(target);
+    check(dut.code === fuse && dut.half === fuse_half,
+          $sformatf("%s: core code %0d half %b before the first edge, FUSE %0d FUSE_HALF %b", label, dut.code,
+                    dut.half, fuse, fuse_half));
     cycles  = 0;
     swapped = 0;
     for (int edge_count = 1; edge_count <= 2 * LATENCY; edge_count++) begin
@@ -172,24 +212,37 @@ module tb_trim;
         cycles = edge_count;
         break;
       end
-      check(trim_code === 6'd0 && trim_fail === 1'b0,
-            $sformatf("%s: TRIM_CODE %0d TRIM_FAIL %b before TRIM_DONE", label, trim_code, trim_fail));
+      check(trim_code === 6'd0 && trim_half === 1'b0 && trim_fail === 1'b0,
+            $sformatf("%s: TRIM_CODE %0d TRIM_HALF %b TRIM_FAIL %b before TRIM_DONE", label, trim_code, trim_half,
+                      trim_fail));
+      check(dut.half === 1'b0, $sformatf("%s: half segment %b in the search, edge %0d", label, dut.half, edge_count));
       if (swap)
         swapped++;
     end
 
     check(cycles == LATENCY, $sformatf("%s: TRIM_DONE after %0d edges, expected %0d", label, cycles, LATENCY));
     check(swapped == 6, $sformatf("%s: SWAP high for %0d decisions, expected 6", label, swapped));
-    check(trim_code === expected,
-          $sformatf("%s: TRIM_CODE %0d, expected %0d (A %0d, B %0d, target %.6f V, offset %.2f mV)", label,
-                    trim_code, expected, pass_a, pass_b, target, offset * 1e3));
+    check({trim_code, trim_half} === expected,
+          $sformatf("%s: TRIM_CODE %0d TRIM_HALF %b, not %0d half LSB (A %0d, B %0d, target %.6f V, offset %.2f mV)",
+                    label, trim_code, trim_half, expected, pass_a, pass_b, target, offset * 1e3));
     check(trim_fail === expected_fail,
           $sformatf("%s: TRIM_FAIL %b, expected %b (A %0d, B %0d)", label, trim_fail, expected_fail, pass_a, pass_b));
     check(swap === 1'b0, $sformatf("%s: SWAP %b after the search", label, swap));
-    if (trim_code !== 6'bx)
-      check(vref == vref_of[trim_code],
-            $sformatf("%s: VREF %.6f V after the search, %.6f V at TRIM_CODE %0d", label, vref, vref_of[trim_code],
-                      trim_code));
+    check(dut.code === trim_code && dut.half === trim_half,
+          $sformatf("%s: core code %0d half %b after the search, TRIM_CODE %0d TRIM_HALF %b", label, dut.code,
+                    dut.half, trim_code, trim_half));
+
+    trimmed_error = vref - target;
+    if (!$isunknown({trim_code, trim_half}))
+      check(vref == vref_at(trim_code, trim_half),
+            $sformatf("%s: VREF %.6f V after the search, %.6f V at TRIM_CODE %0d TRIM_HALF %b", label, vref,
+                      vref_at(trim_code, trim_half), trim_code, trim_half));
+
+    // Within half an LSB of the pad for an offset below one LSB, unless a pass clips
+    if (offset < step && -offset < step && pass_a > 0 && pass_a < 63 && pass_b > 0 && pass_b < 63)
+      check(trimmed_error <= 0.5 * step + TOLERANCE && -trimmed_error <= 0.5 * step + TOLERANCE,
+            $sformatf("%s: VREF %.6f V after the search is %.3f LSB from PAD_TRIM %.6f V (offset %.2f LSB)", label,
+                      vref, trimmed_error / step, target, offset / step));
 
     trim_en = 1'b0;
     next_cycle();
@@ -214,7 +267,9 @@ module tb_trim;
     check(trim_done === 1'b0 && trim_fail === 1'b0,
           $sformatf("%s: TRIM_DONE %b TRIM_FAIL %b", label, trim_done, trim_fail));
     check(swap === 1'b0, $sformatf("%s: SWAP %b", label, swap));
-    check(dut.code === fuse, $sformatf("%s: core code %0d with FUSE %0d", label, dut.code, fuse));
+    check(dut.code === fuse && dut.half === fuse_half,
+          $sformatf("%s: core code %0d half %b with FUSE %0d FUSE_HALF %b", label, dut.code, dut.half, fuse,
+                    fuse_half));
   endtask
 
   // --------------------------------------------------------------------------
@@ -222,7 +277,9 @@ module tb_trim;
   // --------------------------------------------------------------------------
   string parameters;
   int    cycles;
-  int    near_ends[4] = '{1, 2, 61, 62};
+  real   error_sum;
+  int    near_ends[4]   = '{1, 2, 61, 62};
+  real   offsets_lsb[7] = '{0.0, 0.3, -0.3, 0.7, -0.7, 1.2, -1.2};
 
   initial begin
     $timeformat(-6, 1, " us", 0);
@@ -257,7 +314,7 @@ module tb_trim;
     check(tap_agrees(vref32, 32.0, dut.analog.tap_err32), $sformatf("VREF32 %.6f V at VREF %.6f V", vref32, vref));
 
     // the tester's target
-    expect_search(TESTER, "tester target 1.2011 V");
+    expect_search(TESTER, $sformatf("tester target %.4f V", TESTER));
 
     // every code boundary, just above and just below each step
     for (int code = 0; code < 64; code++) begin
@@ -293,6 +350,20 @@ module tb_trim;
       dut.analog.cmp_offset = -millivolts * 0.5e-3;
       expect_search(vref_of[40] + 0.5 * step, $sformatf("mid-step above code 40, offset %.1f mV", -millivolts * 0.5));
     end
+
+    // offsets in LSB over 40 targets, ten evenly spaced points in each step,
+    // each sweep's mean error within 0.1 LSB
+    foreach (offsets_lsb[index]) begin
+      error_sum             = 0.0;
+      dut.analog.cmp_offset = offsets_lsb[index] * step;
+      for (int target = 0; target < 40; target++) begin
+        expect_search(vref_of[12 + target] + ((target % 10) + 0.5) / 10.0 * step,
+                      $sformatf("sweep point %0d, offset %.1f LSB", target, offsets_lsb[index]));
+        error_sum += trimmed_error;
+      end
+      check(error_sum / 40.0 <= 0.1 * step && -error_sum / 40.0 <= 0.1 * step,
+            $sformatf("sweep with offset %.1f LSB: mean error %.3f LSB", offsets_lsb[index], error_sum / 40.0 / step));
+    end
     dut.analog.cmp_offset = 0.0;
 
     // PAD_TRIM floating: held at 0 V, or pulled to VDD
@@ -302,10 +373,14 @@ module tb_trim;
     // comparator stuck
     force dut.cmp = 1'b1;
     expect_failure(TESTER, "comparator stuck high");
-    check(trim_code === 6'd32, $sformatf("comparator stuck high: TRIM_CODE %0d, expected 32 (A 0, B 63)", trim_code));
+    check(trim_code === 6'd32 && trim_half === 1'b0,
+          $sformatf("comparator stuck high: TRIM_CODE %0d TRIM_HALF %b, expected 32 and 0 (A 0, B 63)", trim_code,
+                    trim_half));
     force dut.cmp = 1'b0;
     expect_failure(TESTER, "comparator stuck low");
-    check(trim_code === 6'd32, $sformatf("comparator stuck low: TRIM_CODE %0d, expected 32 (A 63, B 0)", trim_code));
+    check(trim_code === 6'd32 && trim_half === 1'b0,
+          $sformatf("comparator stuck low: TRIM_CODE %0d TRIM_HALF %b, expected 32 and 0 (A 63, B 0)", trim_code,
+                    trim_half));
     release dut.cmp;
 
     // swap switches that never swap
@@ -328,7 +403,8 @@ module tb_trim;
       rst_n = 1'b0;
       #1us;
       expect_cleared($sformatf("RST_N dropped after %0d edges", abort));
-      check(trim_code === 6'd0, $sformatf("RST_N dropped after %0d edges: TRIM_CODE %0d", abort, trim_code));
+      check(trim_code === 6'd0 && trim_half === 1'b0,
+            $sformatf("RST_N dropped after %0d edges: TRIM_CODE %0d TRIM_HALF %b", abort, trim_code, trim_half));
       expect_search(vref_of[12] + 0.5 * step, $sformatf("search after RST_N dropped at edge %0d", abort));
     end
 
@@ -348,15 +424,19 @@ module tb_trim;
           cycles = edge_count;
           break;
         end
-        check(trim_code === 6'd0 && trim_fail === 1'b0,
-              $sformatf("restart after TRIM_EN at edge %0d: TRIM_CODE %0d TRIM_FAIL %b before TRIM_DONE", abort,
-                        trim_code, trim_fail));
+        check(trim_code === 6'd0 && trim_half === 1'b0 && trim_fail === 1'b0,
+              $sformatf("restart after TRIM_EN at edge %0d: TRIM_CODE %0d TRIM_HALF %b TRIM_FAIL %b before TRIM_DONE",
+                        abort, trim_code, trim_half, trim_fail));
+        check(dut.half === 1'b0,
+              $sformatf("restart after TRIM_EN at edge %0d: half segment %b in the search", abort, dut.half));
       end
       check(cycles == LATENCY, $sformatf("restart after TRIM_EN at edge %0d: TRIM_DONE after %0d edges", abort,
                                          cycles));
-      check(trim_code === 6'd25 && trim_fail === 1'b0,
-            $sformatf("restart after TRIM_EN at edge %0d: TRIM_CODE %0d TRIM_FAIL %b, expected 25 and 0", abort,
-                      trim_code, trim_fail));
+      check(trim_code === 6'd25 && trim_half === 1'b1 && trim_fail === 1'b0,
+            $sformatf("restart after TRIM_EN at edge %0d: TRIM_CODE %0d TRIM_HALF %b TRIM_FAIL %b, expected 25, 1, 0",
+                      abort, trim_code, trim_half, trim_fail));
+      check(dut.half === 1'b1,
+            $sformatf("restart after TRIM_EN at edge %0d: half segment %b after the search", abort, dut.half));
       trim_en = 1'b0;
       next_cycle();
     end
@@ -369,10 +449,12 @@ module tb_trim;
     // FUSE in normal mode after a search, clock stopped
     clock_on = 1'b0;
     for (int code = 0; code < 64; code += 7) begin
-      fuse = code;
+      fuse      = code;
+      fuse_half = code[0];
       #100;
-      check(dut.code === fuse && vref == vref_of[code],
-            $sformatf("normal mode: core code %0d, VREF %.6f V with FUSE %0d", dut.code, vref, code));
+      check(dut.code === fuse && dut.half === fuse_half && vref == vref_at(code, code[0]),
+            $sformatf("normal mode: core code %0d half %b, VREF %.6f V with FUSE %0d FUSE_HALF %b", dut.code, dut.half,
+                      vref, code, fuse_half));
     end
 
     // supply and temperature ends, with the line regulation at its 0.5 mV
@@ -394,7 +476,7 @@ module tb_trim;
     $finish;
   end
 
-  // The whole run needs 42 ms of simulated time.
+  // The whole run needs 82 ms of simulated time.
   initial begin
     #200ms;
     $fatal(1, "tb_trim: time-out after 200 ms of simulated time");
