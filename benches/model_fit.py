@@ -341,6 +341,17 @@ def macro_preamble(root, header, netlist, title):
     ]
 
 
+def settle_lines(names):
+    """A transient from a supply ramp, and each named node's level once the
+    macro has settled, in uV as let vectors NAME_uv. VREF and VBG are taken
+    from 1.2 V, because echo keeps six digits."""
+    lines = ["tran 50n 40u 0 0.5u"]
+    for name, node, origin in names:
+        lines += [f"meas tran {name}_v avg v({node}) from=39u to=40u",
+                  f"let {name}_uv = ({name}_v - {origin}) * 1e6"]
+    return lines
+
+
 def code_lines(code, supply):
     return [f"alter vfuse{bit} dc={supply * ((code >> bit) & 1):g}" for bit in range(6)]
 
@@ -367,19 +378,16 @@ def transistor_deck(root, header, netlist, production, check_codes=(), check_cur
             " v(vref2) v(vref4) v(vref8) v(vref16) v(vref32)",
         ]
 
-    # CURV steps at code 32, each point from its own operating point.
-    # echo keeps six digits, so VBG and VREF are written in uV from 1.2 V.
+    # CURV steps at code 32, each point a transient from a supply ramp: an
+    # operating point of the patched core of trim_bit1_gate landed in the
+    # off state at CURV 0 and -40 C.
+    nodes = (("vbg", "xmacro.vbg", 1.2), ("vref", "vref", 1.2))
     lines += code_lines(32, supply) + ["echo \"curv temp vbg_uv vref_uv\" > curv.txt"]
     for curv in CURV_CODES:
         lines += curv_lines(curv, supply)
         for celsius in STEP_TEMPERATURES:
-            lines += [
-                f"option temp={celsius}",
-                "op",
-                "let vbg_step = (v(xmacro.vbg) - 1.2) * 1e6",
-                "let vref_step = (v(vref) - 1.2) * 1e6",
-                f"echo \"{curv} {celsius} $&vbg_step $&vref_step\" >> curv.txt",
-            ]
+            lines += [f"option temp={celsius}"] + settle_lines(nodes) + [
+                f"echo \"{curv} {celsius} $&vbg_uv $&vref_uv\" >> curv.txt", "destroy all"]
 
     # Line regulation at 27 C and code 32, each end from its own operating point
     lines += curv_lines(production, supply)

@@ -125,17 +125,6 @@ def sample_header(header, seed, folder):
     return path
 
 
-def settle_lines(names):
-    """A transient from a supply ramp, and each named node's level once the
-    macro has settled, in uV as let vectors NAME_uv. VREF and VBG are taken
-    from 1.2 V, because echo keeps six digits."""
-    lines = ["tran 50n 40u 0 0.5u"]
-    for name, node, origin in names:
-        lines += [f"meas tran {name}_v avg v({node}) from=39u to=40u",
-                  f"let {name}_uv = ({name}_v - {origin}) * 1e6"]
-    return lines
-
-
 def macro_deck(root, header, netlist, supply):
     """Each temperature and each code end is a transient of its own from a
     supply ramp. A dc sweep solves each point afresh under the sign-off's
@@ -148,13 +137,13 @@ def macro_deck(root, header, netlist, supply):
         "echo \"temperature vref_uv vbg_uv na_uv\" > sample.txt",
     ]
     for celsius in SAMPLE_TEMPERATURES:
-        lines += [f"option temp={celsius}"] + settle_lines(nodes) + [
+        lines += [f"option temp={celsius}"] + model_fit.settle_lines(nodes) + [
             f"echo \"{celsius} $&vref_uv $&vbg_uv $&na_uv\" >> sample.txt", "destroy all"]
     lines += ["option temp=27", "echo \"code vbg_uv\" > ends.txt"]
     for code in (0, 32, 63):
         for bit in range(6):
             lines.append(f"alter vfuse{bit} dc={supply * ((code >> bit) & 1):g}")
-        lines += settle_lines(nodes[1:2]) + [f"echo \"{code} $&vbg_uv\" >> ends.txt", "destroy all"]
+        lines += model_fit.settle_lines(nodes[1:2]) + [f"echo \"{code} $&vbg_uv\" >> ends.txt", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
