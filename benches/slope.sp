@@ -19,21 +19,30 @@ slope: VREF's end-to-end slope over temperature at mid code
 .include core_setup.inc
 
 .control
-set wr_singlescale
-set wr_vecnames
-save vref vbg
+save vref
 
-* The core must be at its working point before the sweep
-op
-let vbg_op = v(vbg)
-if (vbg_op < 1.1) | (vbg_op > 1.3)
-  echo "slope.sp: error: VBG is $&vbg_op V, so the core is not at its working point"
-  quit 1
+* The trim bench's grid, twelve points 15 C apart. Each point is a transient
+* from a supply ramp, read once the core has settled, as in core_tc.sp: a dc
+* sweep solves each point afresh under the sign-off's HSPICE compatibility
+* mode, and with the curvature correction in, gmin stepping can land on DC
+* solutions that no start reaches.
+echo "temp-sweep v(vref)" > slope.txt
+set point = 0
+while $point < 12
+  let temperature = $point * 15 - 40
+  set degrees = "$&temperature"
+  option temp = $degrees
+  tran 50n 40u 0 0.5u
+  meas tran vref_t avg v(vref) from=39u to=40u
+  if (vref_t < 1.1) | (vref_t > 1.3)
+    echo "slope.sp: error: VREF is $&vref_t V at $degrees C, so the core is not at its working point"
+    quit 1
+  end
+  echo "$degrees $&vref_t" >> slope.txt
+  destroy all
+  let next = $point + 1
+  set point = "$&next"
 end
-
-* The trim bench's grid, twelve points 15 C apart
-dc temp -40 125 15
-wrdata slope.txt v(vref)
 .endc
 
 .end
