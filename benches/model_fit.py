@@ -360,28 +360,37 @@ def curv_lines(curv, supply):
     return [f"alter vcurv{bit} dc={supply * ((curv >> bit) & 1):g}" for bit in range(2)]
 
 
+# The nodes that the sweeps read, each as (name, node, origin): echo keeps six
+# digits, so each level is written in uV from its origin.
+SWEEP_NODES = (("vref", "vref", 1.2), ("vbg", "xmacro.vbg", 1.2), ("na", "xmacro.na", 0.0)) + tuple(
+    (f"vref{k}", f"vref{k}", 0.0) for k in TAPS)
+
+
 def transistor_deck(root, header, netlist, production, check_codes=(), check_curv=None):
     """Sweeps at FIT_CODES at the production CURV code and at check_codes at
     check_curv, VBG at code 32 for each CURV code at STEP_TEMPERATURES, and the
-    line regulation."""
+    line regulation. Every point is a transient from a supply ramp: a dc sweep
+    starts from a fresh operating point, and at CURV 0 and 2 the check codes'
+    sweeps at tt began in the off state at -40 and -25 C, as did a curvature
+    step on the patched core of trim_bit1_gate."""
     title = "model: restap VREF, VBG and VEB against temperature at fixed codes"
     lines = macro_preamble(root, header, netlist, title) + [
-        "save vref vref2 vref4 vref8 vref16 vref32 xmacro.vbg xmacro.na vdd",
+        "save vref vref2 vref4 vref8 vref16 vref32 xmacro.vbg xmacro.na",
     ]
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     sweeps = [(code, production) for code in FIT_CODES]
     sweeps += [(code, production if check_curv is None else check_curv) for code in check_codes]
+    names = " ".join(f"{name}_uv" for name, _, _ in SWEEP_NODES)
+    values = " ".join(f"$&{name}_uv" for name, _, _ in SWEEP_NODES)
     for code, curv in sweeps:
         lines += code_lines(code, supply) + curv_lines(curv, supply) + [
-            f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} {TEMPERATURES[1] - TEMPERATURES[0]}",
-            f"wrdata code{code}.txt v(vref) v(xmacro.vbg) v(xmacro.na)"
-            " v(vref2) v(vref4) v(vref8) v(vref16) v(vref32)",
-        ]
+            f"echo \"temperature {names}\" > code{code}.txt"]
+        for celsius in TEMPERATURES:
+            lines += [f"option temp={celsius}"] + settle_lines(SWEEP_NODES) + [
+                f"echo \"{celsius} {values}\" >> code{code}.txt", "destroy all"]
 
-    # CURV steps at code 32, each point a transient from a supply ramp: an
-    # operating point of the patched core of trim_bit1_gate landed in the
-    # off state at CURV 0 and -40 C.
-    nodes = (("vbg", "xmacro.vbg", 1.2), ("vref", "vref", 1.2))
+    # CURV steps at code 32
+    nodes = SWEEP_NODES[1::-1]
     lines += code_lines(32, supply) + ["echo \"curv temp vbg_uv vref_uv\" > curv.txt"]
     for curv in CURV_CODES:
         lines += curv_lines(curv, supply)
@@ -389,27 +398,21 @@ def transistor_deck(root, header, netlist, production, check_codes=(), check_cur
             lines += [f"option temp={celsius}"] + settle_lines(nodes) + [
                 f"echo \"{curv} {celsius} $&vbg_uv $&vref_uv\" >> curv.txt", "destroy all"]
 
-    # Line regulation at 27 C and code 32, each end from its own operating point
+    # Line regulation at 27 C and code 32, each end a ramp to that supply
     lines += curv_lines(production, supply)
     lines.append("option temp=27")
     for end in (1.62, 1.98):
-        lines += [
-            f"alter vsupply dc={end}",
-            "op",
-            "let vref_end = (v(vref) - 1.2) * 1e6",
-            "let vbg_end = (v(xmacro.vbg) - 1.2) * 1e6",
-            f"echo \"{end} $&vref_end $&vbg_end\" >> line.txt",
-        ]
+        lines += [f"alter @vsupply[pwl] = [ 0 0 2u {end} ]"] + settle_lines(nodes) + [
+            f"echo \"{end} $&vref_uv $&vbg_uv\" >> line.txt", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # The sign-off's own decks run with ngbehavior=hsa, under which each point of
-# a DC sweep of this macro is solved afresh through gmin stepping. The nominal
-# decks run without it: on the extracted macro at tt the six sweeps took 63 s
-# against 175 s, and VREF, VBG and VEB agreed within 1.1 uV at every point.
-# Mismatch samples keep it, because without it one sample's sweep followed a
-# false state from -25 C on (VBG 64 mV low), where each fresh point did not.
+# a DC sweep and each operating point of this macro is solved afresh through
+# gmin stepping. Every point of these decks is a transient from a supply
+# ramp, whose operating point at 0 V is trivial. The nominal decks run
+# without hsa, and the mismatch samples keep it, as the sign-off's decks do.
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 """
@@ -484,16 +487,25 @@ def window_shift(code):
     return WINDOW_STEP * (code - 32)
 
 
+def read_settled(path, nodes, temperatures):
+    """A table of settled levels (a temperature column, then NAME_uv for each
+    of nodes) as volts by vector name v(NODE), with the temperatures as
+    temp-sweep."""
+    read = read_columns(path, ["temperature"] + [f"{name}_uv" for name, _, _ in nodes])
+    if [round(t) for t in read["temperature"]] != list(temperatures):
+        raise ModelError(f"{path}: the temperatures are not {tuple(temperatures)}")
+    table = {"temp-sweep": read["temperature"]}
+    for name, node, origin in nodes:
+        table[f"v({node})"] = [origin + value * 1e-6 for value in read[f"{name}_uv"]]
+    return table
+
+
 def transistor_curves(folder, codes, shifts=None):
     """Sweeps by code. shifts gives a code's window shift at another CURV code."""
     shifts = shifts or {}
     curves = {}
     for code in codes:
-        table = read_columns(os.path.join(folder, f"code{code}.txt"),
-                             ["temp-sweep", "v(vref)", "v(xmacro.vbg)", "v(xmacro.na)"]
-                             + [f"v(vref{k})" for k in TAPS])
-        if [round(t) for t in table["temp-sweep"]] != list(TEMPERATURES):
-            raise ModelError(f"code{code}.txt: the sweep is not {TEMPERATURES[0]} to {TEMPERATURES[-1]} C")
+        table = read_settled(os.path.join(folder, f"code{code}.txt"), SWEEP_NODES, TEMPERATURES)
         check_working_point(f"code {code}", TEMPERATURES, table["v(xmacro.vbg)"],
                             shift=window_shift(code) + shifts.get(code, 0.0))
         curves[code] = table

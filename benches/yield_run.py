@@ -34,6 +34,8 @@ INSTANCES = 2000
 SAMPLE_TEMPERATURES = (-40, -7, 26, 59, 92, 125)
 PAD = 1.2000
 DRAWN = ("vg0", "veb_nom", "eta", "a", "a_tc", "b", "lsb", "buf_offset", "cmp_offset")
+# VREF, VBG and node A, as (name, node, origin) for the samples' tables
+SAMPLE_NODES = model_fit.SWEEP_NODES[:3]
 
 
 # ----------------------------------------------------------------------------
@@ -131,7 +133,7 @@ def macro_deck(root, header, netlist, supply):
     HSPICE compatibility mode, and with the curvature correction in, gmin
     stepping landed mismatch samples on DC solutions that no start reaches."""
     title = "yield: restap VEB, VBG and VREF of one mismatch sample"
-    nodes = (("vref", "vref", 1.2), ("vbg", "xmacro.vbg", 1.2), ("na", "xmacro.na", 0.0))
+    nodes = SAMPLE_NODES
     lines = model_fit.macro_preamble(root, header, netlist, title) + [
         "save vref xmacro.vbg xmacro.na",
         "echo \"temperature vref_uv vbg_uv na_uv\" > sample.txt",
@@ -186,14 +188,8 @@ def read_offset(folder):
 def read_sample(folder):
     """Temperatures and VREF, VBG and node A in volts from sample.txt, which
     holds them in uV (VREF and VBG from 1.2 V)."""
-    read = model_fit.read_columns(os.path.join(folder, "sample.txt"),
-                                  ["temperature", "vref_uv", "vbg_uv", "na_uv"])
-    temperatures = [round(t) for t in read["temperature"]]
-    if temperatures != list(SAMPLE_TEMPERATURES):
-        raise ModelError(f"{folder}: the temperatures are not {SAMPLE_TEMPERATURES}")
-    return temperatures, {"v(vref)": [1.2 + v * 1e-6 for v in read["vref_uv"]],
-                          "v(xmacro.vbg)": [1.2 + v * 1e-6 for v in read["vbg_uv"]],
-                          "v(xmacro.na)": [v * 1e-6 for v in read["na_uv"]]}
+    table = model_fit.read_settled(os.path.join(folder, "sample.txt"), SAMPLE_NODES, SAMPLE_TEMPERATURES)
+    return [round(t) for t in table["temp-sweep"]], table
 
 
 def sample_parameters(folder, nominal, production):

@@ -253,3 +253,26 @@ def test_window_follows_the_curv_code():
     model_fit.check_working_point("ss_cold", [-40, -25], [1.0999, 1.1002], shift=-0.035)
     with pytest.raises(model_fit.ModelError):
         model_fit.check_working_point("ss_cold", [-40, -25], [1.0999, 1.1002], shift=0.035)
+
+
+def test_settled_table_known_answer(tmp_path):
+    path = tmp_path / "code32.txt"
+    names = " ".join(f"{name}_uv" for name, _, _ in model_fit.SWEEP_NODES)
+    rows = [f"{t} 1500 -2500 650000 600100 300050 150025 75012 37506" for t in model_fit.TEMPERATURES]
+    path.write_text(f"temperature {names}\n" + "\n".join(rows) + "\n")
+    table = model_fit.read_settled(path, model_fit.SWEEP_NODES, model_fit.TEMPERATURES)
+    assert table["temp-sweep"][0] == -40
+    assert table["v(vref)"][0] == pytest.approx(1.2015, abs=1e-9)
+    assert table["v(xmacro.vbg)"][-1] == pytest.approx(1.1975, abs=1e-9)
+    assert table["v(xmacro.na)"][3] == pytest.approx(0.650, abs=1e-9)
+    assert table["v(vref2)"][0] == pytest.approx(0.6001, abs=1e-9)
+    assert table["v(vref32)"][0] == pytest.approx(0.037506, abs=1e-9)
+
+
+def test_settled_table_wrong_temperatures_fail(tmp_path):
+    path = tmp_path / "code32.txt"
+    names = " ".join(f"{name}_uv" for name, _, _ in model_fit.SWEEP_NODES)
+    rows = [f"{t} 0 0 650000 600000 300000 150000 75000 37500" for t in model_fit.TEMPERATURES[1:]]
+    path.write_text(f"temperature {names}\n" + "\n".join(rows) + "\n")
+    with pytest.raises(model_fit.ModelError):
+        model_fit.read_settled(path, model_fit.SWEEP_NODES, model_fit.TEMPERATURES)
