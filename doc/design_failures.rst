@@ -603,3 +603,23 @@ instead of 7 um. The same start then settled by 50 us (1.1733 V at worst
 over the four crossings of ss_cold), and ``startup_range`` read 15.6, 17.8
 and 15.0 us at tt, ss_cold and ff_hot with no cycling; l = 6 um had cycled
 at tt, -40 C and 1.98 V before M7's gate filter and the 1 um XMSN.
+
+9.10 Planted fault on the off state
+-----------------------------------
+In the CI run of e8ea5fc the fault ``trim_bit1_gate`` was not caught: on
+its patched core the model bench's operating point at CURV 0 and -40 C, one
+of the curvature steps, landed in the off state (VBG 0 V), so the bench
+stopped on its working-point check, and signoff counts a crash as no catch.
+The clean core's steps were on their working point, and the same steps had
+passed before the start-up's XMI moved to l = 6 um. Fix: each curvature step
+of the model deck is a transient from a supply ramp, read at 39 to 40 us,
+as in the yield run. A ``signoff sim`` run of the model bench at tt on a
+patched copy then read 6.50 mV against 0.30 mV on the clean core, and the
+``slope`` bench, which the decomposition and the plots use, was moved to
+the same transients. ``make model-curv`` then stopped at tt: the check
+codes' dc sweeps at CURV 0 and 2 began in the off state at -40 and -25 C,
+because a dc sweep's first point is a fresh operating point. Every point of
+the model deck, the line regulation's two ends included, is now such a
+transient. The model bench at tt then read 0.24 to 0.31 mV at the four
+curvature codes, and 0.3007 mV at code 1 against 0.3013 mV from the sweeps,
+at about 240 s a run against 110 s.

@@ -274,8 +274,8 @@ The built macro met every binding row, but VREF held 4 mV over -40 to 125 C
 for about half of the mismatch samples. Review runs of resized copies of the
 core found the cause in the spread of VREF's slope, and a reading of the plan
 for the matching and curvature work found the cases below. H-3 to H-6 and
-H-8 belong to the curvature correction and the search's half LSB, which are
-not built yet.
+H-8 belong to the curvature correction and the search's half LSB, and each
+names the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -303,67 +303,82 @@ not built yet.
        of 26 with three Q1 units on a diagonal of the 9 x 9 centroid, inside
        a ring of 40 dummies.
      - ``make decompose``, ``slope_sigma``.
-     - 16.9 to 5.9 ppm/C at the slope bench; ``slope_sigma`` reads
-       8.08 ppm/C against 4 ppm/C and stands in ``signoff/pending``
-       after three recorded attempts (range document, section 6).
+     - 16.9 to 5.9 ppm/C at the slope bench; ``slope_sigma`` read
+       8.08 ppm/C against 4 ppm/C after three recorded attempts (range
+       document, section 6), and 15.4 ppm/C with the curvature correction
+       in the CI run of b293431 (section 7.4 there); it stands in
+       ``signoff/pending``.
    * - H-3
      - The curve's half span takes 2.65 of the 4 mV, and the tester's offset
        that centres it is a fudge that a user must know.
      - serious
      - Curvature correction in the core.
      - Project row on core drift, locked headline rows.
-     - Open. The tester target is now 1.2028 V (the curve peaks near 40 C).
-       The correction, built in a working copy and not yet in the sources,
-       holds the span within 0.64 mV at the three corners (range document,
-       section 7).
+     - Met in the CI run of b293431: ``curv_core_drift`` 2.36 to 6.50 ppm/C
+       on the extracted core and ``headline`` 1.56 mV at worst without
+       mismatch (3.37 mV before); the tester forces 1.2000 V (range
+       document, sections 7.3 and 7.8).
    * - H-4
      - A half-LSB segment in circuit only during the search stops it early.
      - serious
      - Segment shorted during the search, gated from the registered state.
      - VREF after the search centred on PAD_TRIM within 0.3 mV.
-     - Open.
+     - Met in the CI run of b293431: ``h4_vref_centre`` 1.19999 V, the mean
+       of 30 samples at tt with PAD_TRIM at 1.2000 V, and ``h4_half_step``
+       0.493 to 0.495 LSB. The logic bench sweeps the comparator's offset
+       through both signs.
    * - H-5
      - VT ln(T/T0) is mostly a slope, so a curvature trim step tilts VREF
        and moves its level by many LSB.
      - serious
      - Small steps, linear part cancelled, CURV valid during the search.
      - Rows on drift at CURV 0 against 3 and untrimmed VBG at every code.
-     - Open. In the working copy of the range document, section 7, Q3 at 2.5
-       mirror units of current keeps the slope still while R5 steps by 25 %,
-       and each code moves the level by 11 to 15 mV, inside the reach at
-       every corner.
+     - Met in the CI run of b293431: ``h5_drift_curv`` 0.10 to 1.19 ppm/C,
+       ``curv_reach_low`` and ``curv_reach_high`` 49 mV or more, and
+       ``curv_monotonic`` 10.45 mV at worst. Q3 at 2.5 mirror units keeps
+       the slope still while R5 steps by 25 % (range document, section
+       7.2).
    * - H-6
      - The correction's own pnp and resistor pair add their own spread.
      - serious
      - As many units as Q1 in the same centroid, pair interdigitated with R4.
      - ``slope_sigma`` with the correction in.
-     - Open.
+     - Open. ``make decompose`` gives Q3, M7 and R5 1.7 ppm/C together
+       (range document, section 7.4), but the pair weights the op-amp's
+       offset seven times more, and ``slope_sigma`` reads 15.4 ppm/C in the
+       CI run of b293431; it stands in ``signoff/pending``.
    * - H-7
      - The larger mirror loads PG and the larger ratio raises the loop's
        transimpedance, costing phase margin and start-up time.
      - serious
-     - A Miller capacitor of 6 pF, the start-up's bias kick at l=7, and the
-       code and trim-gate lines drawn away from the op-amp and regulation
-       amplifier nodes (design failures, sections 8.1 and 8.3).
+     - A Miller capacitor of 6 pF, the start-up's bias kick at l=6 (l=7
+       before the curvature correction), and the code and trim-gate lines
+       drawn away from the op-amp and regulation amplifier nodes (design
+       failures, sections 8.1, 8.3 and 9.9).
      - ``pm_core_range``, ``startup_range``, ``dr14_startup_forced`` at the
        twelve crossings on the extracted core.
-     - Met in the CI run of 028fa49: 47.9 degrees, 16.8 us and
-       1.159 V at worst.
+     - Met in the CI run of b293431: 52.0 degrees, 17.8 us and 1.173 V at
+       worst.
    * - H-8
      - Eight transistor samples a corner give a covariance of rank 7 at
        most, so a 99.7 % headline yield is not shown by the yield run.
      - serious
      - Enough samples for the terms drawn, rank checked.
      - ``headline_yield``, ``make mismatch``.
-     - Open.
+     - The yield run draws nine terms from 20 samples a corner and checks a
+       covariance rank of 9, which it has at each corner. ``headline_yield``
+       reads 97.85 to 99.0 % in the CI run of b293431 against 99.7 % and stands
+       in ``signoff/pending`` after three recorded attempts (range document,
+       section 7.7); ``make mismatch`` read 12 of 150 samples over 4 mV (range document, section
+       7.9).
    * - H-9
      - ``dr6_decision_settle`` was judged at tt only and read 0.31 mV at
        ss_cold.
      - minor
      - The row runs at every corner. The code lines no longer kick the
-       core's high-impedance nodes, and VBG carries 4 pF.
+       core's high-impedance nodes, and VBG carries 3 pF.
      - ``dr6_decision_settle`` at the three corners.
-     - Met in the CI run of 028fa49: 0.19 mV at worst.
+     - Met in the CI run of b293431: 0.20 mV at worst.
    * - H-10
      - The README opened by claiming the 4 mV headline that the run missed.
      - minor

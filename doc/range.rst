@@ -485,22 +485,22 @@ The row stays in ``signoff/pending`` with its figure. Closing it would take a
 mirror whose ratio does not enter the PTAT current, for example a core whose
 branch currents are set by matched resistors, or a chopped mirror.
 
-7. Curvature correction, built and held back
-============================================
+7. Curvature correction
+=======================
 
 7.1 Circuit
 -----------
 
-The curvature correction, its 2-bit trim and the search's half LSB were
-built in a working copy of the sources: the netlists, the core redrawn in
-Magic (220,146 um^2, DRC and LVS clean), the search with its 7-bit result,
-the real-number model with the correction, and the rows and benches. A
-``.ci/run`` on a clean clone of that copy ended SIGNOFF FAIL (section 7.6),
-so it is not in these sources yet. In that copy the core adds a current of
-the T ln T shape to its branch current: a third
-pnp, Q3, runs at a temperature-flat current from the mirror, and the
-difference between its VEB and node A's drives a current through a matched
-resistor pair into nodes A and B. The devices are listed below.
+The curvature correction, its 2-bit trim and the search's half LSB are
+built: the netlists, the core redrawn in Magic (220,146 um^2, DRC and LVS
+clean), the search with its 7-bit result, the real-number model with the
+correction, and the rows and benches. A first ``.ci/run`` of them ended
+SIGNOFF FAIL (section 7.6), and the fixes of design failures, sections 9.7,
+9.9 and 9.10, followed before the run of section 7.8. The core adds a current of
+the T ln T shape to its branch current: a third pnp, Q3, runs at a
+temperature-flat current from the mirror, and the difference between its
+VEB and node A's drives a current through a matched resistor pair into
+nodes A and B. The devices are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -580,7 +580,7 @@ and the level but not the slope.
 ----------------------------------------
 
 VREF from -40 to 125 C at code 32 is given below for each CURV code, from
-the ``slope`` bench on the schematic of the working copy (``signoff sim ...
+the ``slope`` bench on the schematic (``signoff sim ...
 slope --at curv=0,1,2,3 --schematic``). The span is the largest less
 the smallest VREF, and the bow is the largest distance from the chord between
 -40 and 125 C, positive where the curve lies above it. Without the
@@ -607,15 +607,18 @@ correction the span was 4.7 mV at tt.
      - 0.86 / 0.42 / 0.43 / 0.78 mV
      - +0.40 / +0.13 / -0.31 / -0.66 mV
 
-Code 1 keeps the span within 0.64 mV at every corner and is the production
-code. Each code step moves the bow by 0.2
+``make plots`` on commit 9fcdadf ran the same bench on the extracted core,
+each temperature from a supply-ramp transient, and read the same levels
+within 0.1 mV and the same spans and bows within 0.02 mV (datasheet, section
+6.4). Code 1 keeps the span within 0.64 mV at every corner and is the
+production code. Each code step moves the bow by 0.2
 to 0.6 mV, the end-to-end slope by at most 2.9 ppm/C and the level by 11 to
 15 mV, which the search absorbs because CURV is static during it.
 
 7.4 Slope spread with the correction
 ------------------------------------
 
-``make decompose`` on the schematic of the working copy (30 samples of seed
+``make decompose`` on the schematic (30 samples of seed
 1, slope bench at tt) gave the table below, with the trim unit at 9.4 um
 legs, which does not act on the slope.
 
@@ -679,10 +682,23 @@ LSB of about 3.1 mV, which costs up to 0.4 mV more of rounding at the
 headline. The lasting fix is a smaller offset of the op-amp or a correction
 that does not load nodes A and B, which belongs to the slope-spread work.
 
-7.6 CI run of the working copy
-------------------------------
+Part of that 20 mV came from false DC solutions in the samples' fresh
+solves (design failures, section 9.7). With each temperature and code end
+from a supply-ramp transient, the same 20 samples at tt put VBG at code 32
+and 27 C 10.6 mV sigma apart (-25.3 to +21.7 mV, ``signoff sim`` of the
+yield bench on the extracted core), about the architecture's budget. The
+LSB stays at 3.1 mV: at 2.3 mV the reach of plus and minus 73 mV would
+still hold those samples and the corners' 25 and 30 mV apart from tt, but
+the legs would fall back towards the 6 um whose temperature coefficient
+tilted codes 0 and 63 apart (design failures, section 9.6), and the
+rounding that it saves, 0.2 mV at most, is small beside the slope spread of
+section 7.7.
 
-``.ci/run`` on a clean clone of the working copy took 1938 s in the macro's
+7.6 First CI run
+----------------
+
+``.ci/run`` on a clean clone of commit ee3de72, before the fixes of design
+failures, sections 9.7 and 9.9, and before VBG's capacitor fell to 3 pF, took 1938 s in the macro's
 sign-off run and ended SIGNOFF FAIL with 49 of 58 spec items and all four
 planted faults passed (``curv_bits_swapped`` among them). The rows of the
 correction and the half LSB were met: ``h4_vref_centre`` (1.20004 V mean of
@@ -722,7 +738,227 @@ of 2 mV held, and the headline without mismatch read 1.56 mV at worst
      - 4.85 mV, 3 of 30 over 4 mV; 15.4 ppm/C
      - The slope spread of section 7.4, open before the change too.
 
-The next steps are a solve of each temperature that cannot land on the false
-solutions (each point a transient from a supply ramp, as ``core.sp`` does),
-a smaller op-amp offset so that the LSB can return to about 2.3 mV, and a
-margin for the forced start on the extracted core.
+The fixes that followed: each temperature point of ``core_tc`` and of the
+yield run's samples is a transient from a supply ramp, as ``core.sp`` does
+(design failures, section 9.7), the start-up's XMI is at l = 6 um (section
+9.9), and VBG carries 3 pF. The smaller VBG capacitor couples about 3 % of
+the buffer's gate capacitance onto VBG against 2.5 % with 4 pF, and the load
+recovery rose from 54.6 to 54.8 ns in a ``signoff sim`` run of the extracted
+core; these are the margins that it costs. A second CI run found the
+model's curvature steps on the off state in a planted fault's copy, and
+``make model-curv`` found its check sweeps there at two curvature codes, so
+every point of the model bench is a transient from a supply ramp too
+(design failures, section 9.10), as is every point of the ``slope`` bench
+of the decomposition and the plots.
+
+7.7 Headline over mismatch
+--------------------------
+
+The correction took the curvature out of the headline: without mismatch
+the three corners read 0.49 to 1.56 mV, against 2.63 to 3.37 mV before, and
+the rest is mostly the search's rounding of up to half an LSB. Over
+mismatch the slope spread now sets the headline. In the CI run of section
+7.8 ``headline_mismatch`` read 4.88 mV at worst, with 4 of 30 samples over
+4 mV, and ``slope_sigma`` 15.4 ppm/C at tt, against 4.79 mV (6 of 30) and
+8.08 ppm/C before the correction. Section 7.4 gives the cause: the
+correction's pair weights the op-amp's offset about seven times more.
+
+The model's headline yield, ``headline_yield``, asks for 99.7 % of 2,000
+model instances within 4 mV at every corner. Its three recorded attempts
+are given below, each a ``signoff sim`` run of the yield bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - Trim unit for an LSB of 2.3 mV, samples' temperatures solved afresh
+       (schematic)
+     - 0.95 % of the instances at ff_hot clipped at code 0 (trim yield
+       99.05 %), from an untrimmed level spread of about 20 mV sigma.
+   * - 2
+     - LSB of 3.1 mV, samples' temperatures solved afresh (schematic)
+     - Every instance trimmed; headline share 94 % (tt), 95.05 % (ss_cold)
+       and 99.0 % (ff_hot). The samples' fresh solves could land on false
+       DC solutions (design failures, section 9.7).
+   * - 3
+     - LSB of 3.1 mV, each temperature and code end of the samples from a
+       supply-ramp transient (extracted core)
+     - Every instance trimmed; headline share 98.6 % (tt), 97.85 %
+       (ss_cold) and 99.0 % (ff_hot), the same in CI.
+
+In the third run at tt the instances' VREF at 27 C after the search spread
+by 0.65 mV sigma, while their span over -40 to 125 C averaged 2.1 mV with
+1.4 mV sigma and reached 9.7 mV: the misses come from the slope spread, not
+from the trim. An LSB of 2.3 mV would cut the rounding by at most 0.4 mV
+and leave that spread. ``headline_yield`` therefore stands in
+``signoff/pending`` with ``headline_mismatch`` and ``slope_sigma``, which
+wait for the slope-spread work: a smaller offset of the op-amp, or a
+correction that does not load nodes A and B, and the mirror's degeneration.
+
+7.8 CI run
+----------
+
+``.ci/run`` on a clean clone of commit b293431 took 2259 s (37.7 minutes) and ended
+SIGNOFF OPEN for the macro (55 of 58 spec items, the three open ones in
+``signoff/pending``, and 4 of 4 planted faults) and SIGNOFF PASS for the
+drawn core. The rows of the correction and the half LSB read as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``curv_core_drift``, core drift at mid code (extracted)
+     - 10 ppm/C
+     - 4.03 ppm/C
+     - 2.36 ppm/C
+     - 6.50 ppm/C
+   * - ``h5_drift_curv``, core drift at CURV 0 against 3
+     - 5 ppm/C
+     - 1.19 ppm/C
+     - 0.10 ppm/C
+     - 0.43 ppm/C
+   * - ``curv_monotonic``, smallest fall a CURV step
+     - 5 mV or more
+     - 11.33 mV
+     - 10.45 mV
+     - 11.54 mV
+   * - ``curv_reach_low``, VBG at code 0 below 1.200 V
+     - 7 mV or more
+     - 87.4 mV
+     - 113.4 mV
+     - 58.0 mV
+   * - ``curv_reach_high``, VBG at code 63 above 1.200 V
+     - 7 mV or more
+     - 71.7 mV
+     - 49.3 mV
+     - 99.5 mV
+   * - ``h4_half_step``, half segment against the LSB
+     - 0.4 to 0.6
+     - 0.494
+     - 0.495
+     - 0.493
+   * - ``h4_vref_centre``, VREF after the search, mean of 30
+     - 1.1997 to 1.2003 V
+     - 1.19999 V
+     -
+     -
+   * - ``headline``, without mismatch
+     - 4 mV
+     - 1.18 mV
+     - 0.49 mV
+     - 1.56 mV
+   * - ``headline_mismatch``, 10 samples a corner
+     - 4 mV
+     - 4.12 mV
+     - 4.88 mV
+     - 4.14 mV
+   * - ``headline_yield``
+     - 99.7 %
+     - 98.6 %
+     - 97.85 %
+     - 99.0 %
+
+The correction's operating point, from ``signoff sim signoff/restap.toml
+curv_op --corner tt,ss_cold,ff_hot`` on the same commit (mid code, each end
+a transient from a supply ramp, at the corner's supply), is given below:
+node A's VEB (Q1), Q3's VEB, and the drop from node A to NJ across one
+resistor of the pair (negative where the current flows from Q3's side into
+node A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - VEB1, -40 C
+     - VEB3 - VEB1, -40 C
+     - R5A drop, -40 C
+     - VEB1, 125 C
+     - VEB3 - VEB1, 125 C
+     - R5A drop, 125 C
+   * - tt
+     - 792.9 mV
+     - 32.9 mV
+     - -27.6 mV
+     - 480.7 mV
+     - 37.6 mV
+     - -31.6 mV
+   * - ss_cold
+     - 793.8 mV
+     - 32.9 mV
+     - -27.6 mV
+     - 481.9 mV
+     - 37.6 mV
+     - -31.6 mV
+   * - ff_hot
+     - 792.0 mV
+     - 32.9 mV
+     - -27.6 mV
+     - 479.7 mV
+     - 37.6 mV
+     - -31.6 mV
+
+VEB3 - VEB1 grows by 4.7 mV from -40 to 125 C at every corner, the
+VT ln(T/T0) bow that the correction adds, and the drop across the pair
+follows it. The drop across R5B matches R5A's within 0.4 mV, the op-amp's
+systematic offset between nodes A and B, as these runs draw no mismatch.
+
+7.9 Mismatch run
+----------------
+
+``make mismatch`` on commit 9fcdadf (the trim bench at every corner over 50
+samples of seed 2027, on the extracted core, 3648 s on five workers) gave
+the figures below, against section 5's run of the core before the
+correction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Before
+   * - Headline, worst of 50
+     - 4.73 mV
+     - 7.11 mV
+     - 4.59 mV
+     - 5.11 mV
+   * - Samples over 4 mV
+     - 4
+     - 6
+     - 2
+     - 6 of 150
+   * - Headline, mean plus 3 sigma
+     - 5.45 mV
+     - 6.14 mV
+     - 4.68 mV
+     - 4.45 to 4.82 mV
+   * - Slope sigma of VREF after the search
+     - 13.7 ppm/C
+     - 15.5 ppm/C
+     - 12.1 ppm/C
+     -
+   * - VREF after the search
+     - 1.1987 to 1.2013 V
+     - 1.1989 to 1.2014 V
+     - 1.1990 to 1.2014 V
+     - 1.2012 to 1.2036 V
+
+The correction centred VREF after the search on the tester's 1.2000 V and
+took the curvature out, but it cost margin over mismatch: 12 of the 150
+samples read over 4 mV against 6, and the worst sample 7.11 mV against
+5.11 mV, because the slope spread grew from 8.1 ppm/C sigma (CI run of
+028fa49, tt) to 12.1 to 15.5 ppm/C with the op-amp offset's larger weight
+(section 7.4). No sample
+failed its trim, and every drift stayed within 42.4 ppm/C.
