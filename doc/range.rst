@@ -668,6 +668,9 @@ current against a PTAT one, so it tilts VBG, and it moves the untrimmed level
 as well (section 7.5). Q1's share grew from 3.2 to 7.5 ppm/C, as expected
 from its larger weight: node A's VEB now enters the output with R4/R5 as
 well. The correction's own devices (Q3, M7, R5) take 1.7 ppm/C together.
+That run's slope bench solved each temperature afresh; the run of section
+8.1, with each temperature from a supply-ramp transient, read the same
+shares within 0.1 ppm/C.
 
 7.5 Untrimmed level and the trim's reach
 ----------------------------------------
@@ -962,3 +965,81 @@ samples read over 4 mV against 6, and the worst sample 7.11 mV against
 028fa49, tt) to 12.1 to 15.5 ppm/C with the op-amp offset's larger weight
 (section 7.4). No sample
 failed its trim, and every drift stayed within 42.4 ppm/C.
+
+8. Slope spread and the mirror's degeneration
+=============================================
+
+8.1 Before the degeneration
+---------------------------
+
+``make decompose`` on commit 4a92528 (the ``slope`` bench on the schematic at
+tt, 30 samples of seed 1, each temperature from a supply-ramp transient, 613 s
+on eight workers) gave the table below. It is the starting point of the
+mirror's degeneration, which is not built yet. The op-amp leads, then Q1 and
+the M1 to M2 ratio; the three own parts add up in squares to 13.9 of the
+15.8 ppm/C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - Sigma without it
+     - Its own part
+   * - every draw
+     -
+     - 15.76 ppm/C
+   * - op-amp
+     - 10.08 ppm/C
+     - 9.53 ppm/C
+   * - Q1
+     - 13.97 ppm/C
+     - 7.46 ppm/C
+   * - M1 and M2
+     - 12.61 ppm/C
+     - 6.88 ppm/C
+   * - M3A and M3B
+     - 16.36 ppm/C
+     - 3.25 ppm/C
+   * - Q3
+     - 15.43 ppm/C
+     - 1.72 ppm/C
+   * - R4A and R4B
+     - 15.84 ppm/C
+     - 1.69 ppm/C
+   * - R1
+     - 15.81 ppm/C
+     - 1.28 ppm/C
+   * - Q2
+     - 15.85 ppm/C
+     - 0.84 ppm/C
+   * - regulation amplifier
+     - 15.70 ppm/C
+     - 0.62 ppm/C
+   * - Rout
+     - 15.57 ppm/C
+     - 0.54 ppm/C
+   * - cascodes and their bias
+     - 15.82 ppm/C
+     - 0.48 ppm/C
+   * - buffer, other devices
+     - 15.69 ppm/C
+     - 0.23 ppm/C
+   * - buffer current sources
+     - 15.78 ppm/C
+     - 0.11 ppm/C
+   * - M7
+     - 15.78 ppm/C
+     - 0.10 ppm/C
+   * - R5 and curvature trim
+     - 15.75 ppm/C
+     - 0.08 ppm/C
+   * - buffer input pair
+     - 15.76 ppm/C
+     - 0.05 ppm/C
+   * - trim
+     - 15.76 ppm/C
+     - 0.03 ppm/C
+   * - start-up
+     - 15.76 ppm/C
+     - 0.02 ppm/C

@@ -305,7 +305,7 @@ yet and stands in the list too.
 | Document | Contents |
 |---|---|
 | doc/datasheet.rst | Datasheet: pins, operating conditions, figures at each corner, tester procedure, taps, start-up, the real-number model, the trim logic and the area |
-| doc/range.rst | The macro over its supply and temperature range, the core loop's phase margin by two methods, the headline error budget and its attempts, the mismatch run, and the slope spread by device group |
+| doc/range.rst | The macro over its supply and temperature range, the core loop's phase margin by two methods, the headline error budget and its attempts, the mismatch runs, the slope spread by device group, and the curvature correction with its attempts |
 | doc/design_review.rst | The review cases of the plan, of the range and of the headline, their fixes and the rows that show them |
 | doc/design_failures.rst | Each design failure met while building, with its cause and fix |
 | doc/bg_core_layout.png | The drawn core |
