@@ -1043,3 +1043,29 @@ the M1 to M2 ratio; the three own parts add up in squares to 13.9 of the
    * - start-up
      - 15.76 ppm/C
      - 0.02 ppm/C
+
+8.2 The op-amp's share, first runs
+----------------------------------
+
+The op-amp's own part of 9.5 ppm/C comes mostly from its PMOS load pair, XM3
+and XM4 at 5/10 um. Copies of the netlists with larger op-amp devices were
+run through the ``slope`` bench on the schematic at tt (30 samples of seed 1,
+``signoff sim ... slope --schematic -D cells=...``), with the results below.
+None of them is in the sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Copy
+     - Slope sigma at the slope bench
+   * - As built
+     - 15.76 ppm/C (section 8.1)
+   * - Load pair at 10/20 um, four times the area
+     - 13.2 ppm/C, the op-amp's part near 4 ppm/C by the difference of
+       squares against section 8.1; ``pm_core_range`` at
+       ff_hot read 52.9 degrees against 52.6 degrees as built (schematic)
+   * - Input pair at 80/16 um as well
+     - 12.5 ppm/C over the 30 samples
+   * - Input pair at 80/16 um alone
+     - 21 of 30 samples stopped off their working point
