@@ -870,6 +870,15 @@ drawn core. The rows of the correction and the half LSB read as follows.
      - 97.85 %
      - 99.0 %
 
+Against the CI run of 028fa49, before the correction, the range rows moved
+as follows: ``pm_core_range`` rose from 47.9 to 52.0 degrees, while
+``psrr_range`` fell from 54.9 to 54.3 dB (M7's path from the supply, design
+failures, section 9.4), ``load_settle_range`` rose from 53.8 to 54.8 ns (the
+correction's share of the branch current and VBG's 3 pF, design failures,
+section 9.5, and section 7.6), and ``startup_range`` from 16.8 to 17.8 us
+(M7's gate filter and the lower trip of the start-up, design failures,
+section 9.3). These are the margins that the correction spent.
+
 The correction's operating point, from ``signoff sim signoff/restap.toml
 curv_op --corner tt,ss_cold,ff_hot`` on the same commit (mid code, each end
 a transient from a supply ramp, at the corner's supply), is given below:
