@@ -330,6 +330,10 @@ def macro_preamble(root, header, netlist, title):
         # dc value.
         "vsupply vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
         "cdac vref 0 2p",
+        # KLU takes the same steps as Sparse on the macro in about three
+        # quarters of the time. These decks have no .noise, which KLU gets
+        # wrong.
+        ".option klu",
         # With the curvature correction the core has DC solutions near 0.95 V
         # that a start never reaches; gmin stepping found them in mismatch
         # samples at ss_cold. The nominal decks' operating points start here,

@@ -25,6 +25,10 @@ startup_forced: core start-up from its degenerate states with the op-amp offset 
 .include ../cells/ref_decap.spice
 .include ../cells/tap_divider.spice
 
+* KLU reads the same levels as Sparse in less time. The deck has no .noise,
+* which KLU gets wrong.
+.option klu
+
 * ============================================================================
 * Supply and mid code
 * ============================================================================

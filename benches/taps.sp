@@ -9,6 +9,10 @@ taps: tap voltages against VREF at DC
 .param vdd=1.8
 .include normal_mode.inc
 
+* KLU reads the same levels as Sparse in less time. The deck has no .noise,
+* which KLU gets wrong.
+.option klu
+
 vsupply vdd 0 {vdd}
 * A one-point sweep gives wrdata a table with a scale
 vpoint point 0 0

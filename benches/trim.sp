@@ -10,6 +10,10 @@ trim: whole macro trimmed by its own search, then held through FUSE over tempera
 * The default trtol lets the comparator's SR latch flip on a long step.
 .option trtol=1
 
+* KLU takes the same steps as Sparse on this netlist in about two thirds of
+* the time. The deck has no .noise, which KLU gets wrong.
+.option klu
+
 .param vdd = 1.8
 * The tester forces the target itself: the half-LSB segment, shorted during
 * the search, centres the result on the pad.
