@@ -35,18 +35,20 @@ GROUPS = {
     "trim":               [("bg_trim", r".*")],
     "Q1":                 [("bg_core", r"XQ1(_.*)?")],
     "Q3":                 [("bg_core", r"XQ3_.*")],
-    "M7":                 [("bg_core", r"XM7[ABC]|XRF7_.*")],
+    "M7":                 [("bg_core", r"XM7[ABC]|XRF7_.*|XRS7[ABC]_.*")],
     "R5 and curvature trim": [("bg_core", r"XR5[AB]_.*|XRC.*|XSC.*|XIC.*")],
     "Q2":                 [("bg_core", r"XQ2_.*")],
     "M1 and M2":          [("bg_core", r"XM[12]")],
+    "RS1 and RS2":        [("bg_core", r"XRS[12]_.*")],
     "M3A and M3B":        [("bg_core", r"XM3[AB]")],
+    "RS3A and RS3B":      [("bg_core", r"XRS3[AB]_.*")],
     "cascodes and bias":  [("bg_core", r"XM(1C|2C|3AC|3BC|CB)"), ("bg_core", r"XR(T|PB)_.*")],
     "op-amp":             [("bg_opamp", r".*"), ("bg_core", r"XM4|XRS4_.*")],
     "regulation amp":     [("bg_core", r"XMR.*|XRZ_.*")],
     "start-up":           [("bg_startup", r".*")],
     "buffer pair":        [("ref_buffer", r"XM[12]")],
     "buffer sources":     [("ref_buffer", r"XM3|XM4|XM4L")],
-    "buffer rest":        [("ref_buffer", r"(?!XM[1234]$|XM4L$).*"), ("bg_core", r"XM5")],
+    "buffer rest":        [("ref_buffer", r"(?!XM[1234]$|XM4L$).*"), ("bg_core", r"XM5|XRS5_.*")],
 }
 
 
@@ -191,7 +193,7 @@ def write_variant(folder, group, source="cells"):
 def run_variant(folder, samples, seed, jobs):
     command = ["signoff", "sim", "signoff/restap.toml", "slope", "--corner", "tt", "--schematic",
                "--samples", str(samples), "--seed", str(seed), "-j", str(jobs),
-               "-D", f"cells={folder.relative_to(ROOT)}", "--out", str(folder / "run")]
+               "-D", f"cells={folder.resolve()}", "--out", str(folder / "run")]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "sim.log").write_text(done.stdout + done.stderr)
     return read_slopes(folder / "run" / "spec" / "slope", samples)

@@ -5,6 +5,8 @@
 """Reads the tables that the benches write (a first line of names, then one
 row of numbers per point, the scale first) and prints figures as
 'name = number' for the sign-off run.
+The devices command reads instead the table of ngspice's show command and
+the netlist of the cell it was run on.
 Any table that cannot be read, or a figure that cannot be taken from it,
 ends the program with a message and exit code 2."""
 
@@ -166,6 +168,132 @@ def tap_errors_mv(vref, taps):
 
 
 # ----------------------------------------------------------------------------
+# Device operating points
+# ----------------------------------------------------------------------------
+
+def read_show(path):
+    """Parameters of each device in the output of ngspice's show command.
+
+    show prints blocks of a 'device' line, a 'model' line and one line per
+    parameter, a column per device. It cuts names to 20 characters, so a
+    name is kept as printed and matched by its leading path."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    devices = {}
+    names = None
+    for number, words in enumerate(lines, start=1):
+        if words[0] == "device":
+            names = words[1:]
+            for name in names:
+                devices[name] = {}
+        elif words[0] == "model" or words[0].endswith(":"):
+            continue
+        elif names is None:
+            raise MeasureError(f"{path}: line {number} comes before any device line")
+        else:
+            if len(words) != len(names) + 1:
+                raise MeasureError(f"{path}: line {number} has {len(words) - 1} values for {len(names)} devices")
+            for name, word in zip(names, words[1:]):
+                if not _is_number(word):
+                    raise MeasureError(f"{path}: line {number}: {word!r} is not a number")
+                devices[name][words[0]] = float(word)
+    if not devices:
+        raise MeasureError(f"{path}: no device line")
+    return devices
+
+
+def read_mos(path, cell):
+    """Drain, gate and source nets, in lower case, of each MOS instance placed
+    directly in one subcircuit of a netlist, by lower-case instance name."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = None
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+            devices = {}
+        elif devices is not None and words[0] == ".ends":
+            return devices
+        elif devices is not None and words[0].startswith("x") and len(words) >= 6 and "fet" in words[5]:
+            devices[words[0]] = tuple(words[1:4])
+    raise MeasureError(f"{path}: no whole subcircuit {cell}")
+
+
+def select_devices(mos, gate, channel):
+    """Instances whose gate is on one net and whose drain or source is on another."""
+    gate, channel = gate.lower(), channel.lower()
+    chosen = [name for name, (drain, on_gate, source) in mos.items()
+              if on_gate == gate and channel in (drain, source)]
+    if not chosen:
+        raise MeasureError(f"no MOS device has its gate on {gate} and its channel on {channel}")
+    return chosen
+
+
+def device_parameters(show, instance, names):
+    """show's parameters of the named devices of one instance."""
+    complete = {}
+    for printed, parameters in show.items():
+        parts = printed.lower().split(".")
+        if len(parts) >= 4 and parts[0] == "m" and parts[1] == instance.lower():
+            complete[parts[2]] = parameters
+    missing = [name for name in names if name not in complete]
+    if missing:
+        raise MeasureError(f"show printed no whole name for {', '.join(missing)} of {instance}")
+    return [complete[name] for name in names]
+
+
+def headroom_ratio(parameters):
+    """Smallest VDS over VDsat among devices, both taken by magnitude."""
+    ratios = []
+    for device in parameters:
+        if "vds" not in device or "vdsat" not in device:
+            raise MeasureError("show printed no vds or vdsat for a chosen device")
+        if device["vdsat"] <= 0:
+            raise MeasureError(f"a chosen device reads a VDsat of {device['vdsat']:g} V")
+        ratios.append(abs(device["vds"]) / device["vdsat"])
+    return min(ratios)
+
+
+def total_current(parameters):
+    """Sum of the drain currents' magnitudes."""
+    if any("id" not in device for device in parameters):
+        raise MeasureError("show printed no id for a chosen device")
+    return sum(abs(device["id"]) for device in parameters)
+
+
+def device_figures(show_path, netlist_path, cell, instance, headrooms, currents, scale):
+    """Figures by name from 'name=gate:channel' choices of devices."""
+    show = read_show(show_path)
+    mos = read_mos(netlist_path, cell)
+    figures = {}
+    for kind, choices in (("headroom", headrooms), ("current", currents)):
+        for choice in choices:
+            name, _, nets = choice.partition("=")
+            gate, _, channel = nets.partition(":")
+            if not (name and gate and channel):
+                raise MeasureError(f"{choice!r} is not name=gate:channel")
+            parameters = device_parameters(show, instance, select_devices(mos, gate, channel))
+            figures[name] = headroom_ratio(parameters) if kind == "headroom" else total_current(parameters) * scale
+    if not figures:
+        raise MeasureError("no figure was asked for")
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -222,8 +350,25 @@ def main(argv=None):
     taps.add_argument("--vector", default="v(vref)")
     taps.add_argument("--divisors", default="2,4,8,16,32")
 
+    devices = commands.add_parser("devices", help="headroom and current of chosen MOS devices at an operating point")
+    devices.add_argument("show", help="output of ngspice's show command")
+    devices.add_argument("netlist")
+    devices.add_argument("--cell", required=True, help="subcircuit that holds the devices")
+    devices.add_argument("--instance", required=True, help="instance name of that subcircuit in the deck")
+    devices.add_argument("--headroom", action="append", default=[],
+                         help="name=gate:channel, smallest VDS over VDsat of those devices")
+    devices.add_argument("--current", action="append", default=[],
+                         help="name=gate:channel, summed drain current of those devices")
+    devices.add_argument("--scale", type=float, default=1e6, help="printed unit per ampere (1e6 for uA)")
+
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "devices":
+            figures = device_figures(arguments.show, arguments.netlist, arguments.cell, arguments.instance,
+                                     arguments.headroom, arguments.current, arguments.scale)
+            for name, figure in figures.items():
+                print(f"{name} = {figure:.6g}")
+            return 0
         table = read_table(arguments.table)
         scale = next(iter(table.values()))
         values = column(table, arguments.vector)

@@ -30,6 +30,7 @@ VC3    CODE3  0      0
 VC4    CODE4  0      0
 VC5    CODE5  0      {vdd}
 VHALF  HALF   0      0
+.csparam level={vdd}
 .include curv.inc
 
 * ============================================================================
@@ -52,6 +53,7 @@ save vbg vref vout pg opout vcore#branch
 op
 let vbg_op = v(vbg)
 let vref_op = v(vref)
+set vbg_mid = "$&vbg_op"
 echo "vbg_op_v = $&vbg_op"
 echo "vref_op_v = $&vref_op"
 if (vbg_op < 1.1) | (vbg_op > 1.3)
@@ -94,6 +96,46 @@ meas ac buffer_phase_ugf find buffer_phase at=ugf_buffer_hz
 let pm_buffer_deg = 180 + buffer_phase_ugf
 echo "ugf_buffer_hz = $&ugf_buffer_hz"
 echo "pm_buffer_deg = $&pm_buffer_deg"
+* Mirror headroom and bias currents
+* The devices are read at the code that trims VBG nearest 1.200 V. The step
+* is taken from codes 0 and 32, because at 1.62 V the upper codes lift VBG
+* against the supply and bend the trim's line.
+alter vc5 dc = 0
+op
+let vbg_low = v(vbg)
+let lsb = ($vbg_mid - vbg_low) / 32
+let trim_code = floor(32 + (1.2 - $vbg_mid) / lsb + 0.5)
+set lsb_v = "$&lsb"
+set pass = 0
+while $pass < 2
+  let trim_code = (trim_code gt 0) * trim_code - (trim_code gt 63) * (trim_code - 63)
+  let code0 = (trim_code - 2 * floor(trim_code / 2)) * level
+  let code1 = (floor(trim_code / 2) - 2 * floor(trim_code / 4)) * level
+  let code2 = (floor(trim_code / 4) - 2 * floor(trim_code / 8)) * level
+  let code3 = (floor(trim_code / 8) - 2 * floor(trim_code / 16)) * level
+  let code4 = (floor(trim_code / 16) - 2 * floor(trim_code / 32)) * level
+  let code5 = floor(trim_code / 32) * level
+  set headroom_code = "$&trim_code"
+  alter vc0 dc = $&code0
+  alter vc1 dc = $&code1
+  alter vc2 dc = $&code2
+  alter vc3 dc = $&code3
+  alter vc4 dc = $&code4
+  alter vc5 dc = $&code5
+  op
+  let vbg_trimmed = v(vbg)
+  let trim_code = floor($headroom_code + (1.2 - vbg_trimmed) / $lsb_v + 0.5)
+  let next = $pass + 1
+  set pass = "$&next"
+end
+echo "headroom_code = $headroom_code"
+echo "vbg_headroom_v = $&vbg_trimmed"
+if (vbg_trimmed < 1.1955) | (vbg_trimmed > 1.2045)
+  echo "stability: VBG is $&vbg_trimmed V at code $headroom_code, not within 1.5 LSB of 1.200 V"
+  quit 1
+end
+set width = 1000
+show m : vds vdsat id > devices.txt
 .endc
 
 .end

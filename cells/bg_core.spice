@@ -12,26 +12,47 @@
 * The M1 to M2 ratio is a PTAT error, and the threshold mismatch of M3A and
 * M3B moves VBG with the mirror's gm/I, which falls as it warms. At 48/12 um
 * the two pairs took 9.6 and 5.1 ppm/C of slope sigma; 1600 um^2 a device
-* keeps W/L at 4, so M1 keeps its 0.2 V of VSD at ss, -40 C and 1.62 V.
-* M3A and M3B share one drain, C3.
-XM1    CA     PG     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=80    l=20    ad=23.2    as=23.2    pd=160.58  ps=160.58  $ node A
-XM2    CB     PG     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=80    l=20    ad=23.2    as=23.2    pd=160.58  ps=160.58  $ node B
-XM3A   C3     PG     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=80    l=20    ad=23.2    as=23.2    pd=160.58  ps=160.58  $ output into Rout
-XM3B   C3     PG     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=80    l=20    ad=23.2    as=23.2    pd=160.58  ps=160.58  $ output into Rout
+* keeps W/L at 4. M3A and M3B share one drain, C3.
+XM1    CA     PG     S1     VDD  sky130_fd_pr__pfet_01v8_lvt w=80    l=20    ad=23.2    as=23.2    pd=160.58  ps=160.58  $ node A
+XM2    CB     PG     S2     VDD  sky130_fd_pr__pfet_01v8_lvt w=80    l=20    ad=23.2    as=23.2    pd=160.58  ps=160.58  $ node B
+XM3A   C3     PG     S3A    VDD  sky130_fd_pr__pfet_01v8_lvt w=80    l=20    ad=23.2    as=23.2    pd=160.58  ps=160.58  $ output into Rout
+XM3B   C3     PG     S3B    VDD  sky130_fd_pr__pfet_01v8_lvt w=80    l=20    ad=23.2    as=23.2    pd=160.58  ps=160.58  $ output into Rout
 XM4    OPBIAS PG     S4     VDD  sky130_fd_pr__pfet_01v8_lvt w=24    l=6     ad=6.96    as=6.96    pd=48.58   ps=48.58   $ op-amp bias
-XM5    IBUF   PG     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=24    l=6     ad=6.96    as=6.96    pd=48.58   ps=48.58   $ buffer bias
-XM6    ICMP   PG     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=24    l=6     ad=6.96    as=6.96    pd=48.58   ps=48.58   $ comparator bias, open when it is off
+XM5    IBUF   PG     S5     VDD  sky130_fd_pr__pfet_01v8_lvt w=24    l=6     ad=6.96    as=6.96    pd=48.58   ps=48.58   $ buffer bias
+XM6    ICMP   PG     S6     VDD  sky130_fd_pr__pfet_01v8_lvt w=24    l=6     ad=6.96    as=6.96    pd=48.58   ps=48.58   $ comparator bias, open when it is off
 
-* RS degenerates M4. The op-amp's sink follows M4, so an undegenerated M4
+* Source degeneration
+* Two core units (about 14 kohm, 55 mV) under each device replace most of
+* the threshold term of the current ratio by a resistor ratio. PC fixes the
+* drop and M1's VSD together, so the drop is taken from M1's VSD and is
+* sized so that M3's cascode keeps its VDsat at the trimmed code at ff,
+* 125 C and 1.62 V. Three units left it at 0.84 VDsat there. Every other
+* device on PG and PG7 drops the same voltage at its own current, or PG's
+* lower level would raise its current several times. M5 and M6 carry the
+* branch current and take the same two units, so IBUF keeps its ratio to
+* the core current, which the buffer's divider-current source relies on.
+XRS1_2 VDD    S1     VSS  core_string2                  $ 55 mV at the branch current
+XRS2_2 VDD    S2     VSS  core_string2
+XRS3A_2 VDD   S3A    VSS  core_string2
+XRS3B_2 VDD   S3B    VSS  core_string2
+XRS5_2 VDD    S5     VSS  core_string2                  $ same drop, same current
+XRS6_2 VDD    S6     VSS  core_string2
+
+* RS4 degenerates M4. The op-amp's sink follows M4, so an undegenerated M4
 * closed a fast positive loop from the mirror gate back to the op-amp output
-* that took the phase margin down to 45 degrees.
-XRS4_8 VDD    S4     VSS  poly_string8
+* that took the phase margin down to 45 degrees. The degenerated mirror
+* lowers the core loop's crossover, so M4 runs at about 2 uA, 1.4 times its
+* former current, to win part of it back. With a three-unit drop, 1.5 uA
+* left the start-up at 23.6 us at ss, 125 C and 1.62 V, and a stronger bias
+* made VREF overshoot after a start at ff, 125 C and 1.62 V.
+XRS4_8 VDD    S4     VSS  poly_string8                  $ about 2 uA
 
 * ============================================================================
 * Cascodes and M3 drain regulation
 * ============================================================================
-* At 1.62 V and 125 C only 0.42 V lies across M3 and its cascode, so VDD
-* reached VBG through M3's output conductance (PSRR at VBG 25.6 dB at ff).
+* At 1.62 V and 125 C only 0.42 V at code 32, and 0.3 V at code 63, lies
+* across M3, its source resistor and its cascode, so VDD reached VBG through
+* M3's output conductance (PSRR at VBG 25.6 dB at ff) before the cascodes.
 * Node A moves from 0.50 to 0.82 V with temperature, so neither resistors in
 * the drains of M1 and M2 nor one passive cascode on all four outputs could
 * follow it. M1 and M2 get passive cascodes from PC, and the amplifier XMRA
@@ -45,10 +66,13 @@ XM3AC  VBG    PC3    C3     VDD  sky130_fd_pr__pfet_01v8_lvt w=96    l=1     ad=
 XM3BC  VBG    PC3    C3     VDD  sky130_fd_pr__pfet_01v8_lvt w=96    l=1     ad=27.84   as=27.84   pd=192.58  ps=192.58
 
 * Cascode bias
-* XMCB is a cascode unit at 3.5 to 6 uA, so PC sits the drop of RT below the
-* cascodes' source level. M1 and M2 get 0.20 V of VSD at ss and -40 C and
-* 0.32 V at ff and 125 C, at 1.62 V. The bias runs from resistors alone, so
-* the cascodes conduct before the core starts.
+* XMCB is a cascode unit at 3.5 to 6 uA, so PC sits the drop of RT below
+* VDD less a cascode's VSG. M1's VSD gives up the source resistors' drop,
+* and at 1.62 V it is 0.15 V at ss and -40 C and 0.28 V at ff and 125 C,
+* 1.1 to 1.2 times the model's VDsat. A lower PC would give it back but take
+* the room of M3's cascode, which at ff, 125 C and 1.62 V holds little more
+* than its VDsat. The bias runs from resistors alone, so the cascodes
+* conduct before the core starts.
 XMCB   PC     PC     SC     VDD  sky130_fd_pr__pfet_01v8_lvt w=96    l=1     ad=27.84   as=27.84   pd=192.58  ps=192.58
 XRT_8  VDD    SC     VSS  poly_string8                  $ 8 units
 XRPB_16 PC    NPB1   VSS  poly_string16                 $ 28 units
@@ -80,36 +104,74 @@ XCRC   RZ     PC3         sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF: the l
 XAMP   VDD    VSS    NB     NA     OPOUT  OPBIAS bg_opamp
 
 * ============================================================================
-* Bipolar array, 9 x 9 centroid in a ring of 40 dummies
+* Bipolar array, 7 x 31 centroid in a ring of 80 dummies, one at the centre
 * ============================================================================
-* Q1 is three units, because the kit draws each emitter's XTI with its IS and
-* a single Q1 bent VBG by 7.9 ppm/C sigma. Q2 is 75 units, and a ratio of 25
-* (ln 25 against ln 8) divides the mirror's and the pnps' PTAT errors by
-* 1.55. The three Q1 units lie on a diagonal through the centre and the three
-* Q3 units on the other, so both centroids are the array's.
-XQ1_1  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40   $ centre
+* Q1 is eight units, because the kit draws each emitter's XTI with its IS:
+* a single Q1 bent VBG by 7.9 ppm/C sigma and three units by 5.3 ppm/C
+* with the degenerated mirror. Q2 is 200 units, and a ratio of 25 (ln 25
+* against ln 8) divides the mirror's and the pnps' PTAT errors by 1.55.
+* Every Q1 and Q3 unit pairs with its own kind mirrored through the array's
+* centre, one unit a column, so both centroids are the array's. Q1's lower
+* current density lowers VEB, which R4 and M7's source resistor follow.
+XQ1_1  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1_2  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1_3  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_1  E2     VSS    pnp_bank5
-XQ2_2  E2     VSS    pnp_bank5
-XQ2_3  E2     VSS    pnp_bank5
-XQ2_4  E2     VSS    pnp_bank5
-XQ2_5  E2     VSS    pnp_bank5
-XQ2_6  E2     VSS    pnp_bank5
-XQ2_7  E2     VSS    pnp_bank5
-XQ2_8  E2     VSS    pnp_bank5
-XQ2_9  E2     VSS    pnp_bank5
-XQ2_10 E2     VSS    pnp_bank5
-XQ2_11 E2     VSS    pnp_bank5
-XQ2_12 E2     VSS    pnp_bank5
-XQ2_13 E2     VSS    pnp_bank5
-XQ2_14 E2     VSS    pnp_bank5
-XQ2_15 E2     VSS    pnp_bank5
+XQ1_4  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_5  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_6  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_7  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_8  VSS    VSS    NA     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_1   E2     VSS    pnp_bank5
+XQ2_2   E2     VSS    pnp_bank5
+XQ2_3   E2     VSS    pnp_bank5
+XQ2_4   E2     VSS    pnp_bank5
+XQ2_5   E2     VSS    pnp_bank5
+XQ2_6   E2     VSS    pnp_bank5
+XQ2_7   E2     VSS    pnp_bank5
+XQ2_8   E2     VSS    pnp_bank5
+XQ2_9   E2     VSS    pnp_bank5
+XQ2_10  E2     VSS    pnp_bank5
+XQ2_11  E2     VSS    pnp_bank5
+XQ2_12  E2     VSS    pnp_bank5
+XQ2_13  E2     VSS    pnp_bank5
+XQ2_14  E2     VSS    pnp_bank5
+XQ2_15  E2     VSS    pnp_bank5
+XQ2_16  E2     VSS    pnp_bank5
+XQ2_17  E2     VSS    pnp_bank5
+XQ2_18  E2     VSS    pnp_bank5
+XQ2_19  E2     VSS    pnp_bank5
+XQ2_20  E2     VSS    pnp_bank5
+XQ2_21  E2     VSS    pnp_bank5
+XQ2_22  E2     VSS    pnp_bank5
+XQ2_23  E2     VSS    pnp_bank5
+XQ2_24  E2     VSS    pnp_bank5
+XQ2_25  E2     VSS    pnp_bank5
+XQ2_26  E2     VSS    pnp_bank5
+XQ2_27  E2     VSS    pnp_bank5
+XQ2_28  E2     VSS    pnp_bank5
+XQ2_29  E2     VSS    pnp_bank5
+XQ2_30  E2     VSS    pnp_bank5
+XQ2_31  E2     VSS    pnp_bank5
+XQ2_32  E2     VSS    pnp_bank5
+XQ2_33  E2     VSS    pnp_bank5
+XQ2_34  E2     VSS    pnp_bank5
+XQ2_35  E2     VSS    pnp_bank5
+XQ2_36  E2     VSS    pnp_bank5
+XQ2_37  E2     VSS    pnp_bank5
+XQ2_38  E2     VSS    pnp_bank5
+XQ2_39  E2     VSS    pnp_bank5
+XQ2_40  E2     VSS    pnp_bank5
 XQD_1  VSS    pnp_dummy8
 XQD_2  VSS    pnp_dummy8
 XQD_3  VSS    pnp_dummy8
 XQD_4  VSS    pnp_dummy8
 XQD_5  VSS    pnp_dummy8
+XQD_6  VSS    pnp_dummy8
+XQD_7  VSS    pnp_dummy8
+XQD_8  VSS    pnp_dummy8
+XQD_9  VSS    pnp_dummy8
+XQD_10 VSS    pnp_dummy8
+XQD_11 VSS    VSS    VSS    sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ============================================================================
 * Curvature correction
@@ -124,16 +186,32 @@ XQD_5  VSS    pnp_dummy8
 * M7 takes its gate from PG through RF7 (14 units, about 97 kohm), which
 * with M7's gate filters PG7 by about 3 us. Without it the fast path from PG
 * through M7 and Q3 into nodes A and B made the core and the start-up cycle
-* after a start at 1.98 V.
-XM7A   C7     PG7    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=100   l=20    ad=29      as=29      pd=200.58  ps=200.58
-XM7B   C7     PG7    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=100   l=20    ad=29      as=29      pd=200.58  ps=200.58
+* after a start at 1.98 V. M7A and M7B share a source resistor of 1.15
+* units (3, 3 and 5 units in parallel), a little more than the mirror's drop
+* at 2.5 mirror currents, which sets the slope. At 1.0 and 1.2 units VBG
+* sloped by -7 and +9 uV/C at tt. VBG rises slightly with temperature here,
+* because the buffer's offset falls by about 1 mV from -40 to 125 C, so
+* VREF comes out flat.
+XM7A   C7     PG7    S7     VDD  sky130_fd_pr__pfet_01v8_lvt w=100   l=20    ad=29      as=29      pd=200.58  ps=200.58
+XM7B   C7     PG7    S7     VDD  sky130_fd_pr__pfet_01v8_lvt w=100   l=20    ad=29      as=29      pd=200.58  ps=200.58
 XRF7_8 PG     NF71   VSS  poly_string8
 XRF7_4 NF71   NF72   VSS  poly_string4
 XRF7_2 NF72   PG7    VSS  poly_string2
+XRS7A_2 VDD   NS7A   VSS  core_string2
+XRS7A_1 NS7A  S7     VSS  core_string1
+XRS7B_2 VDD   NS7B   VSS  core_string2
+XRS7B_1 NS7B  S7     VSS  core_string1
+XRS7C_4 VDD   NS7C   VSS  core_string4
+XRS7C_1 NS7C  S7     VSS  core_string1
 XM7C   E3     PC     C7     VDD  sky130_fd_pr__pfet_01v8_lvt w=240   l=1     ad=69.6    as=69.6    pd=480.58  ps=480.58  $ M1C's current density, so M7 keeps M1's VSD
-XQ3_1  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40   $ as many units as Q1
+XQ3_1  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3_2  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3_3  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3_4  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3_5  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3_6  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3_7  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3_8  VSS    VSS    E3     sky130_fd_pr__pnp_05v5_W3p40L3p40
 XR5A_4 NA     N5A1   VSS  core_string4
 XR5A_2 N5A1   N5A2   VSS  core_string2
 XR5A_1 N5A2   NJ     VSS  core_string1                  $ 7 units: R4/R5 sets the weight
@@ -168,7 +246,7 @@ XIC0P  CB0    CURV0  VDD    VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2
 * unit. R1's error is a PTAT error that the trim scales but can't remove, and
 * it took 12 ppm/C of slope sigma as four small units.
 * R1 is 11 units in series, twice in parallel (5.5 units), for VT ln 25 near
-* 2.1 uA. R4 (41 units a side) against R1 sets the zero temperature
+* 2.1 uA. R4 (42 units a side) against R1 sets the zero temperature
 * coefficient, and takes back the slope of about -140 ppm/C that the
 * correction adds. R1, R4 and R5 stand 15 % below their values without the
 * correction, which takes about 0.5 uA from each branch, so the mirror and
@@ -181,19 +259,19 @@ XR1B_2 N1B1   N1B2   VSS  core_string2
 XR1B_1 N1B2   E2     VSS  core_string1
 XR4A_32 NA    N4A1   VSS  core_string32
 XR4A_8 N4A1   N4A2   VSS  core_string8
-XR4A_1 N4A2   VSS    VSS  core_string1
+XR4A_2 N4A2   VSS    VSS  core_string2
 XR4B_32 NB    N4B1   VSS  core_string32
 XR4B_8 N4B1   N4B2   VSS  core_string8
-XR4B_1 N4B2   VSS    VSS  core_string1
+XR4B_2 N4B2   VSS    VSS  core_string2
 
-* Rout, 41 pairs and a quad of 0.35 x 6 um units and the trim, sets the level
+* Rout, 42 pairs and a quad of 0.35 x 6 um units and the trim, sets the level
 * near code 32 at the production curvature code. Two units a step and two mirror outputs
 * halve VBG's source resistance, so a trim step settles with 0.7 us on the
 * 5 pF at VBG. With single units a 16-LSB step was 0.75 mV short of its
 * final value at the next trim decision.
 XROUT_32 VBG  NOUT1  VSS  rout_string32
 XROUT_8 NOUT1 NOUT2  VSS  rout_string8
-XROUT_1 NOUT2 NOUT3  VSS  rout_string1
+XROUT_2 NOUT2 NOUT3  VSS  rout_string2
 XROUT_Q NOUT3 TRIM   VSS  rout_quad
 XTRIM  VDD    VSS    TRIM   CODE0  CODE1  CODE2  CODE3  CODE4  CODE5  HALF   bg_trim
 

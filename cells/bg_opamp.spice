@@ -19,8 +19,10 @@ XMS   OUT    NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8     w=48   l=4    ad=13.9
 
 * Input pair
 * lvt devices of 320 um^2 hold their share of the offset to an estimated
-* 0.3 mV sigma and leave the tail 0.15 V of headroom at the 0.50 V common mode
-* of 125 C.
+* 0.4 mV sigma and leave the tail 0.15 V of headroom at the 0.50 V common mode
+* of 125 C. Keep the gate area here: at 80/16 um XM2's gate-to-tail capacitance
+* carried node B into the tail near the crossover, the core loop lost about
+* 10 degrees, and core and start-up cycled at -40 C in most mismatch samples.
 XM1   MIR    INM    TAIL   VSS sky130_fd_pr__nfet_01v8_lvt w=40   l=8    ad=11.6  as=11.6  pd=80.58  ps=80.58
 XM2   FIRST  INP    TAIL   VSS sky130_fd_pr__nfet_01v8_lvt w=40   l=8    ad=11.6  as=11.6  pd=80.58  ps=80.58
 
@@ -28,9 +30,11 @@ XM2   FIRST  INP    TAIL   VSS sky130_fd_pr__nfet_01v8_lvt w=40   l=8    ad=11.6
 * lvt, so that the load's VSG leaves the input pair room above the tail at 1.62 V
 * and -40 C. At W/L of 0.5 the load runs in strong inversion, so its gm is a
 * fraction of the pair's and its threshold mismatch reaches the input that much
-* smaller. At 150 um^2 and W/L of 6 the load alone gave 0.7 mV sigma.
-XM3   MIR    MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45  as=1.45  pd=10.58  ps=10.58
-XM4   FIRST  MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=5    l=10   ad=1.45  as=1.45  pd=10.58  ps=10.58
+* smaller. At a fixed W/L and current that part falls as 1/L, so 10/20 um
+* halves it against 5/10 um. A larger load slowed the start: two 14/14 um
+* devices in series took it from 17 to 22 us at ss, 125 C and 1.62 V.
+XM3   MIR    MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=10   l=20   ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 200 um^2
+XM4   FIRST  MIR    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=10   l=20   ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * Second stage from VDD, so OUT follows VDD above the dominant pole
 * XM5 runs at the load's current per square (18 uA in W/L 16 against 0.56 uA in

@@ -397,3 +397,76 @@ def test_difference_fails_on_a_missing_column(tmp_path):
     table = write_table(tmp_path / "d.txt", ["decision", "strobe"], [(0, 1.2), (1, 1.2)])
     code, _, _ = run("difference", table, "--vector", "strobe", "--against", "later", "--name", "settle_mv")
     assert code == 2
+
+
+# ----------------------------------------------------------------------------
+# Device headroom and current
+# ----------------------------------------------------------------------------
+
+SHOW = CASES / "show_core.txt"
+NETLIST = CASES / "netlist_core.spice"
+
+
+def devices(*choices):
+    return run("devices", SHOW, NETLIST, "--cell", "bg_core", "--instance", "xcore", *choices)
+
+
+def test_headroom_is_the_smallest_ratio_of_the_chosen_devices():
+    figures = measure.device_figures(SHOW, NETLIST, "bg_core", "xcore", ["m3=pg:c3"], [], 1e6)
+    assert figures == {"m3": pytest.approx(2.0)}
+
+
+def test_headroom_picks_the_worst_in_either_order(tmp_path):
+    swapped = tmp_path / "show.txt"
+    text = SHOW.read_text().replace("0.30                  0.12", "0.12                  0.30")
+    swapped.write_text(text)
+    figures = measure.device_figures(swapped, NETLIST, "bg_core", "xcore", ["m3=pg:c3"], [], 1e6)
+    assert figures == {"m3": pytest.approx(1.2)}
+
+
+def test_headroom_takes_magnitudes_and_the_cascode_alone():
+    figures = measure.device_figures(SHOW, NETLIST, "bg_core", "xcore", ["cascode=pc3:c3", "bias=pg:ibuf"], [], 1e6)
+    assert figures == {"cascode": pytest.approx(5.0), "bias": pytest.approx(5.0)}
+
+
+def test_current_sums_the_units_in_microamperes():
+    code, out, _ = devices("--current", "mirror_ua=pg:c3", "--current", "ibuf_ua=PG:IBUF")
+    assert code == 0
+    assert out == "mirror_ua = 4\nibuf_ua = 4\n"
+
+
+def test_devices_of_another_cell_or_instance_are_not_read():
+    with pytest.raises(measure.MeasureError, match="no MOS device"):
+        measure.device_figures(SHOW, NETLIST, "bg_core", "xcore", ["x=pg:vdd"], [], 1e6)
+    with pytest.raises(measure.MeasureError, match="no whole name"):
+        measure.device_figures(SHOW, NETLIST, "bg_core", "xbuf", ["m3=pg:c3"], [], 1e6)
+
+
+def test_a_truncated_name_fails(tmp_path):
+    cut = tmp_path / "show.txt"
+    cut.write_text(SHOW.read_text().replace("m.xcore.x12.msky130_f", "m.xcore.x12"))
+    code, out, err = run("devices", cut, NETLIST, "--cell", "bg_core", "--instance", "xcore", "--headroom", "m3=pg:c3")
+    assert code == 2 and out == "" and "x12" in err
+
+
+def test_a_garbled_show_fails(tmp_path):
+    garbled = tmp_path / "show.txt"
+    garbled.write_text(SHOW.read_text().replace("0.06", "nan?"))
+    code, out, _ = run("devices", garbled, NETLIST, "--cell", "bg_core", "--instance", "xcore", "--headroom", "m3=pg:c3")
+    assert code == 2 and out == ""
+    short = tmp_path / "short.txt"
+    short.write_text(SHOW.read_text().replace("0.40\n", "\n", 1))
+    code, out, _ = run("devices", short, NETLIST, "--cell", "bg_core", "--instance", "xcore", "--headroom", "m3=pg:c3")
+    assert code == 2 and out == ""
+
+
+def test_missing_inputs_fail(tmp_path):
+    code, out, _ = run("devices", tmp_path / "absent.txt", NETLIST, "--cell", "bg_core", "--instance", "xcore",
+                       "--headroom", "m3=pg:c3")
+    assert code == 2 and out == ""
+    code, out, _ = run("devices", SHOW, NETLIST, "--cell", "absent_cell", "--instance", "xcore", "--headroom", "m3=pg:c3")
+    assert code == 2 and out == ""
+    code, out, _ = devices()
+    assert code == 2 and out == ""
+    code, out, _ = devices("--headroom", "m3=pg")
+    assert code == 2 and out == ""
