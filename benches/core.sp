@@ -2,9 +2,8 @@ core: drawn bandgap core alone, drift of VBG at mid code
 * ----------------------------------------------------------------------------
 * core.sp  Bandgap core alone, drift of VBG at mid code
 * ----------------------------------------------------------------------------
-* The start-up is left out. RKICK stands in for its kick into the op-amp
-* bias, so that the op-amp's sink pulls the mirror gates down while the core
-* is off, and the core starts on its own as the supply ramps.
+* The macro's own start-up starts the core. A resistor into the op-amp bias
+* that stood in for it left the degenerated core off below 50 C at ff_hot.
 * Each temperature is a transient of its own from a supply ramp, read once
 * the core has settled. Operating points fail here: a dc sweep of the
 * temperature fell back to gmin and source stepping under ngspice's HSPICE
@@ -17,6 +16,7 @@ core: drawn bandgap core alone, drift of VBG at mid code
 .include ../cells/bg_opamp.spice
 .include ../cells/bg_trim.spice
 .include ../cells/bg_core.spice
+.include ../cells/bg_startup.spice
 
 * ============================================================================
 * Supply and code
@@ -43,7 +43,7 @@ XMB0   IBUF   IBUF   0      0   sky130_fd_pr__nfet_01v8      w=8  l=1    ad=2.32
 XMBSW  ICMP   0      0      0   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XCVBG  VBG    0      sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6
 CWVBG  VBG    0      40f
-RKICK  VDD    OPBIAS 10meg
+XSTART VDD    0      VBG    PG     OPBIAS NA     bg_startup
 
 .control
 save vbg

@@ -118,8 +118,8 @@ set risers         {OPOUT PG PG7 C3 PC3 NA NB CA CB VBG PC NJ NC1 E3 C7 S1 S2 S3
                     MIR FIRST RM AO OPBIAS SC S4 ZERO RZ CB1 CB0 CURV1 CURV0 E2 IBUF ICMP}
 set riser_anchor   {PG7 bias.below}
 
-# Lanes of metal2 tracks in each channel. The core band keeps a spare lane
-# in each channel, because its risers move with the sizes of the rows above.
+# Lanes of metal2 tracks in each channel. A change of size can need a lane
+# more, and the script stops on a channel that holds more tracks than lanes.
 set channel_tracks [dict create \
     trim0.below  4  trim0.above  6  trim1.below  3  trim1.above  3  trim2.below  2  trim2.above  2 \
     switch.below 15 switch.above 14 inverter.below 8 pnp.above   11 \
