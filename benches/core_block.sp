@@ -23,6 +23,12 @@ set wr_singlescale
 set wr_vecnames
 save vbg
 
+* The operating point comes from a 50 us start with the supply held at its
+* level. Gmin stepping found a state near 1.13 V at ss, 125 C and 1.62 V
+* that no start reaches.
+alter @vsup[pwl] = [ 0 $&level 1 $&level ]
+optran 0 0 0 100n 50u 0
+
 * Level and rejection at mid code
 op
 let vbg_op = v(vbg)

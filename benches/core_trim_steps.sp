@@ -39,6 +39,11 @@ CWVBG  VBG    0      40f
 .control
 * Each op makes a new plot, so the loop keeps its state in variables
 save vbg vdd
+
+* Every operating point comes from a 50 us start with the supply on. Gmin
+* stepping found states at ss and 125 C that no start reaches, and the
+* steps read -8.6 and 10.4 LSB.
+optran 0 0 0 100n 50u 0
 op
 let level = v(vdd)
 set level = "$&level"

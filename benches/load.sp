@@ -35,6 +35,11 @@ xmsw_p vref sw_n load vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 set wr_singlescale
 set wr_vecnames
 save vref
+
+* The operating point comes from a 50 us start with the supply on. Gmin
+* stepping found a state near 1.13 V at ss, 125 C and 1.62 V that no start
+* reaches, and VREF crept back from it for 750 ns.
+optran 0 0 0 100n 50u 0
 * A 0.5 ns step limit reads the recovery within 0.01 ns of a 0.2 ns limit
 * at tt, in less than half the time
 tran 0.1n 3u 0 0.5n

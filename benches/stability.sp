@@ -50,6 +50,11 @@ CDAC   VREF   0      2p
 
 .control
 save vbg vref vout pg opout vcore#branch
+
+* Every operating point comes from a 50 us start with the supply on. Gmin
+* stepping found a state near 1.13 V at ss, 125 C and 1.62 V that no start
+* reaches.
+optran 0 0 0 100n 50u 0
 op
 let vbg_op = v(vbg)
 let vref_op = v(vref)
