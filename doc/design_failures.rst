@@ -623,3 +623,98 @@ the model deck, the line regulation's two ends included, is now such a
 transient. The model bench at tt then read 0.24 to 0.31 mV at the four
 curvature codes, and 0.3007 mV at code 1 against 0.3013 mV from the sweeps,
 at about 240 s a run against 110 s.
+
+10. Mirror degeneration
+=======================
+
+10.1 Larger op-amp pair against the start-up
+--------------------------------------------
+With the op-amp's input pair at 80/16 um, 28 of 30 mismatch samples of the
+``slope`` bench at tt stopped off their working point: at -40 and -25 C VBG
+swung between about 0.55 and 1.7 V every few microseconds with the
+start-up's sense node toggling. The pair's gate-to-tail capacitance carries
+node B into the tail near the crossover, and the core loop lost about 10
+degrees (52.6 to 42.9 degrees at ff_hot, 125 C, 1.62 V). A pair at 120/8 um
+with a load of two 20/20 um devices in series, 7 pF of Miller capacitance
+and 8 pF from the tail to ground took the op-amp's share of the slope spread
+to 2.6 ppm/C with 55.9 degrees or more, but took 18.7 to 25.5 us to start
+and cycled at tt and ss_cold, -40 C, 1.98 V. Fix: the load pair alone at
+10/20 um (op-amp share 5.75 ppm/C). A faster start-up would be needed for
+the larger op-amp.
+
+10.2 Three-unit source resistors
+--------------------------------
+With three core units (83 mV) under each mirror device, the PC bias fixes
+the drop and M1's VSD together, so the drop came out of M1's VSD, and the
+output cascode M3AC read 0.84 of its VDsat at the trimmed code at ff_hot,
+125 C, 1.62 V, against the new ``m3c_headroom_range`` row. Start-up took
+23.6 us at ss_cold, 125 C, 1.62 V with RS4 at 16 units. Fix: two units
+(55 mV) a device, RS4 and RT back at 8 units. The mirror's own share rose
+from 2.1 to 2.9 ppm/C.
+
+10.3 Raised buffer bias turned into offset
+------------------------------------------
+A wider M5 (IBUF up by 40 %) met the 45 ns load recovery at every crossing
+(40.2 ns), but the buffer's divider-current source XM4L scales with IBUF,
+so its excess current became 1.5 to 6 mV of buffer offset, the supply
+current reached 534 uA at ff_hot, and the buffer lost its headroom at
+ff_hot, 125 C, 1.62 V (PSRR 35 dB). IBUF keeps its ratio to the core
+current, and ``load_settle_range`` stays near 56 ns.
+
+10.4 False operating points at the slow corner
+----------------------------------------------
+With the degenerated mirror and eight Q1 units, gmin stepping found a state
+with VBG near 1.13 V at ss_cold, 125 C, 1.62 V that no start reaches. The
+``load`` bench began there and read 752.6 ns while VREF crept back to its
+level, ``core_trim_steps`` read steps of -8.6 and 10.4 LSB, and the
+``stability`` bench's first operating point sat at 1.126 V. A 50 us
+transient with the supply on (``optran 0 0 0 100n 50u 0``) gave the same
+runs 56.6 ns and 0.99 to 1.01 LSB, and the trim bench at tt and ss_cold read
+every figure as before. Set for every bench in ``signoff/restap.toml``, it
+failed the CI run of fa8608d: ``core_block``'s supply is a ramp from 0 V,
+which the transient holds at its first value, so the core stayed off at
+ff_hot and every ``dr1_vbg_untrimmed`` sample there read 0 V, and the
+open-loop ``opamp_block`` read 69.3 dB of gain against 81.4 dB. Fix: the
+transient is set in the ``stability``, ``load``, ``core_trim_steps`` and
+``core_block`` decks alone, and ``core_block`` first holds its supply at its
+level. ``core_block`` then read ``dr4_psrr_vbg_range`` at all twelve
+crossings (52.0 dB at worst).
+
+10.5 Headroom code from the top of the trim
+-------------------------------------------
+The ``stability`` bench first took the code that trims VBG to 1.200 V on a
+straight line through codes 32 and 63. At 1.62 V code 63 lifts VBG against
+the supply, so the line bent and the bench picked code 47 (VBG 1.227 V) at
+ss_cold, 125 C, 1.62 V, or read the cascode 6 mV kinder at ff_hot. Fix: the
+step comes from codes 0 and 32, the code is corrected once from the level
+it reaches, and VBG must lie within 1.5 LSB of 1.200 V.
+
+10.6 Slope of VREF, not of VBG
+------------------------------
+The core centred on VBG (0.9 to 2.1 ppm/C at the three corners at code 32)
+left VREF sloping by -4.8 and -5.5 ppm/C at tt and ss_cold, because the
+buffer's offset falls by about 1 mV from -40 to 125 C. Fix: M7's source
+resistor at 1.15 units instead of 1.09, which tilts VBG up by about 5 uV/C;
+the ``slope`` bench then read -0.50, -0.97 and +0.10 ppm/C.
+
+10.7 Core bench without its start-up
+------------------------------------
+The drawn core's own bench (``benches/core.sp``) stood a 10 Mohm resistor
+from VDD into the op-amp bias in for the start-up. With the degenerated
+mirror and eight Q1 units the core stayed off (VBG 0.17 to 0.30 V) at
+-40 and -25 C at tt, at -40 C at ss_cold and up to 35 C at ff_hot, and
+``core_drift`` read 28,917 ppm/C. Fix: the bench places the macro's own
+bg_startup. ``core_drift`` then read 4.34 to 5.83 ppm/C at the three corners.
+
+10.8 Untrimmed level outside the plan's window
+----------------------------------------------
+With the source resistors and Rout at 42 pairs, the untrimmed VBG at mid
+code over ten samples a corner read 1.1558 to 1.2686 V against the window
+of 1.145 to 1.255 V of ``dr1_vbg_untrimmed``: the level spreads by 15 to
+18 mV sigma a corner, against 10 to 12 mV before, so the samples span
+113 mV of the window's 110 mV, and no Rout value centres them inside it.
+Every sample still trims (``trim_yield`` 100 %, the trim reaching at least
+57.9 mV above and 52.6 mV below 1.200 V at every curvature code in the CI
+run of 40dd9fa). The row stands
+in ``signoff/pending``; the resistors' share of the level spread is not
+measured yet.

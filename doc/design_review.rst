@@ -385,3 +385,53 @@ names the run that shows it.
      - The README states the measured headline with its run.
      - Read at review.
      - Fixed.
+
+6. Mirror and low-range review
+==============================
+
+A reading of the plan for the mirror's degeneration and the sub-1 V output
+range found the cases below. R4-3, R4-4 and R4-6 belong to the degeneration
+and name their runs. R4-1, R4-2, R4-5 and R4-7 to R4-9 belong to the low
+range, which is not built (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run
+     - State
+   * - R4-3
+     - A drop of 0.2 to 0.3 V does not fit the M3 stack at 1.62 V and 125 C,
+       and a cascode bias referred to VDD would leave M1 with negative VSD.
+     - serious
+     - Two core units (55 mV) under each mirror device. PC fixes the drop
+       and M1's VSD together, so the drop comes out of M1's VSD (1.1 to 1.2
+       times its VDsat at 1.62 V). Q1 at eight units.
+     - ``m3_headroom_range`` and ``m3c_headroom_range`` (``stability``
+       bench, twelve crossings, at the code that trims VBG nearest
+       1.200 V), ``line_regulation``.
+     - Met in the CI run of 40dd9fa: M3A and M3B 1.120 at worst (ff_hot,
+       -40 C, 1.62 V), M3AC and M3BC 1.047 (ff_hot, 125 C, 1.62 V),
+       ``line_regulation`` 0.469 mV.
+   * - R4-4
+     - With only M1 to M3B degenerated, PG moves down by the drop and M5 and
+       M6 carry three to four times their current.
+     - serious
+     - M5 and M6 take the mirror's two units, M4 keeps RS4 at 8 poly units
+       (about 2 uA), and M7A and M7B share 1.15 units at 2.5 mirror currents.
+     - ``idd`` at tt; ``opamp_bias`` and ``buffer_bias`` at every corner.
+     - Met in the CI run of 40dd9fa: ``idd`` 353.4 uA at tt, ``opamp_bias``
+       1.74 to 2.34 uA and ``buffer_bias`` 3.63 to 4.32 uA over the corners.
+   * - R4-6
+     - The source resistors' own mismatch takes back about half of the
+       degeneration's gain.
+     - minor
+     - Budgeted in the decomposition; Q1 at eight units next.
+     - ``make decompose`` (range document, section 8.4).
+     - ``make decompose`` on 0544b6d: the pair's own part 2.91 ppm/C and its
+       resistors' 2.27 ppm/C, about 3.7 ppm/C together against 6.88 ppm/C
+       before, and Q1 4.14 ppm/C against 7.46 ppm/C.

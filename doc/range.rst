@@ -984,7 +984,7 @@ failed its trim, and every drift stayed within 42.4 ppm/C.
 ``make decompose`` on commit 4a92528 (the ``slope`` bench on the schematic at
 tt, 30 samples of seed 1, each temperature from a supply-ramp transient, 613 s
 on eight workers) gave the table below. It is the starting point of the
-mirror's degeneration, which is not built yet. The op-amp leads, then Q1 and
+mirror's degeneration of sections 8.3 and 8.4. The op-amp leads, then Q1 and
 the M1 to M2 ratio; the three own parts add up in squares to 13.9 of the
 15.8 ppm/C.
 
@@ -1078,3 +1078,226 @@ None of them is in the sources.
      - 12.5 ppm/C over the 30 samples
    * - Input pair at 80/16 um alone
      - 21 of 30 samples stopped off their working point
+
+8.3 Attempts
+------------
+
+Each attempt below is a run of the ``slope`` bench on the schematic at tt
+(30 samples of seed 1) through ``benches/decompose.py``, on copies of the
+netlists; the attempts were made on separate copies and then joined.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - Op-amp load pair XM3 and XM4 at 10/20 um instead of 5/10 um
+     - Every draw 13.22 ppm/C, the op-amp's part 9.53 to 5.75 ppm/C (load
+       4.55, input pair 3.07). ``pm_core_range`` 52.9 degrees at ff_hot,
+       125 C, 1.62 V, start-up 17.7 us at worst. A pair of 120/8 um with a
+       larger load and 8 pF on the tail reached 2.60 ppm/C but did not start
+       cleanly (design failures, section 10.1).
+   * - 2
+     - Source degeneration of M1, M2, M3A, M3B, M5 and M6 by matched core
+       units, M7 and M4 at the same drop
+     - With three units (83 mV) every draw 12.81 ppm/C, M1 and M2 2.07 and
+       M3A and M3B 0.93 ppm/C, but the output cascode at 0.84 of its VDsat
+       (section 10.2 of the design failures). With two units (55 mV) every
+       draw 13.28 ppm/C, M1 and M2 2.87, their source resistors 2.32, M3A
+       and M3B 1.31 and theirs 0.96 ppm/C. The pair's part falls from 6.88
+       to about 3.7 ppm/C with its resistors, 1.9 times, as review R4-6
+       estimated.
+   * - 3
+     - Q1 and Q3 at eight units and Q2 at 200, in a 9 x 33 array
+     - Q1's part 7.46 to 4.02 ppm/C, every draw 15.76 to 14.30 ppm/C on the
+       core before the degeneration.
+
+The three together, with R4 at 42 units a side, Rout at 42 pairs and M7's
+source resistor set so that VREF's own slope is flat at the three corners
+(-0.50, -0.97 and +0.10 ppm/C, ``slope`` bench, extracted core), give the
+table of section 8.4.
+
+8.4 After the degeneration
+--------------------------
+
+``make decompose`` on the sources of commit 0544b6d (the ``slope`` bench on
+the schematic at tt, 30 samples of seed 1, each temperature from a
+supply-ramp transient) gave the table below, with the source resistors in groups of their own.
+Every draw gives 7.75 ppm/C against 15.76 ppm/C in section 8.1. The mirror
+pair and its resistors together take about 3.7 ppm/C against 6.88 ppm/C, 1.9
+times less, as review R4-6 estimated, and M3A and M3B with theirs about
+1.6 ppm/C against 3.25 ppm/C. The op-amp and Q1 now lead at about 4.2 ppm/C
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - Sigma without it
+     - Its own part
+   * - every draw
+     -
+     - 7.75 ppm/C
+   * - op-amp
+     - 6.28 ppm/C
+     - 4.21 ppm/C
+   * - Q1
+     - 6.73 ppm/C
+     - 4.14 ppm/C
+   * - M1 and M2
+     - 6.91 ppm/C
+     - 2.91 ppm/C
+   * - RS1 and RS2
+     - 8.13 ppm/C
+     - 2.27 ppm/C
+   * - R4A and R4B
+     - 7.79 ppm/C
+     - 1.51 ppm/C
+   * - R1
+     - 7.56 ppm/C
+     - 1.39 ppm/C
+   * - M3A and M3B
+     - 7.33 ppm/C
+     - 1.33 ppm/C
+   * - regulation amplifier
+     - 7.61 ppm/C
+     - 1.28 ppm/C
+   * - Q3
+     - 7.52 ppm/C
+     - 1.11 ppm/C
+   * - RS3A and RS3B
+     - 7.58 ppm/C
+     - 0.95 ppm/C
+   * - Q2
+     - 7.87 ppm/C
+     - 0.64 ppm/C
+   * - cascodes and their bias
+     - 7.62 ppm/C
+     - 0.62 ppm/C
+   * - Rout
+     - 7.65 ppm/C
+     - 0.55 ppm/C
+   * - buffer, other devices
+     - 7.82 ppm/C
+     - 0.24 ppm/C
+   * - M7 and its source resistors
+     - 7.72 ppm/C
+     - 0.16 ppm/C
+   * - buffer current sources
+     - 7.78 ppm/C
+     - 0.13 ppm/C
+   * - R5 and curvature trim
+     - 7.76 ppm/C
+     - 0.08 ppm/C
+   * - buffer input pair
+     - 7.76 ppm/C
+     - 0.04 ppm/C
+   * - trim
+     - 7.75 ppm/C
+     - 0.03 ppm/C
+   * - start-up
+     - 7.75 ppm/C
+     - 0.02 ppm/C
+
+A ``signoff sim`` run of the trim bench at the three corners on the same
+sources and the extracted core (``build/sim_trim15``, 30 samples of the
+sign-off's seeds a corner) read the figures below. ``slope_sigma`` is judged
+at tt alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Slope of VREF after the search, sigma of 30 samples
+     - 7.80 ppm/C
+     - 10.22 ppm/C
+     - 7.33 ppm/C
+   * - Slope, mean of the samples
+     - -1.76 ppm/C
+     - -3.63 ppm/C
+     - -0.12 ppm/C
+   * - Headline error, worst of 30 samples
+     - 2.30 mV
+     - 3.44 mV
+     - 2.48 mV
+   * - Headline error, mean plus 3 sigma
+     - 2.92 mV
+     - 3.74 mV
+     - 3.05 mV
+
+Every sample held 4 mV, against 4.88 mV at worst over the CI's 30 samples
+before. ``slope_sigma`` stays in ``signoff/pending`` after the three
+attempts of section 8.3. The op-amp's offset and Q1 remain its largest
+parts; a larger op-amp pair needs a faster start-up (design failures,
+section 10.1). The yield bench's run at the same sources
+(``build/sim_yield15``) read a headline share of 99.95 % at tt, 99.3 % at
+ss_cold and 100 % at ff_hot, where the slope spread is widest at ss_cold,
+so ``headline_yield`` stays in ``signoff/pending`` too.
+
+8.5 Margins and the CI run
+--------------------------
+
+The CI run of commit 40dd9fa (``.ci/run`` on a clean clone) ended SIGNOFF
+OPEN for the macro, with ``slope_sigma`` (7.78 ppm/C), ``headline_yield``
+(99.3 % at ss_cold) and ``dr1_vbg_untrimmed`` (design failures, section
+10.8) in ``signoff/pending``, and SIGNOFF PASS for the drawn core. The table
+below gives the range rows whose margin the degeneration moved, against the
+CI run of b293431.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 25 25
+
+   * - Row
+     - Limit
+     - b293431
+     - 40dd9fa
+   * - ``pm_core_range``
+     - 45 deg
+     - 52.0 deg
+     - 59.2 deg (aim 55 deg)
+   * - ``load_settle_range``
+     - 70 ns
+     - 54.8 ns
+     - 56.4 ns (aim 45 ns, missed)
+   * - ``startup_range``
+     - 20 us
+     - 17.8 us
+     - 18.2 us
+   * - ``psrr_range``
+     - 40 dB
+     - 54.3 dB
+     - 51.0 dB
+   * - ``dr4_psrr_vbg_range``
+     - 46 dB
+     - 61.5 dB
+     - 52.0 dB
+   * - ``line_regulation``
+     - 0.5 mV
+     - 0.34 mV
+     - 0.47 mV
+   * - ``h5_drift_curv``
+     - 5 ppm/C
+     - 1.19 ppm/C
+     - 3.93 ppm/C
+   * - ``dr14_startup_forced``
+     - 1.1 V
+     - 1.173 V
+     - 1.176 V
+
+The degeneration took its drop out of M1's VSD, so the supply reaches VBG
+more easily at 1.62 V: PSRR at VBG lost 9.5 dB and the line regulation
+0.13 mV of its margin. The load recovery is set by the buffer's bias, which
+keeps its ratio to the core current (design failures, section 10.3), so
+the 45 ns aim was not reached. ``make mismatch`` and ``make plots`` were not
+run on the degenerated core; section 8.4 gives the trim bench over 30
+samples a corner instead, and the plots in ``doc/`` are those of commit
+9fcdadf.
