@@ -1297,7 +1297,6 @@ The degeneration took its drop out of M1's VSD, so the supply reaches VBG
 more easily at 1.62 V: PSRR at VBG lost 9.5 dB and the line regulation
 0.13 mV of its margin. The load recovery is set by the buffer's bias, which
 keeps its ratio to the core current (design failures, section 10.3), so
-the 45 ns aim was not reached. ``make mismatch`` and ``make plots`` were not
-run on the degenerated core; section 8.4 gives the trim bench over 30
-samples a corner instead, and the plots in ``doc/`` are those of commit
-9fcdadf.
+the 45 ns aim was not reached. ``make mismatch`` was not run on the
+degenerated core; section 8.4 gives the trim bench over 30 samples a corner
+instead. ``make plots`` renewed the plots in ``doc/`` on commit 26a68c1.

@@ -318,4 +318,4 @@ yet and stands in the list too.
 | doc/design_review.rst | The review cases of the plan, of the range, of the headline and of the mirror, their fixes and the rows that show them |
 | doc/design_failures.rst | Each design failure met while building, with its cause and fix |
 | doc/bg_core_layout.png | The drawn core |
-| doc/vref_temperature.png, doc/vref_curvature.png, doc/trim_transfer.png, doc/psrr.png, doc/load_step.png, doc/startup.png | Datasheet plots at the three corners, written by `make plots` (commit 9fcdadf, on the extracted core before the mirror's degeneration; not renewed since) |
+| doc/vref_temperature.png, doc/vref_curvature.png, doc/trim_transfer.png, doc/psrr.png, doc/load_step.png, doc/startup.png | Datasheet plots at the three corners, written by `make plots` (commit 26a68c1, on the extracted core) |
