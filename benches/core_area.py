@@ -29,7 +29,9 @@ class AreaError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_subcircuits(paths):
-    """Instance lines of every subcircuit in the files, by lower-case name."""
+    """Instance lines of every subcircuit in the files, split into words with
+    the instance name first, by lower-case subcircuit name. A subcircuit
+    without its .ends is an error."""
     subcircuits = {}
     for path in paths:
         try:
@@ -49,11 +51,14 @@ def read_subcircuits(paths):
             words = line.split()
             keyword = words[0].lower()
             if keyword == ".subckt":
-                body = subcircuits.setdefault(words[1].lower(), [])
+                name = words[1].lower()
+                body = subcircuits.setdefault(name, [])
             elif keyword == ".ends":
                 body = None
             elif body is not None and keyword.startswith("x"):
-                body.append(words[1:])
+                body.append(words)
+        if body is not None:
+            raise AreaError(f"{path}: subcircuit {name} has no .ends")
     return subcircuits
 
 
@@ -106,7 +111,7 @@ def cell_area(subcircuits, cell, depth=0):
         raise AreaError(f"no subcircuit {cell}")
     total = 0.0
     for words in subcircuits[cell.lower()]:
-        nodes = [word for word in words if "=" not in word]
+        nodes = [word for word in words[1:] if "=" not in word]
         if not nodes:
             raise AreaError(f"an instance in {cell} names no model")
         model = nodes[-1].lower()

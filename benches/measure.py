@@ -12,7 +12,11 @@ ends the program with a message and exit code 2."""
 
 import argparse
 import math
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from core_area import AreaError, read_subcircuits  # noqa: E402
 
 
 class MeasureError(Exception):
@@ -209,28 +213,13 @@ def read_mos(path, cell):
     """Drain, gate and source nets, in lower case, of each MOS instance placed
     directly in one subcircuit of a netlist, by lower-case instance name."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    devices = None
-    for line in lines:
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
-            devices = {}
-        elif devices is not None and words[0] == ".ends":
-            return devices
-        elif devices is not None and words[0].startswith("x") and len(words) >= 6 and "fet" in words[5]:
-            devices[words[0]] = tuple(words[1:4])
-    raise MeasureError(f"{path}: no whole subcircuit {cell}")
+        subcircuits = read_subcircuits([path])
+    except AreaError as error:
+        raise MeasureError(str(error)) from None
+    if cell.lower() not in subcircuits:
+        raise MeasureError(f"{path}: no whole subcircuit {cell}")
+    return {words[0].lower(): tuple(word.lower() for word in words[1:4])
+            for words in subcircuits[cell.lower()] if len(words) >= 6 and "fet" in words[5].lower()}
 
 
 def select_devices(mos, gate, channel):

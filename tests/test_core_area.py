@@ -78,3 +78,10 @@ def test_spice_numbers_keep_their_scale():
     assert core_area.spice_number("40") == 40.0
     with pytest.raises(core_area.AreaError):
         core_area.spice_number("w40")
+
+
+def test_a_subcircuit_without_its_ends_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(CELL.read_text().replace(".ends top", ""))
+    with pytest.raises(core_area.AreaError, match="no .ends"):
+        core_area.read_subcircuits([netlist])
