@@ -50,7 +50,8 @@ module trim_search (
   assign fail    = (code_a == 6'd0) || (code_a == 6'd63) ||
                    (result == 6'd0) || (result == 6'd63) || (spread > 6'd4);
 
-  // The core takes FUSE whenever no search is running, with or without a clock.
+  // The core takes FUSE only in IDLE, so RST_N must be low at power-up, or CLK
+  // must run for one period with TRIM_EN low, before VREF is used.
   // The half segment stays shorted through both passes because trim_half is
   // cleared at the start of pass A, and it goes in with the fused code in DONE.
   assign code = (state == IDLE) ? fuse : trial;

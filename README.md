@@ -82,7 +82,7 @@ untrimmed level's window, are listed in `signoff/pending`. The drawn core's own 
 | Drift, 10 samples a corner | 100 ppm/C | 23.0 ppm/C | ss_cold |
 | Tap error, 30 samples a corner | 1 mV | 0.54 mV | ff_hot |
 | PSRR at VREF, 1 kHz | 40 dB | 59.0 dB | ss_cold |
-| Recovery after a 0.5 pF load | 70 ns | 39.1 ns | ss_cold |
+| Recovery after a 0.5 pF load, with no DAC load on VREF | 70 ns | 39.1 ns | ss_cold |
 | Start-up within 1 % after a 10 us ramp | 20 us | 14.8 us | ss_cold |
 | Buffer phase margin | 45 deg | 77.8 deg | ff_hot |
 | Core loop phase margin | 45 deg | 59.4 deg | ff_hot |
@@ -102,7 +102,7 @@ specification's supply and temperature range run at the twelve crossings.
 | Slope of VREF after the search, sigma of 30 samples (slope_sigma) | 4 ppm/C | 7.78 ppm/C, unmet | tt |
 | Line regulation, 1.62 to 1.98 V (line_regulation) | 0.5 mV | 0.47 mV | ff_hot |
 | PSRR at VREF, 1 kHz (psrr_range) | 40 dB | 51.0 dB | ff_hot, 125 C, 1.62 V |
-| Load recovery (load_settle_range) | 70 ns | 56.4 ns | ss_cold, 125 C, 1.98 V |
+| Load recovery, with no DAC load on VREF (load_settle_range) | 70 ns | 56.4 ns | ss_cold, 125 C, 1.98 V |
 | Start-up (startup_range) | 20 us | 18.2 us | ss_cold, 125 C, 1.98 V |
 | Buffer phase margin (pm_buffer_range) | 45 deg | 77.8 deg | ff_hot, 125 C, 1.98 V |
 | Core loop phase margin (pm_core_range) | 45 deg | 59.2 deg | ff_hot, 125 C, 1.62 V |
@@ -110,6 +110,9 @@ specification's supply and temperature range run at the twelve crossings.
 | Forced starts, lowest VBG (dr14_startup_forced) | 1.1 V | 1.176 V | ss_cold, 125 C, 1.62 V |
 | M3A and M3B, VSD over VDsat at the trimmed code (m3_headroom_range) | 1.0 or more | 1.120 | ff_hot, -40 C, 1.62 V |
 | M3AC and M3BC, VSD over VDsat at the trimmed code (m3c_headroom_range) | 1.0 or more | 1.047 | ff_hot, 125 C, 1.62 V |
+
+The two PSRR rows at VREF above are taken with CURV[1:0] held by a quiet source; a CURV pin driven high from VDD lowers
+PSRR, most at ss_cold.
 
 The rows of the curvature correction, the search's half LSB and the mirror's bias currents are met as follows in the same run.
 
